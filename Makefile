@@ -8,7 +8,9 @@ PYTHON ?= python3
 CELLS := bitcell precharge colmux wdriver senseamp predecoder wldriver delay_chain
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl stimulus test clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells rtl stimulus test check clean
 
 all: cells rtl stimulus
 
@@ -22,8 +24,37 @@ build/cells/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* (see $@.log)"; rm -f $@; exit 1; }
 
+# sequencer: synthesis onto sky130_fd_sc_hd and its SPICE netlist
+HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQUENCER_PORTS := CLK CE WE MODE PD RSTB ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 \
+  DIN0 DIN1 DIN2 DIN3 RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST VDD VSS
+
+rtl: build/rtl/sequencer.spice
+
+build/rtl/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(HD_LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth.tcl
+
+build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/yosys_spice.py
+	$(PYTHON) scripts/yosys_spice.py --liberty $(HD_LIBERTY) \
+	  --ports "$(SEQUENCER_PORTS)" $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# bench stimulus
+stimulus: build/stim/.done
+
+build/stim/.done: $(wildcard homram/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m homram.pattern --out $(@D)
+	@touch $@
+
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the project's test command: pytest, then signoff on every configuration
+check: all
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,230 @@
+slice read and write, row 15 of column 3
+
+.include netlist/slice.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdda}
+
+* phase sources: idle with PREB high until 0.5 ns, then accesses at 4, 9 and 14 ns
+* (read, write, read); PREB rises at each access and falls 2.2 ns later
+vpre prein 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0
++ 4n 0 4.1n {vdd} 6.2n {vdd} 6.3n 0
++ 9n 0 9.1n {vdd} 11.2n {vdd} 11.3n 0
++ 14n 0 14.1n {vdd} 16.2n {vdd} 16.3n 0)
+vwlen wlenin 0 pwl(0 0 4.1n 0 4.2n {vdd} 5.9n {vdd} 6n 0
++ 9.1n 0 9.2n {vdd} 10.9n {vdd} 11n 0
++ 14.1n 0 14.2n {vdd} 15.9n {vdd} 16n 0)
+vread readin 0 pwl(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd})
+vwrite writein 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
+vda dain 0 pwl(0 {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd})
+vdb dbin 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
+
+* precharge enable, loaded by the other two slices (34 fF each) and 15 fF of wire
+xbpre0 prein 0 0 vdd vdd pre1 sky130_fd_sc_hd__buf_2
+xbpre1 pre1 0 0 vdd vdd preb sky130_fd_sc_hd__buf_8
+cpreb preb 0 83f
+
+* wordline enable and read and write levels
+xbwlen0 wlenin 0 0 vdd vdd wlen1 sky130_fd_sc_hd__buf_2
+xbwlen1 wlen1 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_6
+cwlen wlen 0 30f
+xbread readin 0 0 vdd vdd read sky130_fd_sc_hd__buf_1
+xbwrite writein 0 0 vdd vdd write sky130_fd_sc_hd__buf_1
+
+* sense tap, then sense enable for reads and the wordline end 0.35 ns later
+xtap wlen 0 0 vdd vdd tap sky130_fd_sc_hd__clkdlybuf4s25_1
+xsaeg tap wlen read 0 0 vdd vdd sae1 sky130_fd_sc_hd__and3_1
+xsaeb sae1 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
+csae sae 0 24f
+xend0 tap 0 0 vdd vdd end1 sky130_fd_sc_hd__buf_1
+xend1 end1 0 0 vdd vdd end2 sky130_fd_sc_hd__buf_1
+xend2 end2 0 0 vdd vdd end3 sky130_fd_sc_hd__buf_1
+xend3 end3 0 0 vdd vdd end4 sky130_fd_sc_hd__buf_1
+xend4 end4 0 0 vdd vdd end5 sky130_fd_sc_hd__buf_1
+xend5 end5 0 0 vdd vdd endb sky130_fd_sc_hd__inv_1
+
+* row 15 driver, loaded by eight more columns (2.8 fF a slice) and 20 fF of wire
+xwlg wlen endb vdd 0 0 vdd vdd wlb sky130_fd_sc_hd__nand3_1
+xwld wlb 0 0 vdd vdd wl15 sky130_fd_sc_hd__inv_2
+cwl wl15 0 26f
+
+* column 3 select and its complement, each with two more slices and 10 fF of wire
+xselg wlen vdd vdd 0 0 vdd vdd selg sky130_fd_sc_hd__nand3_1
+xseld selg 0 0 vdd vdd sel3 sky130_fd_sc_hd__inv_4
+xselb sel3 0 0 vdd vdd selb3 sky130_fd_sc_hd__inv_4
+csel sel3 0 13f
+cselb selb3 0 15f
+
+* write enable, with two more slices and 10 fF of wire
+xwdeng wlen write 0 0 vdd vdd wden1 sky130_fd_sc_hd__and2_1
+xwdenb wden1 0 0 vdd vdd wden sky130_fd_sc_hd__buf_4
+cwden wden 0 21f
+
+* data inputs
+xbda dain 0 0 vdd vdd da sky130_fd_sc_hd__buf_2
+xbdb dbin 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
+
+* two copies of bit 3: xa holds 1 in column 3 and writes a 0 into row 15,
+* xb holds 0 and writes a 1; the other columns hold a checkerboard
+xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
++ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae da douta vdd vdda 0 slice_core
+xb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
++ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae db doutb vdd vdda 0 slice_core
+
+* output pin loads: one flip-flop D input and 5 fF
+xffa 0 douta 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
+xffb 0 doutb 0 0 vdd vdd qb sky130_fd_sc_hd__dfxtp_1
+cdouta douta 0 5f
+cdoutb doutb 0 5f
+
+* array state
+.ic v(xa.xcol0.xr0.q)=0 v(xa.xcol0.xr1.qb)=0 v(xa.xcol0.xr2.q)=0 v(xa.xcol0.xr3.qb)=0
+.ic v(xa.xcol0.xr4.q)=0 v(xa.xcol0.xr5.qb)=0 v(xa.xcol0.xr6.q)=0 v(xa.xcol0.xr7.qb)=0
+.ic v(xa.xcol0.xr8.q)=0 v(xa.xcol0.xr9.qb)=0 v(xa.xcol0.xr10.q)=0 v(xa.xcol0.xr11.qb)=0
+.ic v(xa.xcol0.xr12.q)=0 v(xa.xcol0.xr13.qb)=0 v(xa.xcol0.xr14.q)=0 v(xa.xcol0.xr15.qb)=0
+.ic v(xa.xcol1.xr0.qb)=0 v(xa.xcol1.xr1.q)=0 v(xa.xcol1.xr2.qb)=0 v(xa.xcol1.xr3.q)=0
+.ic v(xa.xcol1.xr4.qb)=0 v(xa.xcol1.xr5.q)=0 v(xa.xcol1.xr6.qb)=0 v(xa.xcol1.xr7.q)=0
+.ic v(xa.xcol1.xr8.qb)=0 v(xa.xcol1.xr9.q)=0 v(xa.xcol1.xr10.qb)=0 v(xa.xcol1.xr11.q)=0
+.ic v(xa.xcol1.xr12.qb)=0 v(xa.xcol1.xr13.q)=0 v(xa.xcol1.xr14.qb)=0 v(xa.xcol1.xr15.q)=0
+.ic v(xa.xcol2.xr0.q)=0 v(xa.xcol2.xr1.qb)=0 v(xa.xcol2.xr2.q)=0 v(xa.xcol2.xr3.qb)=0
+.ic v(xa.xcol2.xr4.q)=0 v(xa.xcol2.xr5.qb)=0 v(xa.xcol2.xr6.q)=0 v(xa.xcol2.xr7.qb)=0
+.ic v(xa.xcol2.xr8.q)=0 v(xa.xcol2.xr9.qb)=0 v(xa.xcol2.xr10.q)=0 v(xa.xcol2.xr11.qb)=0
+.ic v(xa.xcol2.xr12.q)=0 v(xa.xcol2.xr13.qb)=0 v(xa.xcol2.xr14.q)=0 v(xa.xcol2.xr15.qb)=0
+.ic v(xa.xcore.xcore.xr0.qb)=0 v(xa.xcore.xcore.xr1.qb)=0 v(xa.xcore.xcore.xr2.qb)=0 v(xa.xcore.xcore.xr3.qb)=0
+.ic v(xa.xcore.xcore.xr4.qb)=0 v(xa.xcore.xcore.xr5.qb)=0 v(xa.xcore.xcore.xr6.qb)=0 v(xa.xcore.xcore.xr7.qb)=0
+.ic v(xa.xcore.xcore.xr8.qb)=0 v(xa.xcore.xcore.xr9.qb)=0 v(xa.xcore.xcore.xr10.qb)=0 v(xa.xcore.xcore.xr11.qb)=0
+.ic v(xa.xcore.xcore.xr12.qb)=0 v(xa.xcore.xcore.xr13.qb)=0 v(xa.xcore.xcore.xr14.qb)=0 v(xa.xcore.xcore.xr15.qb)=0
+.ic v(xb.xcol0.xr0.q)=0 v(xb.xcol0.xr1.qb)=0 v(xb.xcol0.xr2.q)=0 v(xb.xcol0.xr3.qb)=0
+.ic v(xb.xcol0.xr4.q)=0 v(xb.xcol0.xr5.qb)=0 v(xb.xcol0.xr6.q)=0 v(xb.xcol0.xr7.qb)=0
+.ic v(xb.xcol0.xr8.q)=0 v(xb.xcol0.xr9.qb)=0 v(xb.xcol0.xr10.q)=0 v(xb.xcol0.xr11.qb)=0
+.ic v(xb.xcol0.xr12.q)=0 v(xb.xcol0.xr13.qb)=0 v(xb.xcol0.xr14.q)=0 v(xb.xcol0.xr15.qb)=0
+.ic v(xb.xcol1.xr0.qb)=0 v(xb.xcol1.xr1.q)=0 v(xb.xcol1.xr2.qb)=0 v(xb.xcol1.xr3.q)=0
+.ic v(xb.xcol1.xr4.qb)=0 v(xb.xcol1.xr5.q)=0 v(xb.xcol1.xr6.qb)=0 v(xb.xcol1.xr7.q)=0
+.ic v(xb.xcol1.xr8.qb)=0 v(xb.xcol1.xr9.q)=0 v(xb.xcol1.xr10.qb)=0 v(xb.xcol1.xr11.q)=0
+.ic v(xb.xcol1.xr12.qb)=0 v(xb.xcol1.xr13.q)=0 v(xb.xcol1.xr14.qb)=0 v(xb.xcol1.xr15.q)=0
+.ic v(xb.xcol2.xr0.q)=0 v(xb.xcol2.xr1.qb)=0 v(xb.xcol2.xr2.q)=0 v(xb.xcol2.xr3.qb)=0
+.ic v(xb.xcol2.xr4.q)=0 v(xb.xcol2.xr5.qb)=0 v(xb.xcol2.xr6.q)=0 v(xb.xcol2.xr7.qb)=0
+.ic v(xb.xcol2.xr8.q)=0 v(xb.xcol2.xr9.qb)=0 v(xb.xcol2.xr10.q)=0 v(xb.xcol2.xr11.qb)=0
+.ic v(xb.xcol2.xr12.q)=0 v(xb.xcol2.xr13.qb)=0 v(xb.xcol2.xr14.q)=0 v(xb.xcol2.xr15.qb)=0
+.ic v(xb.xcore.xcore.xr0.q)=0 v(xb.xcore.xcore.xr1.q)=0 v(xb.xcore.xcore.xr2.q)=0 v(xb.xcore.xcore.xr3.q)=0
+.ic v(xb.xcore.xcore.xr4.q)=0 v(xb.xcore.xcore.xr5.q)=0 v(xb.xcore.xcore.xr6.q)=0 v(xb.xcore.xcore.xr7.q)=0
+.ic v(xb.xcore.xcore.xr8.q)=0 v(xb.xcore.xcore.xr9.q)=0 v(xb.xcore.xcore.xr10.q)=0 v(xb.xcore.xcore.xr11.q)=0
+.ic v(xb.xcore.xcore.xr12.q)=0 v(xb.xcore.xcore.xr13.q)=0 v(xb.xcore.xcore.xr14.q)=0 v(xb.xcore.xcore.xr15.q)=0
+
+* output latches start opposite to the first read
+.ic v(xa.xcore.xcore.xsa.ql)=0 v(xb.xcore.xcore.xsa.qr)=0
+
+* column 3 of xa and its data lines start at 0 V, as after an economy write
+.ic v(xa.xcore.bl)=0 v(xa.xcore.blb)=0 v(xa.dl)=0 v(xa.dlb)=0
+
+.save v(vdd) v(vdda) v(preb) v(wl15) v(sae) v(douta) v(doutb)
+.save v(wlen) v(tap) v(endb) v(sel3) v(selb3) v(wden)
+.save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.xcore.bl) v(xa.xcore.blb)
+.save v(xa.xcore.xcore.xr15.q) v(xb.xcore.xcore.xr15.q)
+.save v(xa.xcol0.bl) v(xa.xcol0.blb) v(xa.xcol1.bl) v(xa.xcol1.blb)
+.save v(xa.xcol2.bl) v(xa.xcol2.blb) v(xb.xcol0.bl) v(xb.xcol0.blb)
+.save v(xb.xcol1.bl) v(xb.xcol1.blb) v(xb.xcol2.bl) v(xb.xcol2.blb)
+.save v(xb.xcore.bl) v(xb.xcore.blb)
+
+.tran 5p 18.5n
+
+.control
+run
+let half = v(vdd)[0]/2
+let halfa = v(vdda)[0]/2
+let top = v(vdd)[0] - 0.01
+
+* restore from 0 V after PREB falls
+meas tran tbl trig v(preb) val=$&half fall=1 targ v(xa.xcore.bl) val=$&top rise=1
+meas tran tblb trig v(preb) val=$&half fall=1 targ v(xa.xcore.blb) val=$&top rise=1
+meas tran tdl trig v(preb) val=$&half fall=1 targ v(xa.dl) val=$&top rise=1
+meas tran tdlb trig v(preb) val=$&half fall=1 targ v(xa.dlb) val=$&top rise=1
+let restore_bl_ns = 1e9 * ((tbl gt tblb) * tbl + (tbl le tblb) * tblb)
+let restore_dl_ns = 1e9 * ((tdl gt tdlb) * tdl + (tdl le tdlb) * tdlb)
+echo "restore_bl_ns = $&restore_bl_ns"
+echo "restore_dl_ns = $&restore_dl_ns"
+
+* split at sense enable, second read: xa reads 0 and xb reads 1 against 15 opposite cells
+meas tran tsae1 when v(sae)=$&half rise=1
+meas tran tsae3 when v(sae)=$&half rise=2
+meas tran dla find v(xa.dl) at=$&tsae3
+meas tran dlba find v(xa.dlb) at=$&tsae3
+meas tran dlb find v(xb.dl) at=$&tsae3
+meas tran dlbb find v(xb.dlb) at=$&tsae3
+let split0_mv = 1e3 * (dlba - dla)
+let split1_mv = 1e3 * (dlb - dlbb)
+echo "split0_mv = $&split0_mv"
+echo "split1_mv = $&split1_mv"
+
+* first read, with 15 equal cells
+meas tran dla1 find v(xa.dl) at=$&tsae1
+meas tran dlba1 find v(xa.dlb) at=$&tsae1
+meas tran dlb1 find v(xb.dl) at=$&tsae1
+meas tran dlbb1 find v(xb.dlb) at=$&tsae1
+let split1_first_mv = 1e3 * (dla1 - dlba1)
+let split0_first_mv = 1e3 * (dlbb1 - dlb1)
+echo "split1_first_mv = $&split1_first_mv"
+echo "split0_first_mv = $&split0_first_mv"
+
+* output after the first read, after the write, after the second read
+meas tran va1 find v(douta) at=8.8n
+meas tran vb1 find v(doutb) at=8.8n
+meas tran va2 find v(douta) at=14n
+meas tran vb2 find v(doutb) at=14n
+meas tran va3 find v(douta) at=18.5n
+meas tran vb3 find v(doutb) at=18.5n
+let dout_first_a = va1 gt half
+let dout_first_b = vb1 gt half
+let dout_hold_a = va2 gt half
+let dout_hold_b = vb2 gt half
+let dout_read0 = va3 gt half
+let dout_read1 = vb3 gt half
+echo "dout_first_a = $&dout_first_a"
+echo "dout_first_b = $&dout_first_b"
+echo "dout_hold_a = $&dout_hold_a"
+echo "dout_hold_b = $&dout_hold_b"
+echo "dout_read0 = $&dout_read0"
+echo "dout_read1 = $&dout_read1"
+let errors = (dout_first_a ne 1) + (dout_first_b ne 0) + (dout_hold_a ne 1) + (dout_hold_b ne 0) + (dout_read0 ne 0) + (dout_read1 ne 1)
+
+* cell state after the write
+meas tran qa find v(xa.xcore.xcore.xr15.q) at=13n
+meas tran qb find v(xb.xcore.xcore.xr15.q) at=13n
+let wrote0 = qa lt halfa
+let wrote1 = qb gt halfa
+echo "wrote0 = $&wrote0"
+echo "wrote1 = $&wrote1"
+let errors = errors + (wrote0 ne 1) + (wrote1 ne 1)
+echo "errors = $&errors"
+
+* timing, measured only on a run whose every value is right
+if errors eq 0
+  meas tran tsa0 trig v(sae) val=$&half rise=2 targ v(douta) val=$&half fall=1
+  meas tran tsa1 trig v(sae) val=$&half rise=2 targ v(doutb) val=$&half rise=1
+  let sae_dout0_ns = 1e9 * tsa0
+  let sae_dout1_ns = 1e9 * tsa1
+  echo "sae_dout0_ns = $&sae_dout0_ns"
+  echo "sae_dout1_ns = $&sae_dout1_ns"
+  meas tran twl0 trig v(wlen) val=$&half rise=1 targ v(wl15) val=$&half rise=1
+  meas tran twls trig v(wl15) val=$&half rise=1 targ v(sae) val=$&half rise=1
+  meas tran twle trig v(sae) val=$&half rise=1 targ v(wl15) val=$&half fall=1
+  let wl_rise_ns = 1e9 * twl0
+  let wl_sae_ns = 1e9 * twls
+  let sae_wl_fall_ns = 1e9 * twle
+  echo "wl_rise_ns = $&wl_rise_ns"
+  echo "wl_sae_ns = $&wl_sae_ns"
+  echo "sae_wl_fall_ns = $&sae_wl_fall_ns"
+  meas tran tw0 trig v(wl15) val=$&half rise=2 targ v(xa.xcore.xcore.xr15.q) val=$&halfa fall=1
+  meas tran tw1 trig v(wl15) val=$&half rise=2 targ v(xb.xcore.xcore.xr15.q) val=$&halfa rise=1
+  meas tran twp trig v(wl15) val=$&half rise=2 targ v(wl15) val=$&half fall=2
+  let write0_ns = 1e9 * tw0
+  let write1_ns = 1e9 * tw1
+  let wl_pulse_ns = 1e9 * twp
+  echo "write0_ns = $&write0_ns"
+  echo "write1_ns = $&write1_ns"
+  echo "wl_pulse_ns = $&wl_pulse_ns"
+end
+.endc
+
+.end

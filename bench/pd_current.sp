@@ -1,0 +1,30 @@
+* homram power-down current
+
+.include netlist/homram.spice
+.include bench/common/harness.sp
+.include build/stim/pd_current.inc
+
+.save i(vvdd) i(vvdda)
+
+* A settled transient: reset, one read, PD registered and CLK stopped low,
+* then the macro is left to settle and the current is averaged over the
+* last stretch. Nothing switches after the PD edge, so the step can grow.
+.tran 0.1n {stim_stop} 0 5n
+
+.control
+run
+
+* average over the last two stretches
+meas tran ivdd avg i(vvdd) from=$&window_from to=$&window_to
+meas tran ivdda avg i(vvdda) from=$&window_from to=$&window_to
+let earlier = 2 * window_from - window_to
+meas tran ivdd_earlier avg i(vvdd) from=$&earlier to=$&window_from
+meas tran ivdda_earlier avg i(vvdda) from=$&earlier to=$&window_from
+
+let ipd_na = -(ivdd + ivdda) * 1e9
+let ipd_earlier_na = -(ivdd_earlier + ivdda_earlier) * 1e9
+echo "ipd_earlier_na = $&ipd_earlier_na"
+echo "ipd_na = $&ipd_na"
+.endc
+
+.end

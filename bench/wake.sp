@@ -1,0 +1,35 @@
+* homram wake from power-down
+
+.include netlist/homram.spice
+.include bench/common/harness.sp
+.include build/stim/wake.inc
+
+.save v(pd) v(dout3)
+.csparam vsupply={vdd}
+
+.tran 0.02n {stim_stop} 0 0.05n
+
+.control
+run
+let vhalf = vsupply / 2
+
+* measure PD pin release to DOUT3 pin
+let arm = wake_release - 1e-9
+meas tran twake trig v(pd) val=$&vhalf td=$&arm fall=1 targ v(dout3) val=$&vhalf td=$&wake_release fall=1
+
+* check DOUT3 held high before release and low after the read
+meas tran level_before find v(dout3) at=$&wake_release
+meas tran level_after find v(dout3) at=$&wake_sample
+let held = level_before gt 0.8 * vsupply
+let read = level_after lt 0.2 * vsupply
+let right = held * read
+
+let twake_ns = twake * 1e9
+if right
+  echo "twake_ns = $&twake_ns"
+else
+  echo "error: DOUT3 was $&level_before V at release and $&level_after V after the read"
+end
+.endc
+
+.end

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification, the plan and the locked limits. Each finding below was worked as a
+concrete case through the plan, and the plan was changed before the first cut was
+built. A second reading of the plan added the cases S1 to S3. No limit was eased.
+
+Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
+on a broken design or be lost at a corner) or *minor*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast mode at ss: a write to word 0x00 followed by a read of 0x05 or a write of
+       0x04 with opposite data. COLEN and WDEN rose at ACLK, before the registered
+       WE, DIN and column select settled, so old data reached released bitlines.
+     - blocking
+     - Precharge stays on and COLEN, WDEN and WLEN stay off until the decode tap,
+       which follows the registers and predecoders with 30 % margin. The chain uses
+       WRITE only after that tap.
+     - Transition cases of ``func_fast`` (opposite writes in one column, write then
+       read of another row) and the checked reads of ``power``.
+   * - R2
+     - ``sense_margin`` at ss, row 15 of column 15: SAE 0.4 ns after WLEN left the
+       data-line split at 5 to 90 mV, because the mux pfet makes DL trail BL.
+     - blocking
+     - t_sense covers the WLEN buffer, NAND3, driver, far-end wordline and the split
+       at the data lines, at least 0.75 ns at ss. The split is measured at DL.
+     - ``sense_margin`` at every corner.
+   * - R3
+     - RSTB released inside the registers' recovery window at ss: registers left
+       reset on different edges and word 0x1F was overwritten.
+     - serious
+     - RSTB asserts at once and is released through a two-flop synchroniser, whose
+       output enables the clock gate.
+     - The RSTB pulse in the transition cases of ``func_fast``. The Icarus reset test
+       and the flow's recovery slack are not built yet (pending).
+   * - R4
+     - An economy write left column 0 at 0 V, one fast CE-low cycle set a
+       bitlines-ready flag without precharge, and the next fast read opened a
+       wordline on a 0 V bitline. The wake edge skipped its precharge too.
+     - serious
+     - The interlock state is removed. Every access precharges during its own
+       decode, and PREB's idle level follows IDLEPRE.
+     - MODE and PD transition cases of both function benches, and ``wake``, which
+       starts from 0 V bitlines and data lines.
+   * - R5
+     - With precharge in series with decode, the first fast read after an economy
+       access took 5.0 ns at ss, and only the steady read was measured.
+     - serious
+     - Precharge overlaps decode, so that read is timed like any other.
+     - ``access_fast`` reports the worse of the steady read and the first fast read
+       after an economy access.
+   * - R6
+     - A checkerboard by address parity keeps each column at one value, so a decoder
+       stuck on row 0 passes. A physical checkerboard misses crossed bits.
+     - serious
+     - Word (r, c) is 0101 for even r + c and 1010 for odd, read back in serpentine
+       order, so every read toggles all four DOUT bits.
+     - ``func_fast``, ``func_economy``. The model's March test is not built yet.
+   * - R7
+     - The CI budget counted 10 of the 37 whole-macro corner runs.
+     - serious
+     - Every run is budgeted, short benches start from an ``.ic`` array state, the
+       32 offsets are swept in one ramp.
+     - CPU times of the first whole CI run, in the README.
+   * - R8
+     - Reading row 0 right after row 15 at ss: the decode took 1.15 to 1.27 ns, so a
+       1.2 ns t_dec left 22 to 27 % margin.
+     - serious
+     - t_dec is 1.3 ns after ACLK at ss. The stretch access is expected to miss.
+     - ``access_fast`` and ``access_fast_stretch``, ``chain_timing``.
+   * - R9
+     - rsnm at fs: 30 samples give a standard error of 0.43 sigma, and the expected
+       74 mV sat 1.5 standard errors above 60 mV.
+     - serious
+     - Cell ratio 3 (pull-down 1.26/0.15), read margin target 90 mV at fs.
+     - ``rsnm`` and ``wm`` at every corner.
+   * - M1
+     - A minimum cross-coupled pair in the sense amplifier gives 78 mV offset sigma.
+     - minor
+     - Cross-coupled pair at least 1/0.3, input pair about 2/0.3.
+     - ``sense_margin``.
+   * - M2
+     - The power bench passed a macro whose chain never fires.
+     - minor
+     - Power is printed only when every read of the run returned the right word.
+     - ``power``.
+   * - M3
+     - Half-selected bitlines discharge fully, so bitline power is twice the first
+       estimate.
+     - minor
+     - Estimate 110 uW against a 150 uW budget.
+     - ``power``.
+   * - M4
+     - The core schematic lacked its bitline wire loads.
+     - minor
+     - A wrapper (``core_wires``) carries them until the extracted core replaces it.
+     - Netlist ``core_wires``.
+   * - M5
+     - Input registers toggled in power-down on a running clock.
+     - minor
+     - They load only when CE is high and PD is low.
+     - PD cases of the function benches, ``pd_current``.
+   * - M6
+     - A measured read after the same data leaves DOUT still.
+     - minor
+     - Every measured read follows a read of the inverse word.
+     - ``access_fast``, ``access_economy``, ``wake``.
+   * - M7
+     - The data line is about 18 fF, not 15 fF.
+     - minor
+     - Sized for 18 fF.
+     - ``slice_rw``, ``sense_margin``.
+   * - M8
+     - The wake condition (PD released 2 ns before the reading edge) was not stated.
+     - minor
+     - Stated in the datasheet and in the row.
+     - ``wake``.
+   * - M9
+     - The chain's timing could depend on the clock's duty cycle.
+     - minor
+     - The chain is edge-triggered.
+     - ``chain_timing`` with a short ACLK pulse.
+   * - M10
+     - The drawn core needs its own configuration of kind analog.
+     - minor
+     - It comes with the drawn core.
+     - Not built yet (pending).
+   * - S1
+     - A predecoder input wired to ADDR[5] instead of ADDR[3] aliases rows an even
+       distance apart, which the checkerboard gives equal data, so only 32 words
+       exist and every bench passes.
+     - serious
+     - ``func_fast`` and ``func_economy`` write the row number into all 16 rows at
+       column address 0 and the column number into row 0's four words, and read
+       the 19 words back.
+     - ``func_fast``, ``func_economy``.
+   * - S2
+     - RSTB during a read of row 15 cleared the address registers while the wordline
+       was still open, so row 0 could open on discharged bitlines.
+     - serious
+     - Address, data and WE registers clear synchronously while the synchronised
+       reset is active. Only the chain and the MODE and PD registers clear at once.
+     - RSTB pulse in the function benches.
+   * - S3
+     - RSTB rising 5 ns before an edge at 50 MHz: the pin table allowed an access at
+       the next edge but one, which the clock gate dropped.
+     - serious
+     - The datasheet states that the third rising CLK edge after RSTB rises is the
+       first that can start an access.
+     - The function benches start at that edge. The logic bench is not built yet
+       (pending).

@@ -1,0 +1,1 @@
+"""homram verification package"""

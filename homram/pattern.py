@@ -1,0 +1,586 @@
+"""Bench stimulus for the homram macro"""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROWS = 16
+SELECTS = 4
+BITS = 4
+COLUMNS = SELECTS * BITS
+WORDS = ROWS * SELECTS
+
+EDGE = 100e-12
+SAMPLE_LEAD = 0.5e-9
+FAST_PERIOD = 20e-9
+ECONOMY_PERIOD = 40e-9
+
+PINS = (
+    ["clk", "ce", "we", "mode", "pd", "rstb"]
+    + [f"addr{index}" for index in range(6)]
+    + [f"din{index}" for index in range(BITS)]
+)
+
+
+# address map
+
+def word_address(row, select):
+    """Return the word address of a row and column address."""
+    return SELECTS * row + select
+
+
+def split_address(address):
+    """Return (row, column address) of a word address."""
+    return divmod(address, SELECTS)
+
+
+def column_of(bit, select):
+    """Return the array column that holds one bit of a column address."""
+    return SELECTS * bit + select
+
+
+def storage_nodes(row, column):
+    """Return the (q, qb) node names of one bitcell as seen from the testbench.
+
+    q holds the stored bit. Column 15 sits in the core of slice 3, every other
+    column in its own column block.
+    """
+    bit, select = divmod(column, SELECTS)
+    if bit == BITS - 1 and select == SELECTS - 1:
+        base = f"xdut.xbank.xslice{bit}.xcore.xcore.xr{row}"
+    else:
+        base = f"xdut.xbank.xslice{bit}.xcol{select}.xr{row}"
+    return f"{base}.q", f"{base}.qb"
+
+
+def checkerboard(row, select):
+    """Return the checkerboard word (DIN3..DIN0 = 0101 on even row + column)."""
+    return 0b0101 if (row + select) % 2 == 0 else 0b1010
+
+
+def inverse(value):
+    """Return the bitwise inverse of a word."""
+    return value ^ (2**BITS - 1)
+
+
+def word_text(value):
+    """Return a word as DIN3..DIN0 digits, with X for an undefined bit."""
+    if value is None:
+        return "X" * BITS
+    return format(value, f"0{BITS}b")
+
+
+# array state
+
+def checkerboard_array():
+    """Return the cell state of the checkerboard, indexed [row][column]."""
+    state = [[0] * COLUMNS for _ in range(ROWS)]
+    for row in range(ROWS):
+        for select in range(SELECTS):
+            value = checkerboard(row, select)
+            for bit in range(BITS):
+                state[row][column_of(bit, select)] = (value >> bit) & 1
+    return state
+
+
+def words_of(state):
+    """Return the 64 words held by a cell state."""
+    memory = []
+    for address in range(WORDS):
+        row, select = split_address(address)
+        value = 0
+        for bit in range(BITS):
+            value |= state[row][column_of(bit, select)] << bit
+        memory.append(value)
+    return memory
+
+
+# sequence
+
+@dataclass
+class Cycle:
+    """Pin levels sampled at one rising CLK edge."""
+
+    ce: int = 0
+    we: int = 0
+    mode: int = 1
+    pd: int = 0
+    rstb: int = 1
+    address: int = 0
+    data: int = 0
+    clock: bool = True
+    # seconds before the edge at which a pin takes this cycle's level (default half a period)
+    lead: dict = field(default_factory=dict)
+    label: str = ""
+
+    def level(self, pin):
+        """Return the logic level of one pin in this cycle."""
+        if pin.startswith("addr"):
+            return (self.address >> int(pin[4:])) & 1
+        if pin.startswith("din"):
+            return (self.data >> int(pin[3:])) & 1
+        if pin == "clk":
+            return int(self.clock)
+        return getattr(self, pin)
+
+
+@dataclass
+class Read:
+    """A read whose DOUT is checked before the next edge."""
+
+    edge: int
+    address: int
+    value: int
+    label: str = ""
+
+
+@dataclass
+class Sequence:
+    """The stimulus of one bench and what it must read."""
+
+    name: str
+    period: float
+    cycles: list
+    array: list = None
+    stop: float = None
+    window: tuple = None
+
+    def edge_time(self, edge):
+        """Return the time of rising edge number edge."""
+        return (edge + 0.5) * self.period
+
+    def sample_time(self, edge):
+        """Return the time at which the DOUT of a read at edge is sampled."""
+        return self.edge_time(edge) + self.period - SAMPLE_LEAD
+
+    def stop_time(self):
+        """Return the end of the transient."""
+        if self.stop is not None:
+            return self.stop
+        return len(self.cycles) * self.period
+
+    def reads(self):
+        """Return the reads with their expected words, from the macro's behaviour."""
+        return expected_reads(self)
+
+    def labelled(self):
+        """Return the reads that carry a label, by label."""
+        return {read.label: read for read in self.reads() if read.label}
+
+
+class Builder:
+    """Appends cycles to a sequence."""
+
+    def __init__(self, period, mode):
+        self.period = period
+        self.mode = mode
+        self.cycles = []
+
+    def add(self, **levels):
+        levels.setdefault("mode", self.mode)
+        cycle = Cycle(**levels)
+        self.cycles.append(cycle)
+        return cycle
+
+    def reset(self, low=2):
+        """Hold RSTB low, release it between edges, and wait out its two synchroniser flops."""
+        for _ in range(low):
+            self.add(rstb=0)
+        self.idle(2)
+
+    def reset_during_write(self, row, select, data, delay=1e-9):
+        """Write a word and pull RSTB low this long after the write's edge."""
+        self.write(row, select, data)
+        self.add(rstb=0, lead={"rstb": self.period - delay})
+        self.idle(2)
+
+    def idle(self, count=1, **levels):
+        for _ in range(count):
+            self.add(**levels)
+
+    def write(self, row, select, data, mode=None):
+        self.add(ce=1, we=1, address=word_address(row, select), data=data,
+                 mode=self.mode if mode is None else mode)
+
+    def read(self, row, select, mode=None, label="", lead=None):
+        self.add(ce=1, we=0, address=word_address(row, select),
+                 mode=self.mode if mode is None else mode,
+                 label=label, lead=dict(lead or {}))
+
+    def powerdown(self, count, mode=None):
+        self.idle(count, pd=1, mode=self.mode if mode is None else mode)
+
+
+# macro behaviour
+
+def expected_reads(sequence):
+    """Run the sequence through the macro's specified behaviour.
+
+    Raises ValueError for a sequence that asks for an access where the macro
+    cannot start one, or reads a word whose content is undefined.
+    """
+    memory = words_of(sequence.array) if sequence.array else [None] * WORDS
+    ready = 0
+    last_write = None
+    reads = []
+    for edge, cycle in enumerate(sequence.cycles):
+        if not cycle.clock:
+            if cycle.ce:
+                raise ValueError(f"edge {edge}: access requested with the clock stopped")
+            continue
+
+        # apply reset at once, losing the word of a write in flight
+        if not cycle.rstb:
+            if last_write is not None:
+                memory[last_write] = None
+            ready = 0
+            last_write = None
+            if cycle.ce:
+                raise ValueError(f"edge {edge}: access requested during reset")
+            continue
+        last_write = None
+
+        # count the synchroniser edges after release
+        if ready < 2:
+            ready += 1
+            if cycle.ce:
+                raise ValueError(f"edge {edge}: access requested before the third edge after reset")
+            continue
+
+        # skip edges that register PD
+        if cycle.pd:
+            if cycle.ce:
+                raise ValueError(f"edge {edge}: access requested in power-down")
+            continue
+
+        # perform the access
+        if not cycle.ce:
+            continue
+        if cycle.we:
+            memory[cycle.address] = cycle.data
+            last_write = cycle.address
+        else:
+            value = memory[cycle.address]
+            if value is None:
+                raise ValueError(f"edge {edge}: read of undefined word {cycle.address}")
+            reads.append(Read(edge, cycle.address, value, cycle.label))
+    return reads
+
+
+# bench sequences
+
+def function_sequence(name, period, mode):
+    """Checkerboard, aliasing and transition cases in one mode."""
+    other = 1 - mode
+    build = Builder(period, mode)
+    build.reset()
+
+    # write and read the checkerboard
+    for address in range(WORDS):
+        row, select = split_address(address)
+        build.write(row, select, checkerboard(row, select))
+    for row in range(ROWS):
+        selects = range(SELECTS) if row % 2 == 0 else reversed(range(SELECTS))
+        for select in selects:
+            build.read(row, select)
+
+    # write row numbers down column address 0 and column numbers across row 0
+    for row in range(ROWS):
+        build.write(row, 0, row)
+    for select in range(SELECTS):
+        build.write(0, select, select)
+    for row in range(ROWS):
+        build.read(row, 0)
+    for select in range(1, SELECTS):
+        build.read(0, select)
+
+    # write opposite data back to back, then read after a write
+    build.write(6, 1, 0b0101)
+    build.write(7, 1, 0b1010)
+    build.read(6, 1)
+    build.read(7, 1)
+    build.write(8, 2, 0b1010)
+    build.read(10, 2)
+    build.read(8, 2)
+
+    # change mode at consecutive edges
+    build.read(1, 1)
+    build.read(1, 2, mode=other)
+    build.write(2, 2, 0b1010, mode=other)
+    build.read(3, 3, mode=other)
+    build.read(2, 2)
+
+    # change mode across idle cycles
+    build.idle(mode=other)
+    build.read(4, 2, mode=other)
+    build.idle()
+    build.read(5, 2)
+
+    # enter power-down after a write, leave it with a read
+    for first_row, access_mode in ((9, mode), (11, other)):
+        build.write(first_row, 1, inverse(checkerboard(first_row, 1)), mode=access_mode)
+        build.powerdown(2, mode=access_mode)
+        build.read(first_row, 3, mode=access_mode)
+        build.write(first_row + 1, 1, inverse(checkerboard(first_row + 1, 1)), mode=access_mode)
+    for row in (9, 10, 11, 12):
+        build.read(row, 1)
+
+    # reset during a write, then read the neighbours
+    build.reset_during_write(13, 2, inverse(checkerboard(13, 2)))
+    build.read(13, 1)
+    build.read(13, 0)
+    build.read(13, 3)
+    build.read(12, 2)
+    build.read(14, 2)
+    build.write(14, 3, inverse(checkerboard(14, 3)))
+    build.read(14, 3)
+
+    # hold the last read until its sample
+    build.idle()
+    return Sequence(name, period, build.cycles)
+
+
+def access_fast_sequence():
+    """Steady fast reads of word 63 and first fast reads after an economy access."""
+    build = Builder(FAST_PERIOD, 1)
+    build.reset()
+    build.read(14, 3)
+    build.read(15, 3, label="tacc_steady0")
+    build.write(15, 3, 0b1010)
+    build.read(14, 2)
+    build.read(15, 3, label="tacc_steady1")
+    build.read(14, 2, mode=0)
+    build.read(15, 3, label="tacc_first1")
+    build.write(15, 3, 0b0101)
+    build.read(14, 3, mode=0)
+    build.read(15, 3, label="tacc_first0")
+    build.idle()
+    return Sequence("access_fast", FAST_PERIOD, build.cycles, array=checkerboard_array())
+
+
+def access_economy_sequence():
+    """Economy reads of word 63 after a read of the inverse word."""
+    build = Builder(ECONOMY_PERIOD, 0)
+    build.reset()
+    build.read(14, 3)
+    build.read(15, 3, label="tacc_read0")
+    build.write(15, 3, 0b1010)
+    build.read(14, 2)
+    build.read(15, 3, label="tacc_read1")
+    build.idle()
+    return Sequence("access_economy", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+
+
+def wake_sequence():
+    """Power-down after an economy write, released 2 ns before a read of word 63."""
+    build = Builder(ECONOMY_PERIOD, 0)
+    build.reset()
+    build.read(14, 3)
+    build.write(11, 3, checkerboard(11, 3))
+    build.powerdown(4)
+    build.read(15, 3, label="wake", lead={"pd": 2e-9})
+    build.idle()
+    return Sequence("wake", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+
+
+def power_sequence(pairs=8):
+    """Alternating writes and checked reads in fast mode over whole cycles."""
+    build = Builder(FAST_PERIOD, 1)
+    build.reset()
+
+    # warm up
+    build.read(0, 0)
+    build.read(0, 1)
+    start = len(build.cycles)
+
+    # write the inverse of a word, then read it
+    for pair in range(pairs):
+        row, select = split_address(17 + 5 * pair)
+        build.write(row, select, inverse(checkerboard(row, select)))
+        build.read(row, select)
+    end = len(build.cycles)
+    build.idle()
+
+    sequence = Sequence("power", FAST_PERIOD, build.cycles, array=checkerboard_array())
+    sequence.window = (start * FAST_PERIOD, end * FAST_PERIOD)
+    return sequence
+
+
+def pd_current_sequence(settle=2e-6, average=0.5e-6):
+    """A read, then power-down with the clock stopped after the PD edge."""
+    build = Builder(FAST_PERIOD, 1)
+    build.reset()
+    build.read(0, 0)
+    build.powerdown(1)
+    sequence = Sequence("pd_current", FAST_PERIOD, build.cycles, array=checkerboard_array())
+    sequence.stop = settle
+    sequence.window = (settle - average, settle)
+    return sequence
+
+
+def sense_array():
+    """Checkerboard with column 15 opposite to word 63's bit 3 in every other row."""
+    state = checkerboard_array()
+    stored = state[ROWS - 1][COLUMNS - 1]
+    for row in range(ROWS - 1):
+        state[row][COLUMNS - 1] = 1 - stored
+    return state
+
+
+def sense_sequence():
+    """Word 63 read as a 0 and as a 1, the rest of column 15 opposite each time."""
+    build = Builder(FAST_PERIOD, 1)
+    build.reset()
+    array = sense_array()
+    memory = words_of(array)
+    build.read(15, 3, label="split_first")
+
+    # invert bit 3 in every word of column address 3
+    for row in range(ROWS):
+        address = word_address(row, 3)
+        build.write(row, 3, memory[address] ^ (1 << (BITS - 1)))
+    build.read(15, 3, label="split_second")
+    build.idle()
+    return Sequence("sense_margin", FAST_PERIOD, build.cycles, array=array)
+
+
+SEQUENCES = {
+    "func_fast": lambda: function_sequence("func_fast", FAST_PERIOD, 1),
+    "func_economy": lambda: function_sequence("func_economy", ECONOMY_PERIOD, 0),
+    "access_fast": access_fast_sequence,
+    "access_economy": access_economy_sequence,
+    "wake": wake_sequence,
+    "power": power_sequence,
+    "pd_current": pd_current_sequence,
+    "sense_margin": sense_sequence,
+}
+
+
+def sequence_for(name):
+    """Return the sequence of one bench."""
+    if name not in SEQUENCES:
+        raise KeyError(f"no stimulus for bench {name}")
+    return SEQUENCES[name]()
+
+
+# include file
+
+def seconds(value):
+    """Return a time in SPICE notation, to the picosecond."""
+    return f"{value * 1e9:.4f}n"
+
+
+def level_text(level):
+    return "{vdd}" if level else "0"
+
+
+def pin_points(sequence, pin):
+    """Return the PWL (time, level) points of one input pin."""
+    cycles = sequence.cycles
+    points = [(0.0, cycles[0].level(pin))]
+    for edge in range(1, len(cycles)):
+        old = cycles[edge - 1].level(pin)
+        new = cycles[edge].level(pin)
+        if new == old:
+            continue
+        change = sequence.edge_time(edge) - cycles[edge].lead.get(pin, sequence.period / 2)
+        start = change - EDGE / 2
+        if start <= points[-1][0]:
+            raise ValueError(f"{pin} changes twice within one edge at {change:.3e} s")
+        points.append((start, old))
+        points.append((change + EDGE / 2, new))
+    return points
+
+
+def clock_points(sequence):
+    """Return the PWL points of CLK: rising at each clocked edge, falling half a period later."""
+    points = [(0.0, 0)]
+    for edge, cycle in enumerate(sequence.cycles):
+        if not cycle.clock:
+            continue
+        rise = sequence.edge_time(edge)
+        fall = rise + sequence.period / 2
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (fall - EDGE / 2, 1), (fall + EDGE / 2, 0)]
+    return points
+
+
+def pwl_source(pin, points, per_line=6):
+    """Return the lines of one PWL voltage source."""
+    pairs = [f"{seconds(time)} {level_text(level)}" for time, level in points]
+    lines = [f"vs_{pin} s_{pin} 0 pwl("]
+    for start in range(0, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[start:start + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def initial_condition_lines(state, per_line=4):
+    """Return .ic lines that set both storage nodes of every cell."""
+    entries = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            q, qb = storage_nodes(row, column)
+            high = state[row][column]
+            entries.append(f"v({q})={'{vdda}' if high else '0'}")
+            entries.append(f"v({qb})={'0' if high else '{vdda}'}")
+    return [".ic " + " ".join(entries[start:start + per_line]) for start in range(0, len(entries), per_line)]
+
+
+def include_text(sequence):
+    """Return the include file of one bench."""
+    reads = sequence.reads()
+    stop = sequence.stop_time()
+    lines = [
+        f"* generated by homram.pattern for bench {sequence.name}",
+        f"* {len(sequence.cycles)} cycles of {seconds(sequence.period)}s, {len(reads)} reads checked",
+        f".param stim_period={seconds(sequence.period)} stim_cycles={len(sequence.cycles)} stim_stop={seconds(stop)}",
+    ]
+
+    # pass measurement times to the deck
+    for read in reads:
+        if read.label:
+            lines.append(f".csparam {read.label}_edge={sequence.edge_time(read.edge):.6e}")
+            lines.append(f".csparam {read.label}_sample={sequence.sample_time(read.edge):.6e}")
+            lines.append(f".csparam {read.label}_bit3={(read.value >> (BITS - 1)) & 1}")
+    if sequence.name == "wake":
+        wake = sequence.labelled()["wake"]
+        release = sequence.edge_time(wake.edge) - sequence.cycles[wake.edge].lead["pd"]
+        lines.append(f".csparam wake_release={release:.6e}")
+    if sequence.window:
+        lines.append(f".csparam window_from={sequence.window[0]:.6e} window_to={sequence.window[1]:.6e}")
+
+    # drive the pins
+    for pin in PINS:
+        points = clock_points(sequence) if pin == "clk" else pin_points(sequence, pin)
+        lines += pwl_source(pin, points)
+
+    # set the array state
+    if sequence.array:
+        lines += initial_condition_lines(sequence.array)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m homram.pattern", description=__doc__)
+    parser.add_argument("--out", required=True, help="folder for the BENCH.inc files")
+    parser.add_argument("benches", nargs="*", help="benches to write (default: all)")
+    options = parser.parse_args(argv)
+
+    folder = Path(options.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in options.benches or SEQUENCES:
+        try:
+            sequence = sequence_for(name)
+            text = include_text(sequence)
+        except (KeyError, ValueError) as error:
+            print(f"error: {name}: {error}", file=sys.stderr)
+            return 1
+        path = folder / f"{name}.inc"
+        path.write_text(text)
+        print(f"wrote {path}: {len(sequence.cycles)} cycles, {len(sequence.reads())} reads")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

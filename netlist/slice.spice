@@ -1,0 +1,52 @@
+* homram bit slice
+.include netlist/column.spice
+.include netlist/core.spice
+.include netlist/core_wires.spice
+
+* four columns on one data-line pair
+.subckt slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDD VDDA VSS
+
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL0 SELB0 DL DLB VDD VDDA VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL1 SELB1 DL DLB VDD VDDA VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL2 SELB2 DL DLB VDD VDDA VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL3 SELB3 DL DLB VDD VDDA VSS column
+
+* data-line precharge, write driver and sense amplifier
+xdpre DL DLB PREB VDD precharge
+xwd DL DLB D WDEN VDD VSS wdriver
+xsa DL DLB SAE DOUT VDD VSS senseamp
+
+* data-line wire: four column pitches of 4.6 um and 12 um down to the write
+* driver and sense amplifier, 30 um of met1 at 0.15 fF/um, 4.5 fF a line
+cdl DL VSS 4.5f
+cdlb DLB VSS 4.5f
+
+.ends slice
+
+* bit 3, whose column 3 is the critical column
+.subckt slice_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDD VDDA VSS
+
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL0 SELB0 DL DLB VDD VDDA VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL1 SELB1 DL DLB VDD VDDA VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL2 SELB2 DL DLB VDD VDDA VSS column
+xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PREB SEL3 SELB3 DL DLB D WDEN SAE DOUT VDD VDDA VSS core_wires
+
+* data-line precharge
+xdpre DL DLB PREB VDD precharge
+
+* data-line wire: four column pitches of 4.6 um and 12 um down to the write
+* driver and sense amplifier, 30 um of met1 at 0.15 fF/um, 4.5 fF a line
+cdl DL VSS 4.5f
+cdlb DLB VSS 4.5f
+
+.ends slice_core

@@ -1,0 +1,243 @@
+"""Stimulus sequences and include files"""
+
+import re
+
+import pytest
+
+from homram import pattern
+from homram.pattern import Builder, Sequence, checkerboard, split_address, word_address
+
+
+def changes(sequence, pin):
+    """Return the times at which a pin's PWL finishes a change."""
+    points = pattern.pin_points(sequence, pin)
+    return [time for index, (time, _) in enumerate(points) if index and index % 2 == 0]
+
+
+# Address map and data
+
+def test_storage_nodes():
+    assert pattern.storage_nodes(0, 0) == ("xdut.xbank.xslice0.xcol0.xr0.q", "xdut.xbank.xslice0.xcol0.xr0.qb")
+    assert pattern.storage_nodes(7, 9)[0] == "xdut.xbank.xslice2.xcol1.xr7.q"
+    assert pattern.storage_nodes(15, 14)[1] == "xdut.xbank.xslice3.xcol2.xr15.qb"
+    assert pattern.storage_nodes(4, 15) == ("xdut.xbank.xslice3.xcore.xcore.xr4.q",
+                                            "xdut.xbank.xslice3.xcore.xcore.xr4.qb")
+
+
+def test_every_cell_has_its_own_nodes():
+    nodes = {pattern.storage_nodes(row, column)[0] for row in range(16) for column in range(16)}
+    assert len(nodes) == 256
+
+
+def test_word_map():
+    assert word_address(14, 3) == 59 and word_address(15, 3) == 63 and word_address(11, 3) == 47
+    assert split_address(58) == (14, 2)
+    assert pattern.column_of(3, 3) == 15 and pattern.column_of(1, 2) == 6
+
+
+def test_checkerboard_words():
+    assert checkerboard(0, 0) == 0b0101
+    assert checkerboard(14, 3) == 0b1010
+    assert checkerboard(15, 3) == 0b0101
+    assert checkerboard(14, 2) == 0b0101
+
+
+def test_checkerboard_array_holds_the_words():
+    state = pattern.checkerboard_array()
+    # bit 0 of word 1 (row 0, column address 1) is column 1
+    assert state[0][1] == 0 and state[0][5] == 1
+    memory = pattern.words_of(state)
+    assert memory == [checkerboard(*split_address(address)) for address in range(64)]
+
+
+# Function sequences
+
+@pytest.mark.parametrize("name, period, mode", [("func_fast", 20e-9, 1), ("func_economy", 40e-9, 0)])
+def test_function_sequence_shape(name, period, mode):
+    sequence = pattern.sequence_for(name)
+    assert sequence.period == period
+    assert 180 <= len(sequence.cycles) <= 230
+    assert sequence.cycles[0].mode == mode
+    assert sequence.array is None
+    assert len(sequence.reads()) == 64 + 19 + 22
+
+
+def test_first_access_on_third_edge_after_release():
+    sequence = pattern.sequence_for("func_fast")
+    rstb = [cycle.rstb for cycle in sequence.cycles[:5]]
+    assert rstb == [0, 0, 1, 1, 1]
+    release = changes(sequence, "rstb")[0]
+    assert sequence.edge_time(1) < release < sequence.edge_time(2)
+    first = next(edge for edge, cycle in enumerate(sequence.cycles) if cycle.ce)
+    edges_after = [edge for edge in range(len(sequence.cycles)) if sequence.edge_time(edge) > release]
+    assert first == edges_after[2]
+
+
+def test_checkerboard_reads_toggle_every_bit():
+    reads = pattern.sequence_for("func_fast").reads()[:64]
+    order = [split_address(read.address) for read in reads]
+    assert order[:8] == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 3), (1, 2), (1, 1), (1, 0)]
+    for before, after in zip(reads, reads[1:]):
+        assert before.value ^ after.value == 0b1111
+
+
+def test_aliasing_reads():
+    reads = pattern.sequence_for("func_fast").reads()[64:83]
+    assert [read.value for read in reads] == list(range(16)) + [1, 2, 3]
+    assert [read.address for read in reads] == [4 * row for row in range(16)] + [1, 2, 3]
+
+
+def test_transition_cases_are_present():
+    sequence = pattern.sequence_for("func_fast")
+    cycles = sequence.cycles
+    accesses = [(edge, cycle) for edge, cycle in enumerate(cycles) if cycle.ce]
+
+    # mode changes both ways between consecutive accesses and across idle cycles
+    direct = [(a.mode, b.mode) for (ea, a), (eb, b) in zip(accesses, accesses[1:]) if eb == ea + 1 and a.mode != b.mode]
+    assert (1, 0) in direct and (0, 1) in direct
+    gapped = [(a.mode, b.mode) for (ea, a), (eb, b) in zip(accesses, accesses[1:]) if eb > ea + 1 and a.mode != b.mode]
+    assert gapped
+
+    # power-down right after a write in each mode, left with a read
+    entries = [(cycles[edge - 1], cycles[edge]) for edge in range(1, len(cycles)) if cycles[edge].pd and not cycles[edge - 1].pd]
+    assert sorted(before.mode for before, _ in entries) == [0, 1]
+    assert all(before.ce and before.we for before, _ in entries)
+    exits = [cycles[edge] for edge in range(1, len(cycles)) if cycles[edge - 1].pd and not cycles[edge].pd]
+    assert all(cycle.ce and not cycle.we for cycle in exits)
+
+    # reset pulse one nanosecond after a write's edge
+    pulses = [edge for edge in range(5, len(cycles)) if not cycles[edge].rstb]
+    assert len(pulses) == 1
+    edge = pulses[0]
+    assert cycles[edge - 1].we and cycles[edge - 1].ce
+    fall = changes(sequence, "rstb")[1]
+    assert fall == pytest.approx(sequence.edge_time(edge - 1) + 1e-9 + pattern.EDGE / 2)
+
+
+def test_reset_during_write_leaves_word_undefined():
+    build = Builder(20e-9, 1)
+    build.reset()
+    build.write(3, 1, 0b1111)
+    build.read(3, 1)
+    build.reset_during_write(3, 1, 0b0000)
+    build.read(3, 1)
+    sequence = Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array())
+    with pytest.raises(ValueError, match="undefined"):
+        sequence.reads()
+
+
+def test_access_before_third_edge_is_refused():
+    build = Builder(20e-9, 1)
+    build.add(rstb=0)
+    build.add(rstb=0)
+    build.idle(1)
+    build.read(0, 0)
+    with pytest.raises(ValueError, match="third edge"):
+        Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array()).reads()
+
+
+def test_access_in_power_down_is_refused():
+    build = Builder(20e-9, 1)
+    build.reset()
+    build.add(ce=1, pd=1)
+    with pytest.raises(ValueError, match="power-down"):
+        Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array()).reads()
+
+
+# Short benches
+
+def test_access_fast_reads():
+    sequence = pattern.sequence_for("access_fast")
+    reads = sequence.reads()
+    labelled = sequence.labelled()
+    assert set(labelled) == {"tacc_steady0", "tacc_steady1", "tacc_first1", "tacc_first0"}
+    for label, read in labelled.items():
+        assert read.address == 63
+        before = reads[reads.index(read) - 1]
+        assert (before.value >> 3) & 1 != (read.value >> 3) & 1
+        assert sequence.cycles[read.edge].mode == 1
+        expected_bit = int(label[-1])
+        assert (read.value >> 3) & 1 == expected_bit
+    for label in ("tacc_first1", "tacc_first0"):
+        assert sequence.cycles[labelled[label].edge - 1].mode == 0
+        assert sequence.cycles[labelled[label].edge - 1].ce == 1
+    for label in ("tacc_steady0", "tacc_steady1"):
+        assert sequence.cycles[labelled[label].edge - 1].mode == 1
+
+
+def test_access_economy_reads():
+    sequence = pattern.sequence_for("access_economy")
+    labelled = sequence.labelled()
+    assert sequence.period == 40e-9
+    assert all(cycle.mode == 0 for cycle in sequence.cycles)
+    assert {label: (read.value >> 3) & 1 for label, read in labelled.items()} == {"tacc_read0": 0, "tacc_read1": 1}
+
+
+def test_wake_sequence():
+    sequence = pattern.sequence_for("wake")
+    read = sequence.labelled()["wake"]
+    assert read.address == 63 and (read.value >> 3) & 1 == 0
+    cycles = sequence.cycles
+    assert cycles[read.edge - 1].pd == 1
+    release = changes(sequence, "pd")[-1] - pattern.EDGE / 2
+    assert sequence.edge_time(read.edge) - release == pytest.approx(2e-9)
+    write = cycles[read.edge - 5]
+    assert write.we and write.address == 47 and write.data == 0b0101 and write.mode == 0
+
+
+def test_pd_current_stops_clock_after_pd_edge():
+    sequence = pattern.sequence_for("pd_current")
+    assert sequence.cycles[-1].pd == 1
+    rises = [time for time, level in pattern.clock_points(sequence) if level][::2]
+    assert rises[-1] < sequence.edge_time(len(sequence.cycles) - 1) + 1e-9
+    assert pattern.clock_points(sequence)[-1][1] == 0
+    assert sequence.stop_time() - sequence.window[1] == 0 and sequence.window[0] > 1e-6
+
+
+def test_sense_array_and_reads():
+    sequence = pattern.sequence_for("sense_margin")
+    state = sequence.array
+    assert state[15][15] == 0 and all(state[row][15] == 1 for row in range(15))
+    labelled = sequence.labelled()
+    assert (labelled["split_first"].value >> 3) & 1 == 0
+    assert (labelled["split_second"].value >> 3) & 1 == 1
+
+
+# Include files
+
+def test_include_files(tmp_path):
+    assert pattern.main(["--out", str(tmp_path)]) == 0
+    for name in pattern.SEQUENCES:
+        text = (tmp_path / f"{name}.inc").read_text()
+        lines = text.splitlines()
+        assert lines[0].startswith("* generated by homram.pattern")
+        for pin in pattern.PINS:
+            assert len(re.findall(rf"^vs_{pin} s_{pin} 0 pwl\(", text, flags=re.M)) == 1
+        tokens = " ".join(line[2:] for line in lines if line.startswith("+ ")).replace(")", "").split()
+        assert set(tokens[1::2]) == {"0", "{vdd}"}
+        initial = " ".join(line for line in lines if line.startswith(".ic"))
+        if name.startswith("func"):
+            assert not initial
+        else:
+            assert initial.count("v(xdut.xbank.") == 512
+            assert set(re.findall(r"=(\S+)", initial)) == {"0", "{vdda}"}
+
+
+def test_pwl_times_rise(tmp_path):
+    for name in pattern.SEQUENCES:
+        sequence = pattern.sequence_for(name)
+        for pin in pattern.PINS:
+            points = pattern.clock_points(sequence) if pin == "clk" else pattern.pin_points(sequence, pin)
+            times = [time for time, _ in points]
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), (name, pin)
+
+
+def test_inputs_change_between_edges():
+    sequence = pattern.sequence_for("func_fast")
+    for time in changes(sequence, "addr0") + changes(sequence, "we"):
+        phase = (time - pattern.EDGE / 2) / sequence.period
+        assert phase == pytest.approx(round(phase))
+
+
+def test_unknown_bench_is_refused(tmp_path):
+    assert pattern.main(["--out", str(tmp_path), "nokit"]) != 0

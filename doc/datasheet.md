@@ -1,0 +1,71 @@
+# homram datasheet
+
+homram is a 256-bit single-port 6T SRAM hard macro on SKY130 for the sensor hub of a
+wearable patch. The array has 16 rows and 16 columns of cells, read and written as 64
+words of 4 bits through a 4:1 column mux. Bit b of a word sits in columns 4b to 4b+3,
+so neighbouring cells of a row always belong to different words. Each access is
+launched by the rising edge of CLK and timed inside the cycle by a self-timed
+inverter-chain delay, so the clock's duty cycle does not matter.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Rising edge samples every input and starts the access |
+| CE | input | 1 performs an access in this cycle, 0 leaves the macro idle |
+| WE | input | 1 writes DIN, 0 reads into DOUT |
+| ADDR[5:0] | input | ADDR[5:2] selects the row, ADDR[1:0] the column within each bit |
+| DIN[3:0] | input | Write data |
+| DOUT[3:0] | output | Read data, held from one read until the next |
+| MODE | input | 1 fast, 0 economy |
+| PD | input | 1 parks the macro from this edge on |
+| RSTB | input | 0 resets the sequencer at once and holds every wordline low |
+| VDD | supply | Periphery and logic, 1.62 to 1.98 V |
+| VDDA | supply | Array cells and their n-well, equal to VDD |
+| VSS | ground | |
+
+Word address = 4 x row + column, so ADDR = 0x3F is row 15, column address 3.
+
+## Operation
+
+You start an access by holding CE high at a rising edge of CLK with PD low. The same
+edge loads ADDR, DIN and WE into the input registers, and loads MODE and PD into
+their own registers on every edge. Inputs must be stable around the rising edge (the
+benches change them at the falling edge).
+
+Every access runs the same phases:
+
+1. Precharge during decode. The bitlines and data lines are precharged while the
+   registered address settles through the predecoders. The wordline, column select
+   and write enable stay off.
+2. Open. Precharge is released, and the selected wordline and column select rise.
+   For a write the write drivers pull the chosen data line and bitline low.
+3. Sense. For a read the sense amplifiers fire once the data-line split has grown,
+   and their latches drive DOUT.
+4. Close. The wordline falls, then the column select, sense enable and write enable.
+
+Between accesses the bitlines are held precharged in fast mode (MODE = 1) and
+released in economy mode (MODE = 0). Because every access precharges during its own
+decode, economy mode costs no access time, and a change of mode, a wake from
+power-down or a reset needs no special first cycle.
+
+DOUT holds the last read value through writes, idle cycles and power-down. It is not
+reset.
+
+## Power-down
+
+Hold PD high at a rising edge to park the macro. From that edge on no access starts,
+the wordlines stay low, and precharge, decoders and sense amplifiers are off. The
+array stays powered and keeps its data. You may stop CLK after the edge that
+registers PD. To wake, release PD at least 2 ns before the rising edge that starts
+the next access. That first access is an ordinary one.
+
+## Reset
+
+RSTB must be low while the supplies ramp, because there is no power-on reset. RSTB
+low clears the delay chain and the MODE and PD registers at once and holds every
+wordline low. The address, data and WE registers clear at the next CLK edges, while
+the synchronised reset is active, so a reset never moves the address under an open
+wordline. Release is synchronised by two flip-flops: the third rising CLK edge after
+RSTB goes high is the first that can start an access. A reset during a write leaves
+the addressed word undefined. Every other word keeps its data.
