@@ -5,17 +5,17 @@
 .include build/stim/sense_margin.inc
 
 * Offset instances. 32 sense amplifiers share one differential input and
-* decide at every SAE pulse, 5 ns apart. Three pulses at -240 mV first set
+* decide at every SAE pulse, 5 ns apart. Three pulses at -120 mV first set
 * every instance to 0, so the flip found on the ramp is its threshold for a
 * 1 read after a 0 read, which the output latch's state shifts. The ramp
-* then climbs to +240 mV in 2.4 mV per pulse, with both lines within 255 mV
+* then climbs to +120 mV in 1.2 mV per pulse, with both lines within 125 mV
 * below vdd. Each instance has its own SAE buffer and the macro's DOUT load,
 * and all run from their own supply.
 vsense vsense 0 {vdd}
 vs_sae s_sae 0 pulse(0 {vdd} 20n 0.1n 0.1n 2.4n 5n)
-vs_diff diff 0 pwl(0 -0.24 35n -0.24 1035n 0.24)
-bs_dl s_dl 0 v={vdd} - 0.125 + v(diff) / 2
-bs_dlb s_dlb 0 v={vdd} - 0.125 - v(diff) / 2
+vs_diff diff 0 pwl(0 -0.12 35n -0.12 1035n 0.12)
+bs_dl s_dl 0 v={vdd} - 0.065 + v(diff) / 2
+bs_dlb s_dlb 0 v={vdd} - 0.065 - v(diff) / 2
 
 * place the instances with their buffers and loads
 xsae0 s_sae 0 0 vbench vbench sae0 sky130_fd_sc_hd__buf_2

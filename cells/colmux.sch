@@ -23,8 +23,8 @@ C {lab_pin.sym} -180 -230 0 1 {name=l_MNL_0 lab=BL}
 C {lab_pin.sym} -220 -200 0 0 {name=l_MNL_1 lab=SEL}
 C {lab_pin.sym} -180 -170 0 1 {name=l_MNL_2 lab=DL}
 C {lab_pin.sym} -180 -200 0 1 {name=l_MNL_3 lab=VSS}
-T {passes the write low to BL; 1 um keeps the write path short of the driver} -140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPL
+T {passes the write low to BL, 1 um to keep the bitline and SEL loads small} -140 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPL
 W=1.0
 L=0.15
 nf=1
@@ -38,11 +38,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -230 0 1 {name=l_MPL_0 lab=BL}
-C {lab_pin.sym} 280 -200 0 0 {name=l_MPL_1 lab=SELB}
-C {lab_pin.sym} 320 -170 0 1 {name=l_MPL_2 lab=DL}
-C {lab_pin.sym} 320 -200 0 1 {name=l_MPL_3 lab=VDD}
-T {passes the read split near VDD, where the nfet is weak} 360 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -230 0 1 {name=l_MPL_0 lab=BL}
+C {lab_pin.sym} 780 -200 0 0 {name=l_MPL_1 lab=SELB}
+C {lab_pin.sym} 820 -170 0 1 {name=l_MPL_2 lab=DL}
+C {lab_pin.sym} 820 -200 0 1 {name=l_MPL_3 lab=VDD}
+T {passes the read split near VDD, where the nfet is weak} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MNR
 W=1.0
 L=0.15
@@ -62,7 +62,7 @@ C {lab_pin.sym} -220 0 0 0 {name=l_MNR_1 lab=SEL}
 C {lab_pin.sym} -180 30 0 1 {name=l_MNR_2 lab=DLB}
 C {lab_pin.sym} -180 0 0 1 {name=l_MNR_3 lab=VSS}
 T {as MNL} -140 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPR
 W=1.0
 L=0.15
 nf=1
@@ -76,11 +76,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=l_MPR_0 lab=BLB}
-C {lab_pin.sym} 280 0 0 0 {name=l_MPR_1 lab=SELB}
-C {lab_pin.sym} 320 30 0 1 {name=l_MPR_2 lab=DLB}
-C {lab_pin.sym} 320 0 0 1 {name=l_MPR_3 lab=VDD}
-T {as MPL} 360 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -30 0 1 {name=l_MPR_0 lab=BLB}
+C {lab_pin.sym} 780 0 0 0 {name=l_MPR_1 lab=SELB}
+C {lab_pin.sym} 820 30 0 1 {name=l_MPR_2 lab=DLB}
+C {lab_pin.sym} 820 0 0 1 {name=l_MPR_3 lab=VDD}
+T {as MPL} 860 -10 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -300 0 0 {name=p0 lab=BL}
 C {iopin.sym} -500 -270 0 0 {name=p1 lab=BLB}
 C {iopin.sym} -500 -240 0 0 {name=p2 lab=DL}

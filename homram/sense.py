@@ -45,7 +45,7 @@ def decisions(table, vdd):
     """Return the differential input at each SAE rising and every instance's decision on it.
 
     A decision is read where SAE falls again. Returns (inputs, matrix) with
-    one row per SAE pulse and one column per instance; an output between
+    one row per SAE pulse and one column per instance. An output between
     the rail bands is an error.
     """
     time = table["time"]

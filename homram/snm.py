@@ -39,8 +39,9 @@ def lobe_squares(curve_a, curve_b):
     monotonically, so the largest square has its diagonal at 45 degrees with
     one corner on each curve, and its side is the widest gap between the
     curves along that diagonal divided by sqrt(2). The lobes lie between the
-    first and last of the three crossings; the stretches beyond the stable
-    points are not part of either lobe.
+    first and last of the three crossings, and the stretches beyond the
+    stable points belong to neither. A butterfly that crosses once keeps only
+    one state, and both squares are 0.
     """
     u_a, v_a = along_diagonal(*curve_a)
     u_b, v_b = along_diagonal(*curve_b)
@@ -66,7 +67,7 @@ def lobe_squares(curve_a, curve_b):
     for start, end in ((points[0], points[1]), (points[1], points[2])):
         mask = (grid > start) & (grid < end)
         if not np.any(mask):
-            raise InputError("lobe holds no sample; sweep step too coarse")
+            raise InputError("lobe holds no sample, the sweep step is too coarse")
         sides.append(float(np.max(np.abs(gap[mask]))) / math.sqrt(2.0))
     return sides[0], sides[1]
 

@@ -24,8 +24,10 @@ xr15 BL BLB WL15 VDDA VSS bitcell
 xpre BL BLB PREB VDD precharge
 xmux BL BLB DL DLB SEL SELB VDD VSS colmux
 
-* bitline wire: 16 rows at 2.6 um plus 10 um through the precharge and mux,
-* about 52 um of met2 at 0.15 fF/um with the neighbour lines, 8 fF a line
+* bitline wire
+* Estimate 16 rows at 2.6 um plus 10 um through the precharge and mux, about
+* 52 um of met2 at 0.15 fF/um with the neighbour lines, so 8 fF a line. With
+* the cells, precharge and mux a bitline carries 16.3 fF.
 cbl BL VSS 8f
 cblb BLB VSS 8f
 

@@ -21,10 +21,13 @@ xdpre DL DLB PREB VDD precharge
 xwd DL DLB D WDEN VDD VSS wdriver
 xsa DL DLB SAE DOUT VDD VSS senseamp
 
-* data-line wire: four column pitches of 4.6 um and 12 um down to the write
-* driver and sense amplifier, 30 um of met1 at 0.15 fF/um, 4.5 fF a line
-cdl DL VSS 4.5f
-cdlb DLB VSS 4.5f
+* data-line wire
+* Estimate four column pitches of 4.6 um and 25 um down through the write
+* driver and sense amplifier, about 43 um of met1 and met2 at 0.15 fF/um, so
+* 6.5 fF a line. With the mux legs, precharge, write driver and sense
+* amplifier a data line carries 19.2 fF.
+cdl DL VSS 6.5f
+cdlb DLB VSS 6.5f
 
 .ends slice
 
@@ -44,9 +47,12 @@ xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 * data-line precharge
 xdpre DL DLB PREB VDD precharge
 
-* data-line wire: four column pitches of 4.6 um and 12 um down to the write
-* driver and sense amplifier, 30 um of met1 at 0.15 fF/um, 4.5 fF a line
-cdl DL VSS 4.5f
-cdlb DLB VSS 4.5f
+* data-line wire
+* Estimate four column pitches of 4.6 um and 25 um down through the write
+* driver and sense amplifier, about 43 um of met1 and met2 at 0.15 fF/um, so
+* 6.5 fF a line. With the mux legs, precharge, write driver and sense
+* amplifier a data line carries 19.2 fF.
+cdl DL VSS 6.5f
+cdlb DLB VSS 6.5f
 
 .ends slice_core

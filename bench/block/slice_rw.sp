@@ -6,21 +6,25 @@ slice read and write, row 15 of column 3
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 
-* phase sources: idle with PREB high until 0.5 ns, then accesses at 4, 9 and 14 ns
-* (read, write, read); PREB rises at each access and falls 2.2 ns later
+* phase sources
+* The bench idles with PREB high until 0.5 ns, as in economy mode, and then
+* runs four fast-mode accesses at 4, 9, 14 and 19 ns: read, write, read and
+* read again. PREB rises 0.1 ns before WLEN and falls 0.3 ns after WLEN falls.
 vpre prein 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0
 + 4n 0 4.1n {vdd} 6.2n {vdd} 6.3n 0
 + 9n 0 9.1n {vdd} 11.2n {vdd} 11.3n 0
-+ 14n 0 14.1n {vdd} 16.2n {vdd} 16.3n 0)
++ 14n 0 14.1n {vdd} 16.2n {vdd} 16.3n 0
++ 19n 0 19.1n {vdd} 21.2n {vdd} 21.3n 0)
 vwlen wlenin 0 pwl(0 0 4.1n 0 4.2n {vdd} 5.9n {vdd} 6n 0
 + 9.1n 0 9.2n {vdd} 10.9n {vdd} 11n 0
-+ 14.1n 0 14.2n {vdd} 15.9n {vdd} 16n 0)
++ 14.1n 0 14.2n {vdd} 15.9n {vdd} 16n 0
++ 19.1n 0 19.2n {vdd} 20.9n {vdd} 21n 0)
 vread readin 0 pwl(0 0 3n 0 3.1n {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd})
 vwrite writein 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
 vda dain 0 pwl(0 {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd})
 vdb dbin 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
 
-* precharge enable, loaded by the other two slices (34 fF each) and 15 fF of wire
+* precharge enable with two more slices (34 fF each) and 15 fF of wire
 xbpre0 prein 0 0 vdd vdd pre1 sky130_fd_sc_hd__buf_2
 xbpre1 pre1 0 0 vdd vdd preb sky130_fd_sc_hd__buf_8
 cpreb preb 0 83f
@@ -32,7 +36,10 @@ cwlen wlen 0 30f
 xbread readin 0 0 vdd vdd read sky130_fd_sc_hd__buf_1
 xbwrite writein 0 0 vdd vdd write sky130_fd_sc_hd__buf_1
 
-* sense tap, then sense enable for reads and the wordline end 0.35 ns later
+* sense tap, sense enable and wordline end
+* Standard cells stand in for the delay chain, so that the phases scale with
+* the corner. At ss, SAE follows WLEN by 0.65 ns and the wordline falls 0.3 ns
+* after SAE.
 xtap wlen 0 0 vdd vdd tap sky130_fd_sc_hd__clkdlybuf4s25_1
 xsaeg tap wlen read 0 0 vdd vdd sae1 sky130_fd_sc_hd__and3_1
 xsaeb sae1 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
@@ -44,7 +51,7 @@ xend3 end3 0 0 vdd vdd end4 sky130_fd_sc_hd__buf_1
 xend4 end4 0 0 vdd vdd end5 sky130_fd_sc_hd__buf_1
 xend5 end5 0 0 vdd vdd endb sky130_fd_sc_hd__inv_1
 
-* row 15 driver, loaded by eight more columns (2.8 fF a slice) and 20 fF of wire
+* row 15 driver with eight more columns (2.8 fF a slice) and 20 fF of wire
 xwlg wlen endb vdd 0 0 vdd vdd wlb sky130_fd_sc_hd__nand3_1
 xwld wlb 0 0 vdd vdd wl15 sky130_fd_sc_hd__inv_2
 cwl wl15 0 26f
@@ -56,23 +63,24 @@ xselb sel3 0 0 vdd vdd selb3 sky130_fd_sc_hd__inv_4
 csel sel3 0 13f
 cselb selb3 0 15f
 
-* write enable, with two more slices and 10 fF of wire
+* write enable with two more slices (8.3 fF each) and 10 fF of wire
 xwdeng wlen write 0 0 vdd vdd wden1 sky130_fd_sc_hd__and2_1
 xwdenb wden1 0 0 vdd vdd wden sky130_fd_sc_hd__buf_4
-cwden wden 0 21f
+cwden wden 0 27f
 
 * data inputs
 xbda dain 0 0 vdd vdd da sky130_fd_sc_hd__buf_2
 xbdb dbin 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
 
-* two copies of bit 3: xa holds 1 in column 3 and writes a 0 into row 15,
-* xb holds 0 and writes a 1; the other columns hold a checkerboard
+* two copies of bit 3
+* Copy xa holds 1 in every cell of column 3 and writes a 0 into row 15. Copy xb
+* holds 0 and writes a 1. The other columns hold a checkerboard.
 xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae da douta vdd vdda 0 slice_core
 xb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
 + preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae db doutb vdd vdda 0 slice_core
 
-* output pin loads: one flip-flop D input and 5 fF
+* output pin loads
 xffa 0 douta 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
 xffb 0 doutb 0 0 vdd vdd qb sky130_fd_sc_hd__dfxtp_1
 cdouta douta 0 5f
@@ -121,13 +129,14 @@ cdoutb doutb 0 5f
 .save v(vdd) v(vdda) v(preb) v(wl15) v(sae) v(douta) v(doutb)
 .save v(wlen) v(tap) v(endb) v(sel3) v(selb3) v(wden)
 .save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.xcore.bl) v(xa.xcore.blb)
-.save v(xa.xcore.xcore.xr15.q) v(xb.xcore.xcore.xr15.q)
+.save v(xa.xcore.xcore.xr15.q) v(xa.xcore.xcore.xr15.qb)
+.save v(xb.xcore.xcore.xr15.q) v(xb.xcore.xcore.xr15.qb)
 .save v(xa.xcol0.bl) v(xa.xcol0.blb) v(xa.xcol1.bl) v(xa.xcol1.blb)
 .save v(xa.xcol2.bl) v(xa.xcol2.blb) v(xb.xcol0.bl) v(xb.xcol0.blb)
 .save v(xb.xcol1.bl) v(xb.xcol1.blb) v(xb.xcol2.bl) v(xb.xcol2.blb)
 .save v(xb.xcore.bl) v(xb.xcore.blb)
 
-.tran 5p 18.5n
+.tran 5p 23.5n
 
 .control
 run
@@ -145,7 +154,7 @@ let restore_dl_ns = 1e9 * ((tdl gt tdlb) * tdl + (tdl le tdlb) * tdlb)
 echo "restore_bl_ns = $&restore_bl_ns"
 echo "restore_dl_ns = $&restore_dl_ns"
 
-* split at sense enable, second read: xa reads 0 and xb reads 1 against 15 opposite cells
+* split at sense enable of the third access, against 15 cells of opposite data
 meas tran tsae1 when v(sae)=$&half rise=1
 meas tran tsae3 when v(sae)=$&half rise=2
 meas tran dla find v(xa.dl) at=$&tsae3
@@ -157,7 +166,7 @@ let split1_mv = 1e3 * (dlb - dlbb)
 echo "split0_mv = $&split0_mv"
 echo "split1_mv = $&split1_mv"
 
-* first read, with 15 equal cells
+* split at the first read, against 15 cells of equal data
 meas tran dla1 find v(xa.dl) at=$&tsae1
 meas tran dlba1 find v(xa.dlb) at=$&tsae1
 meas tran dlb1 find v(xb.dl) at=$&tsae1
@@ -167,26 +176,59 @@ let split0_first_mv = 1e3 * (dlbb1 - dlb1)
 echo "split1_first_mv = $&split1_first_mv"
 echo "split0_first_mv = $&split0_first_mv"
 
-* output after the first read, after the write, after the second read
+* output after each access
 meas tran va1 find v(douta) at=8.8n
 meas tran vb1 find v(doutb) at=8.8n
 meas tran va2 find v(douta) at=14n
 meas tran vb2 find v(doutb) at=14n
-meas tran va3 find v(douta) at=18.5n
-meas tran vb3 find v(doutb) at=18.5n
+meas tran va3 find v(douta) at=18.8n
+meas tran vb3 find v(doutb) at=18.8n
+meas tran va4 find v(douta) at=23.5n
+meas tran vb4 find v(doutb) at=23.5n
 let dout_first_a = va1 gt half
 let dout_first_b = vb1 gt half
 let dout_hold_a = va2 gt half
 let dout_hold_b = vb2 gt half
 let dout_read0 = va3 gt half
 let dout_read1 = vb3 gt half
+let dout_again0 = va4 gt half
+let dout_again1 = vb4 gt half
 echo "dout_first_a = $&dout_first_a"
 echo "dout_first_b = $&dout_first_b"
 echo "dout_hold_a = $&dout_hold_a"
 echo "dout_hold_b = $&dout_hold_b"
 echo "dout_read0 = $&dout_read0"
 echo "dout_read1 = $&dout_read1"
-let errors = (dout_first_a ne 1) + (dout_first_b ne 0) + (dout_hold_a ne 1) + (dout_hold_b ne 0) + (dout_read0 ne 0) + (dout_read1 ne 1)
+echo "dout_again0 = $&dout_again0"
+echo "dout_again1 = $&dout_again1"
+let errors = (dout_first_a ne 1) + (dout_first_b ne 0) + (dout_hold_a ne 1) + (dout_hold_b ne 0)
+let errors = errors + (dout_read0 ne 0) + (dout_read1 ne 1) + (dout_again0 ne 0) + (dout_again1 ne 1)
+
+* glitch on a held output
+* The windows run from the first read to the start of the third access, and
+* over the fourth read, which returns the same data as the third.
+meas tran ha1 min v(douta) from=5.8n to=14.3n
+meas tran hb1 max v(doutb) from=5.8n to=14.3n
+meas tran ha2 max v(douta) from=15.8n to=23.5n
+meas tran hb2 min v(doutb) from=15.8n to=23.5n
+let glitch1 = v(vdd)[0] - ha1
+let glitch2 = v(vdd)[0] - hb2
+let glitch = glitch1
+let glitch = (glitch gt glitch2) * glitch + (glitch le glitch2) * glitch2
+let glitch = (glitch gt hb1) * glitch + (glitch le hb1) * hb1
+let glitch = (glitch gt ha2) * glitch + (glitch le ha2) * ha2
+let dout_glitch_mv = 1e3 * glitch
+echo "dout_glitch_mv = $&dout_glitch_mv"
+
+* bitlines at the access after the write
+let deficit = 0
+foreach line xa.xcol0.bl xa.xcol0.blb xa.xcol1.bl xa.xcol1.blb xa.xcol2.bl xa.xcol2.blb xa.xcore.bl xa.xcore.blb xb.xcol0.bl xb.xcol0.blb xb.xcol1.bl xb.xcol1.blb xb.xcol2.bl xb.xcol2.blb xb.xcore.bl xb.xcore.blb
+  meas tran vline find v($line) at=14n
+  let short = v(vdd)[0] - vline
+  let deficit = (deficit gt short) * deficit + (deficit le short) * short
+end
+let bl_deficit_mv = 1e3 * deficit
+echo "bl_deficit_mv = $&bl_deficit_mv"
 
 * cell state after the write
 meas tran qa find v(xa.xcore.xcore.xr15.q) at=13n
@@ -198,7 +240,7 @@ echo "wrote1 = $&wrote1"
 let errors = errors + (wrote0 ne 1) + (wrote1 ne 1)
 echo "errors = $&errors"
 
-* timing, measured only on a run whose every value is right
+* timing, measured only when every value is right
 if errors eq 0
   meas tran tsa0 trig v(sae) val=$&half rise=2 targ v(douta) val=$&half fall=1
   meas tran tsa1 trig v(sae) val=$&half rise=2 targ v(doutb) val=$&half rise=1
@@ -215,8 +257,10 @@ if errors eq 0
   echo "wl_rise_ns = $&wl_rise_ns"
   echo "wl_sae_ns = $&wl_sae_ns"
   echo "sae_wl_fall_ns = $&sae_wl_fall_ns"
-  meas tran tw0 trig v(wl15) val=$&half rise=2 targ v(xa.xcore.xcore.xr15.q) val=$&halfa fall=1
-  meas tran tw1 trig v(wl15) val=$&half rise=2 targ v(xb.xcore.xcore.xr15.q) val=$&halfa rise=1
+  let cella = v(xa.xcore.xcore.xr15.q) - v(xa.xcore.xcore.xr15.qb)
+  let cellb = v(xb.xcore.xcore.xr15.q) - v(xb.xcore.xcore.xr15.qb)
+  meas tran tw0 trig v(wl15) val=$&half rise=2 targ cella val=0 cross=1
+  meas tran tw1 trig v(wl15) val=$&half rise=2 targ cellb val=0 cross=1
   meas tran twp trig v(wl15) val=$&half rise=2 targ v(wl15) val=$&half fall=2
   let write0_ns = 1e9 * tw0
   let write1_ns = 1e9 * tw1

@@ -1,0 +1,85 @@
+# homram
+
+homram is a 256-bit single-port 6T SRAM hard macro on SKY130 for the sensor-hub
+microcontroller of a wearable patch. It holds 64 words of 4 bits in a 16 x 16 cell
+array with a 4:1 column mux, runs a fast mode that keeps the bitlines precharged and
+an economy mode that releases them between accesses, and parks in power-down with its
+data kept. Every access precharges its bitlines during its own address decode, so
+economy mode costs no access time and no sequence of pins can open a wordline on a
+released bitline.
+
+The macro is built from sky130_fd_pr 1.8 V transistors (xschem leaf cells and
+hand-written SPICE levels) and a SystemVerilog sequencer synthesised onto
+sky130_fd_sc_hd, and is simulated whole, on transistors, in ngspice 45.
+
+## Block diagram
+
+```
+             CLK CE WE MODE PD RSTB ADDR[5:0] DIN[3:0]
+                               |
+                 +-------------v--------------+
+                 | sequencer (sky130_fd_sc_hd)|  clock gate, input registers,
+                 |                            |  MODE/PD registers, reset synchroniser
+                 +--+-----------+---------+---+
+               RA[3:0]       CA[1:0]   ACLK WRITE IDLEPRE RST   D[3:0]
+                    |           |         |                      |
+   +----------------v---+  +----v------+  v                      |
+   | predecoders (2:4)  |  |predecoder |  delay_chain            |
+   | 16 wldrivers       |  |4 selects  |  PREB WLEN COLEN        |
+   +----------+---------+  +----+------+  WDEN SAE               |
+          WL[15:0]         SEL/SELB[3:0]    |                    |
+              |                 |           |                    |
+   +----------v-----------------v-----------v--------------------v----+
+   | slice 0 | slice 1 | slice 2 | slice 3 (columns 12-14 + core)      |
+   | 4 columns of 16 bitcells, precharge and mux leg each;              |
+   | data-line precharge, write driver, sense amplifier per slice       |
+   +--------------------------------------------------------------------+
+                               |
+                           DOUT[3:0]
+```
+
+## Results
+
+Figures come from `signoff sim` or `signoff run` on the schematic netlist (no layout
+is drawn yet). The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+The rows still open, with their reasons, are listed in `signoff/pending`, which CI
+prints at the end of every run.
+
+## Setting up and running
+
+The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45, Yosys and
+the `signoff` command, which is the project's sign-off tool. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+Install the Python packages and build the netlists and stimulus:
+
+```
+python3 -m pip install scipy pytest matplotlib && make all
+```
+
+Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
+
+```
+make check
+```
+
+While you work on one bench, run it at one corner, for example
+`signoff sim signoff/homram.toml access_fast --corner tt`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells |
+| netlist/ | SPICE levels above the leaves (column, core, slice, bank, homram) |
+| rtl/ | the sequencer in SystemVerilog |
+| scripts/ | synthesis script, netlist writer, delay chain generator |
+| bench/ | ngspice testbenches (block benches in bench/block/) |
+| homram/ | measurement and pattern code (Python) |
+| tests/ | pytest suite |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | datasheet, design review, design failure notes |
