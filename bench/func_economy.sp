@@ -6,9 +6,10 @@
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3)
 
-* DOUT is judged by level 0.5 ns before the edge after each read, so a
-* 0.5 ns maximum step is enough and keeps this long run short.
-.tran 0.1n {stim_stop} 0 0.5n
+* DOUT is judged by level 0.5 ns before the edge after each read, so the
+* step is left to the truncation-error control with a 2 ns ceiling. A 0.5 ns
+* ceiling cost 1.7 times the CPU time for the same errors and reads.
+.tran 0.1n {stim_stop} 0 2n
 
 .control
 set wr_singlescale

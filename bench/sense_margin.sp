@@ -5,17 +5,20 @@
 .include build/stim/sense_margin.inc
 
 * Offset instances. 32 sense amplifiers share one differential input and
-* decide at every SAE pulse, 5 ns apart. Three pulses at -120 mV first set
-* every instance to 0, so the flip found on the ramp is its threshold for a
-* 1 read after a 0 read, which the output latch's state shifts. The ramp
-* then climbs to +120 mV in 1.2 mV per pulse, with both lines within 125 mV
-* below vdd. Each instance has its own SAE buffer and the macro's DOUT load,
-* and all run from their own supply.
+* decide at every SAE pulse, 5 ns apart. Pulses alternate between a preset
+* at -80 mV, which leaves every instance holding 0, and a measurement on a
+* slow ramp from -80 mV to +80 mV in 2.5 mV steps. The output latch's state
+* can shift a threshold by about a step, so each measurement starts from the
+* same state and finds the threshold for a 1 read after a 0 read. The
+* common mode is 45 mV below vdd. Each instance has its own SAE buffer and
+* the macro's DOUT load, and all run from their own supply.
 vsense vsense 0 {vdd}
 vs_sae s_sae 0 pulse(0 {vdd} 20n 0.1n 0.1n 2.4n 5n)
-vs_diff diff 0 pwl(0 -0.12 35n -0.12 1035n 0.12)
-bs_dl s_dl 0 v={vdd} - 0.065 + v(diff) / 2
-bs_dlb s_dlb 0 v={vdd} - 0.065 - v(diff) / 2
+vs_measure measure 0 pulse(0 1 22.5n 0.1n 0.1n 4.9n 10n)
+vs_ramp ramp 0 pwl(0 -0.08 25n -0.08 665n 0.08)
+bs_diff diff 0 v=v(measure) * v(ramp) - (1 - v(measure)) * 0.08
+bs_dl s_dl 0 v={vdd} - 0.045 + v(diff) / 2
+bs_dlb s_dlb 0 v={vdd} - 0.045 - v(diff) / 2
 
 * place the instances with their buffers and loads
 xsae0 s_sae 0 0 vbench vbench sae0 sky130_fd_sc_hd__buf_2
@@ -148,11 +151,11 @@ xsaload31 clk sa_out31 0 0 vbench vbench sa_q31 sky130_fd_sc_hd__dfxtp_1
 csaload31 sa_out31 0 5f
 
 .save v(xdut.xbank.sae) v(xdut.xbank.xslice3.dl) v(xdut.xbank.xslice3.dlb)
-.save v(s_sae) v(diff) v(sa_out0) v(sa_out1) v(sa_out2) v(sa_out3) v(sa_out4) v(sa_out5) v(sa_out6) v(sa_out7) v(sa_out8) v(sa_out9) v(sa_out10) v(sa_out11) v(sa_out12) v(sa_out13) v(sa_out14) v(sa_out15) v(sa_out16) v(sa_out17) v(sa_out18) v(sa_out19) v(sa_out20) v(sa_out21) v(sa_out22) v(sa_out23) v(sa_out24) v(sa_out25) v(sa_out26) v(sa_out27) v(sa_out28) v(sa_out29) v(sa_out30) v(sa_out31)
+.save v(s_sae) v(measure) v(diff) v(sa_out0) v(sa_out1) v(sa_out2) v(sa_out3) v(sa_out4) v(sa_out5) v(sa_out6) v(sa_out7) v(sa_out8) v(sa_out9) v(sa_out10) v(sa_out11) v(sa_out12) v(sa_out13) v(sa_out14) v(sa_out15) v(sa_out16) v(sa_out17) v(sa_out18) v(sa_out19) v(sa_out20) v(sa_out21) v(sa_out22) v(sa_out23) v(sa_out24) v(sa_out25) v(sa_out26) v(sa_out27) v(sa_out28) v(sa_out29) v(sa_out30) v(sa_out31)
 
-* The bitline split is read at the crossing of SAE, so the step is kept
-* fine. The ramp outlasts the macro's sequence.
-.tran 0.02n 1045n 0 0.1n
+* The split and the ramp change slowly at each SAE crossing, so a 0.2 ns
+* maximum step loses nothing there. The ramp outlasts the macro's sequence.
+.tran 0.02n 675n 0 0.2n
 
 .control
 set wr_singlescale
@@ -160,7 +163,7 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata sense_split.txt v(xdut.xbank.sae) v(xdut.xbank.xslice3.dl) v(xdut.xbank.xslice3.dlb)
-wrdata sense_offset.txt v(s_sae) v(diff) v(sa_out0) v(sa_out1) v(sa_out2) v(sa_out3) v(sa_out4) v(sa_out5) v(sa_out6) v(sa_out7) v(sa_out8) v(sa_out9) v(sa_out10) v(sa_out11) v(sa_out12) v(sa_out13) v(sa_out14) v(sa_out15) v(sa_out16) v(sa_out17) v(sa_out18) v(sa_out19) v(sa_out20) v(sa_out21) v(sa_out22) v(sa_out23) v(sa_out24) v(sa_out25) v(sa_out26) v(sa_out27) v(sa_out28) v(sa_out29) v(sa_out30) v(sa_out31)
+wrdata sense_offset.txt v(s_sae) v(measure) v(diff) v(sa_out0) v(sa_out1) v(sa_out2) v(sa_out3) v(sa_out4) v(sa_out5) v(sa_out6) v(sa_out7) v(sa_out8) v(sa_out9) v(sa_out10) v(sa_out11) v(sa_out12) v(sa_out13) v(sa_out14) v(sa_out15) v(sa_out16) v(sa_out17) v(sa_out18) v(sa_out19) v(sa_out20) v(sa_out21) v(sa_out22) v(sa_out23) v(sa_out24) v(sa_out25) v(sa_out26) v(sa_out27) v(sa_out28) v(sa_out29) v(sa_out30) v(sa_out31)
 .endc
 
 .end

@@ -11,7 +11,7 @@ SPLIT_FILE = "sense_split.txt"
 SPLIT_COLUMNS = ["time", "v(xdut.xbank.sae)", "v(xdut.xbank.xslice3.dl)", "v(xdut.xbank.xslice3.dlb)"]
 OFFSET_FILE = "sense_offset.txt"
 INSTANCES = 32
-OFFSET_COLUMNS = ["time", "v(s_sae)", "v(diff)"] + [f"v(sa_out{index})" for index in range(INSTANCES)]
+OFFSET_COLUMNS = ["time", "v(s_sae)", "v(measure)", "v(diff)"] + [f"v(sa_out{index})" for index in range(INSTANCES)]
 READS = ("split_first", "split_second")
 SIGMAS = 4
 RAIL_FRACTION = 0.2
@@ -41,12 +41,28 @@ def signed_split(table, sequence, label, vdd):
     return split if bit else -split
 
 
-def decisions(table, vdd):
-    """Return the differential input at each SAE rising and every instance's decision on it.
+def decide(table, instance, moments, vdd):
+    """Return one instance's decisions, read at the given moments."""
+    levels = np.interp(moments, table["time"], table[f"v(sa_out{instance})"])
+    found = []
+    for pulse, level in enumerate(levels):
+        if level < RAIL_FRACTION * vdd:
+            found.append(0)
+        elif level > (1 - RAIL_FRACTION) * vdd:
+            found.append(1)
+        else:
+            raise InputError(f"instance {instance} undecided ({level:.3f} V) at pulse {pulse}")
+    return np.array(found, dtype=int)
 
-    A decision is read where SAE falls again. Returns (inputs, matrix) with
-    one row per SAE pulse and one column per instance. An output between
-    the rail bands is an error.
+
+def decisions(table, vdd):
+    """Return the differential input at each measuring SAE pulse and every instance's decision on it.
+
+    Pulses alternate between presets, which must leave every instance at 0,
+    and measurements, marked by v(measure) at the SAE rise. A decision is
+    read where SAE falls again. Returns (inputs, matrix) with one row per
+    measurement and one column per instance. An output between the rail
+    bands is an error.
     """
     time = table["time"]
     edges = crossings(time, table["v(s_sae)"], vdd / 2)
@@ -54,22 +70,22 @@ def decisions(table, vdd):
     for index, (moment, direction) in enumerate(edges):
         if direction > 0 and index + 1 < len(edges):
             pulses.append((moment, edges[index + 1][0]))
-    if len(pulses) < MIN_DECISIONS:
-        raise InputError(f"{len(pulses)} SAE pulses in the record, expected at least {MIN_DECISIONS}")
+    measuring = [interpolate(time, table["v(measure)"], rise) > 0.5 for rise, _ in pulses]
+    measured = [pulse for pulse, flag in zip(pulses, measuring) if flag]
+    presets = [pulse for pulse, flag in zip(pulses, measuring) if not flag]
+    if len(measured) < MIN_DECISIONS:
+        raise InputError(f"{len(measured)} measuring SAE pulses in the record, expected at least {MIN_DECISIONS}")
+    if len(presets) < len(measured):
+        raise InputError(f"{len(presets)} preset pulses for {len(measured)} measurements")
 
-    inputs = np.array([interpolate(time, table["v(diff)"], rise) for rise, _ in pulses])
+    inputs = np.array([interpolate(time, table["v(diff)"], rise) for rise, _ in measured])
     if not np.all(np.diff(inputs) >= 0) or not inputs[-1] > inputs[0]:
         raise InputError("differential input does not ramp upward across the SAE pulses")
-    matrix = np.zeros((len(pulses), INSTANCES), dtype=int)
+    matrix = np.zeros((len(measured), INSTANCES), dtype=int)
     for instance in range(INSTANCES):
-        levels = np.interp([fall for _, fall in pulses], time, table[f"v(sa_out{instance})"])
-        for pulse, level in enumerate(levels):
-            if level < RAIL_FRACTION * vdd:
-                matrix[pulse, instance] = 0
-            elif level > (1 - RAIL_FRACTION) * vdd:
-                matrix[pulse, instance] = 1
-            else:
-                raise InputError(f"instance {instance} undecided ({level:.3f} V) at pulse {pulse}")
+        if np.any(decide(table, instance, [fall for _, fall in presets], vdd)):
+            raise InputError(f"instance {instance} holds 1 after a preset pulse")
+        matrix[:, instance] = decide(table, instance, [fall for _, fall in measured], vdd)
     return inputs, matrix
 
 

@@ -52,8 +52,11 @@ def read_table(path, columns, min_rows=2):
     # check header
     header = [name.lower() for name in lines[0].split()]
     wanted = [name.lower() for name in columns]
-    if header != wanted:
-        raise InputError(f"{path}: header {header} is not {wanted}")
+    if len(header) != len(wanted):
+        raise InputError(f"{path}: header has {len(header)} columns, expected {len(wanted)}")
+    for index, (found, expected) in enumerate(zip(header, wanted)):
+        if found != expected:
+            raise InputError(f"{path}: column {index} is {found!r}, expected {expected!r}")
 
     # parse rows
     rows = []

@@ -30,32 +30,40 @@ def split_record(folder, first=0.15, second=0.2, sae=True):
     write_table(folder / "sense_split.txt", sense.SPLIT_COLUMNS, columns)
 
 
-def offset_record(folder, offsets, flip_twice=None, reverse=None, undecided=None):
-    """Write sense_offset.txt; instance n decides 1 once the input exceeds offsets[n]."""
-    period, first = 10e-9, 20e-9
-    stop = first + PULSES * period
+def offset_record(folder, offsets, flip_twice=None, reverse=None, undecided=None, sticky=None):
+    """Write sense_offset.txt; instance n decides 1 once the input exceeds offsets[n].
+
+    SAE pulses alternate between presets at the ramp's low end and
+    measurements on the ramp, as in the bench.
+    """
+    period, first = 5e-9, 20e-9
+    stop = first + 2 * PULSES * period
     time = np.arange(0.0, stop, 0.1e-9)
     low = -(PULSES - 1) / 2 * STEP
-    diff = np.interp(time, [0, first, first + (PULSES - 1) * period], [low, low, -low])
-    sae_points = [(0.0, 0.0)]
-    for pulse in range(PULSES):
+    measure_points, diff_points, sae_points = [(0.0, 0.0)], [(0.0, low)], [(0.0, 0.0)]
+    levels = [[(0.0, 0.0)] for _ in offsets]
+    for pulse in range(2 * PULSES):
         rise = first + pulse * period
-        sae_points += [(rise - 0.05e-9, 0.0), (rise + 0.05e-9, VDD), (rise + 4.95e-9, VDD), (rise + 5.05e-9, 0.0)]
-    columns = [time, evaluate(sae_points, time), diff]
-    for instance, offset in enumerate(offsets):
-        points = [(0.0, 0.0)]
-        for pulse in range(PULSES):
-            rise = first + pulse * period
-            decision = low + pulse * STEP > offset
-            if instance == reverse:
+        measuring = pulse % 2 == 1
+        value = low + (pulse // 2) * STEP if measuring else low
+        sae_points += [(rise - 0.05e-9, 0.0), (rise + 0.05e-9, VDD), (rise + 2.35e-9, VDD), (rise + 2.45e-9, 0.0)]
+        measure_points += [(rise - 2.45e-9, measure_points[-1][1]), (rise - 2.35e-9, float(measuring))]
+        diff_points += [(rise - 2.45e-9, diff_points[-1][1]), (rise - 2.35e-9, value)]
+        for instance, offset in enumerate(offsets):
+            decision = value > offset
+            if measuring and instance == reverse:
                 decision = not decision
-            if instance == flip_twice and pulse == PULSES - 3:
+            if measuring and instance == flip_twice and pulse // 2 == PULSES - 3:
                 decision = not decision
+            if not measuring and instance == sticky and pulse > 10:
+                decision = True
             level = VDD * decision
-            if instance == undecided and pulse == 10:
+            if instance == undecided and pulse == 21:
                 level = VDD / 2
+            points = levels[instance]
             points += [(rise + 0.95e-9, points[-1][1]), (rise + 1.05e-9, level)]
-        columns.append(evaluate(points, time))
+    columns = [time] + [evaluate(points, time) for points in (sae_points, measure_points, diff_points)]
+    columns += [evaluate(points, time) for points in levels]
     write_table(folder / "sense_offset.txt", sense.OFFSET_COLUMNS, columns)
 
 
@@ -127,6 +135,7 @@ def test_missing_sense_enable_fails(tmp_path, monkeypatch, capsys):
     ({"flip_twice": 5}, "flips 3 times"),
     ({"reverse": 9}, "reads 1 below"),
     ({"undecided": 3}, "undecided"),
+    ({"sticky": 6}, "instance 6 holds 1 after a preset"),
 ])
 def test_bad_decisions_fail(tmp_path, monkeypatch, capsys, fault, message):
     split_record(tmp_path)
