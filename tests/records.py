@@ -7,6 +7,27 @@ from homram.pattern import BITS
 VDD = 1.8
 
 
+def figures_of(text):
+    """Return the name = number lines of a post script's output."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def run_post(main, folder, monkeypatch, capsys, vdd=VDD, vdda=None):
+    """Run a post script's main on a synthetic run folder."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    if vdda is not None:
+        monkeypatch.setenv("SIGNOFF_VDDA", str(vdda))
+    code = main()
+    output = capsys.readouterr()
+    return code, figures_of(output.out), output
+
+
 def write_table(path, columns, data):
     """Write columns of equal length in the layout of ngspice wrdata."""
     lines = [" ".join(f"{name:<14}" for name in columns)]

@@ -4,24 +4,14 @@ import numpy as np
 import pytest
 
 from homram import check, pattern
-from records import VDD, dout_record, evaluate, write_table
+from records import VDD, dout_record, evaluate, run_post, write_table
 
 FAST = pattern.sequence_for("func_fast")
 READS = FAST.reads()
 
 
 def run_main(folder, monkeypatch, capsys, bench="func_fast", vdda=VDD):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDA", str(vdda))
-    code = check.main([bench])
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, output
+    return run_post(lambda: check.main([bench]), folder, monkeypatch, capsys, vdd=VDD, vdda=vdda)
 
 
 def test_clean_record_passes(tmp_path, monkeypatch, capsys):

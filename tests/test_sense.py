@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from homram import pattern, sense
-from records import VDD, evaluate, write_table
+from records import VDD, evaluate, run_post, write_table
 
 SEQUENCE = pattern.sequence_for("sense_margin")
 PULSES = 41
@@ -75,15 +75,7 @@ def midpoint_offsets(center, seed=7):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = sense.main()
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
+    code, figures, output = run_post(sense.main, folder, monkeypatch, capsys, vdd=VDD)
     return code, figures, output.err
 
 

@@ -8,9 +8,8 @@ from scipy.optimize import brentq, minimize_scalar
 
 from homram import snm
 from homram.table import InputError
-from records import write_table
+from records import VDD, run_post, write_table
 
-VDD = 1.8
 FORCED = np.linspace(-0.1 * VDD, 1.1 * VDD, 601)
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -42,15 +41,7 @@ def write_sweeps(folder, curve_q, curve_qb):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = snm.main()
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
+    code, figures, output = run_post(snm.main, folder, monkeypatch, capsys, vdd=VDD)
     return code, figures, output.err
 
 

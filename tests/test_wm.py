@@ -4,9 +4,8 @@ import numpy as np
 import pytest
 
 from homram import wm
-from records import write_table
+from records import VDD, run_post, write_table
 
-VDD = 1.8
 RAMP = 600e-9
 TOP = 1.2 * VDD
 
@@ -40,15 +39,7 @@ def record(path, flip_q=1.25, flip_qb=1.30, falling=False, start_q=VDD):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    code = wm.main()
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
+    code, figures, output = run_post(wm.main, folder, monkeypatch, capsys, vdd=VDD)
     return code, figures, output.err
 
 

@@ -69,3 +69,48 @@ the synchronised reset is active, so a reset never moves the address under an op
 wordline. Release is synchronised by two flip-flops: the third rising CLK edge after
 RSTB goes high is the first that can start an access. A reset during a write leaves
 the addressed word undefined. Every other word keeps its data.
+
+## Timing
+
+Times run from the CLK pin at 50 % to the DOUT pin at 50 %, with DOUT loaded by one
+sky130_fd_sc_hd__dfxtp_1 D input and 5 fF. The inputs reach the pins through
+sky130_fd_sc_hd buffers.
+
+| Corner | Process | VDD = VDDA | Temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 27 C |
+| ss | ss | 1.62 V | 85 C |
+| ff | ff | 1.98 V | -20 C |
+| sf | sf | 1.62 V | -20 C |
+| fs | fs | 1.62 V | 85 C |
+
+CHARACTERISTICS_TABLE
+
+The fast access is the worst of four reads of word 0x3F (row 15, column 15 for bit 3),
+a 0 and a 1, each after a read of the inverse word, in steady fast mode and as the
+first fast read after an economy access. The economy access is the worse of a 0 and a
+1 read in economy mode. The wake time runs from PD falling at the pin, 2 ns before the
+reading edge, to DOUT3, after an economy write that left the bitline and data line of
+column 15 at 0 V.
+
+## Margins
+
+The read static noise margin is the side of the largest square in the smaller lobe
+of the read butterfly (wordline and both bitlines at VDD). The write margin is VDD
+less the wordline voltage at which a cell flips with one bitline at 0 V, the worse of
+the two sides. Both are judged as mean minus 3 sigma over 30 fixed-seed mismatch
+samples at each corner. The sense margin is the data-line split at sense enable, the
+worse of a 0 and a 1 read on row 15 of column 15 with the other 15 cells of that
+column holding the opposite data, less the sense amplifier offset (absolute mean plus
+4 sigma of 32 instances with mismatch, in the same run).
+
+![Read butterfly at tt](img/butterfly.png)
+
+![Write margin wordline sweep at tt](img/write_sweep.png)
+
+## Power
+
+Active power is the average drawn from VDD and VDDA together while the macro
+alternates writes and reads at 50 MHz in fast mode, and is reported only when every
+read of the run returned the right word. Power-down current is taken from a settled
+transient with CLK stopped low after the edge that registers PD.
