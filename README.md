@@ -40,10 +40,30 @@ sky130_fd_sc_hd, and is simulated whole, on transistors, in ngspice 45.
 
 ## Results
 
-Figures come from `signoff sim` or `signoff run` on the schematic netlist (no layout
-is drawn yet). The run that made each figure is named beside it.
+All figures below come from the first whole CI run: `.ci/run` in a fresh clone of
+commit 85b09f2 with an empty HOME, which ran `signoff run signoff/homram.toml` at all
+five corners on the schematic netlists (no layout is drawn yet, and no figure comes
+from the model). That run ended SIGNOFF FAIL only because the sense margin row was not
+yet on the pending list; it is now.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| Function, fast mode, 50 MHz (typical and every corner) | 0 errors | 0 errors in 105 checked reads | all five | met |
+| Function, economy mode, 25 MHz (typical and every corner) | 0 errors | 0 errors in 105 checked reads | all five | met |
+| Fast read access | at most 5 ns | 3.01 ns | ss | met |
+| Fast read access, stretch | at most 3.5 ns | 3.01 ns | ss | met |
+| Economy read access | at most 10 ns | 3.01 ns | ss | met |
+| Sense margin (split less offset) | at least 0 mV | 153.5 mV in the runs that finished | ff | open: 6 of 10 runs killed for memory |
+| Read SNM, mean minus 3 sigma, 30 samples | at least 60 mV | 328 mV | sf | met |
+| Write margin, mean minus 3 sigma, 30 samples | at least 100 mV | 197 mV | fs | met |
+| Wake from power-down | at most 15 ns | 5.01 ns | ss | met |
+| Active power, 50 MHz, fast mode | at most 300 uW | 200.8 uW | tt | met |
+| Power-down current, stretch | at most 50 nA | 28.1 nA | tt | met |
+| Model, logic bench, reset test, flow | | not built | | open |
+
+Run times of each bench in that run are in `doc/run_times.md`. Every run is one
+ngspice thread, and eight ran at a time on eight cores, so a run's time stands for its
+CPU time. The whole signoff run took 54 minutes.
 
 The rows still open, with their reasons, are listed in `signoff/pending`, which CI
 prints at the end of every run.

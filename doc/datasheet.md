@@ -84,7 +84,21 @@ sky130_fd_sc_hd buffers.
 | sf | sf | 1.62 V | -20 C |
 | fs | fs | 1.62 V | 85 C |
 
-CHARACTERISTICS_TABLE
+Figures from the first whole CI run (`signoff run signoff/homram.toml` from `.ci/run`
+on commit 85b09f2), schematic netlists with estimated wire loads.
+
+| Figure | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|
+| Fast read access (ns) | 2.10 | 3.01 | 1.53 | 2.75 | 2.52 | at most 5 |
+| Economy read access (ns) | 2.10 | 3.01 | 1.53 | 2.75 | 2.52 | at most 10 |
+| Wake, PD release to DOUT (ns) | 4.07 | 5.01 | 3.53 | 4.75 | 4.53 | at most 15 |
+| Read SNM, mean minus 3 sigma (mV) | 406 | 383 | 421 | 328 | 402 | at least 60 |
+| Write margin, mean minus 3 sigma (mV) | 466 | 294 | 634 | 552 | 197 | at least 100 |
+| Active power, 50 MHz fast mode (uW) | 200.8 | | | | | at most 300 |
+| Power-down current (nA) | 28.1 | | | | | at most 50 (stretch) |
+| Function errors, fast and economy | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The sense margin is not yet characterised at every corner (see the pending list).
 
 The fast access is the worst of four reads of word 0x3F (row 15, column 15 for bit 3),
 a 0 and a 1, each after a read of the inverse word, in steady fast mode and as the
@@ -105,6 +119,8 @@ column holding the opposite data, less the sense amplifier offset (absolute mean
 4 sigma of 32 instances with mismatch, in the same run).
 
 ![Read butterfly at tt](img/butterfly.png)
+
+Both plots are written by `scripts/plot_datasheet.py` from the first sample at tt of that run.
 
 ![Write margin wordline sweep at tt](img/write_sweep.png)
 
