@@ -61,6 +61,10 @@ yet on the pending list; it is now.
 | Power-down current, stretch | at most 50 nA | 28.1 nA | tt | met |
 | Model, logic bench, reset test, flow | | not built | | open |
 
+The sense margin at tt, missing from that run, was run alone afterwards with
+`signoff sim signoff/homram.toml sense_margin --corner tt --samples 2` on the same
+netlists: 192.7 and 231.8 mV (split 262.6 and 283.1 mV, offset sigma 16.9 and 12.6 mV).
+
 Run times of each bench in that run are in `doc/run_times.md`. Every run is one
 ngspice thread, and eight ran at a time on eight cores, so a run's time stands for its
 CPU time. The whole signoff run took 54 minutes.
