@@ -341,15 +341,20 @@ def function_sequence(name, period, mode):
     return Sequence(name, period, build.cycles)
 
 
+def read_zero_then_one(build, zero_label, one_label):
+    """Read word 63 as a 0, rewrite it as a 1, read it again, each after its inverse."""
+    build.read(14, 3)
+    build.read(15, 3, label=zero_label)
+    build.write(15, 3, 0b1010)
+    build.read(14, 2)
+    build.read(15, 3, label=one_label)
+
+
 def access_fast_sequence():
     """Steady fast reads of word 63 and first fast reads after an economy access."""
     build = Builder(FAST_PERIOD, 1)
     build.reset()
-    build.read(14, 3)
-    build.read(15, 3, label="tacc_steady0")
-    build.write(15, 3, 0b1010)
-    build.read(14, 2)
-    build.read(15, 3, label="tacc_steady1")
+    read_zero_then_one(build, "tacc_steady0", "tacc_steady1")
     build.read(14, 2, mode=0)
     build.read(15, 3, label="tacc_first1")
     build.write(15, 3, 0b0101)
@@ -363,11 +368,7 @@ def access_economy_sequence():
     """Economy reads of word 63 after a read of the inverse word."""
     build = Builder(ECONOMY_PERIOD, 0)
     build.reset()
-    build.read(14, 3)
-    build.read(15, 3, label="tacc_read0")
-    build.write(15, 3, 0b1010)
-    build.read(14, 2)
-    build.read(15, 3, label="tacc_read1")
+    read_zero_then_one(build, "tacc_read0", "tacc_read1")
     build.idle()
     return Sequence("access_economy", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
 
