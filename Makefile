@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+JOBS ?= 1
 
 CELLS := bitcell precharge colmux wdriver senseamp predecoder wldriver delay_chain
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -51,10 +52,10 @@ build/stim/.done: $(wildcard homram/*.py)
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the project's test command: pytest, then signoff on every configuration
+# the project's test command: pytest, then signoff on every configuration, JOBS runs at once
 check: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build
