@@ -10,15 +10,15 @@ if str(ROOT) not in sys.path:
 
 from homram.usage import UsageError, totals  # noqa: E402
 
-RUN_MARK = "run.log.cmd"
+RUN_MARKS = ("run.log.cmd", "command.log.cmd")
 RUN_LIMIT_MIN = 15
 MEMORY_LIMIT_MB = 2.8 * 1024
 TOTAL_LIMIT_MIN = 200
 
 
 def run_folders(bench):
-    """Return the run folders of one bench, at any depth below it."""
-    return sorted(mark.parent for mark in bench.rglob(RUN_MARK))
+    """Return the run folders of one bench (deck or command), at any depth below it."""
+    return sorted({mark.parent for name in RUN_MARKS for mark in bench.rglob(name)})
 
 
 def bench_usage(bench):

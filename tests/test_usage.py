@@ -23,9 +23,9 @@ def fake_process(proc, pid, name, parent, utime=0, stime=0, peak_kb=None):
     (folder / "status").write_text(status)
 
 
-def write_run(folder, lines):
+def write_run(folder, lines, mark="run.log.cmd"):
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / mark).write_text("ngspice -b run.sp\n")
     (folder / usage.RECORD).write_text("".join(line + "\n" for line in lines))
 
 
@@ -99,8 +99,10 @@ def synthetic_spec(root):
     spec = root / "spec"
     write_run(spec / "func_fast" / "tt", ["func_fast cpu_s=420 peak_mb=2250"])
     write_run(spec / "func_fast" / "ss", ["func_fast cpu_s=480 peak_mb=2260"])
-    write_run(spec / "sense_margin" / "tt_sample_1", ["split cpu_s=50 peak_mb=2240", "offset cpu_s=40 peak_mb=700"])
-    write_run(spec / "sense_margin" / "tt_sample_2", ["split cpu_s=52 peak_mb=2241", "offset cpu_s=38 peak_mb=710"])
+    write_run(spec / "sense_margin" / "tt_sample_1", ["split cpu_s=50 peak_mb=2240", "offset cpu_s=40 peak_mb=700"],
+              mark="command.log.cmd")
+    write_run(spec / "sense_margin" / "tt_sample_2", ["split cpu_s=52 peak_mb=2241", "offset cpu_s=38 peak_mb=710"],
+              mark="command.log.cmd")
     (spec / "values.csv").write_text("")
     return spec
 
