@@ -13,6 +13,7 @@ WORDS = ROWS * SELECTS
 
 EDGE = 100e-12
 SAMPLE_LEAD = 0.5e-9
+ACCESS_WINDOW = 6e-9
 FAST_PERIOD = 20e-9
 ECONOMY_PERIOD = 40e-9
 
@@ -195,6 +196,12 @@ class Builder:
         self.add(rstb=0, lead={"rstb": self.period - delay})
         self.idle(2)
 
+    def reset_during_read(self, row, select, delay=1.5e-9):
+        """Read a word and pull RSTB low this long after the read's edge."""
+        self.read(row, select)
+        self.add(rstb=0, lead={"rstb": self.period - delay})
+        self.idle(2)
+
     def idle(self, count=1, **levels):
         for _ in range(count):
             self.add(**levels)
@@ -223,6 +230,7 @@ def expected_reads(sequence):
     memory = words_of(sequence.array) if sequence.array else [None] * WORDS
     ready = 0
     last_write = None
+    last_read = None
     reads = []
     for edge, cycle in enumerate(sequence.cycles):
         if not cycle.clock:
@@ -230,16 +238,21 @@ def expected_reads(sequence):
                 raise ValueError(f"edge {edge}: access requested with the clock stopped")
             continue
 
-        # apply reset at once, losing the word of a write in flight
+        # apply reset at once, losing the word of a write in flight and
+        # abandoning a read whose access window it cuts
         if not cycle.rstb:
             if last_write is not None:
                 memory[last_write] = None
+            if last_read is not None and cut_short(sequence, edge):
+                reads.pop()
             ready = 0
             last_write = None
+            last_read = None
             if cycle.ce:
                 raise ValueError(f"edge {edge}: access requested during reset")
             continue
         last_write = None
+        last_read = None
 
         # count the synchroniser edges after release
         if ready < 2:
@@ -264,8 +277,18 @@ def expected_reads(sequence):
             value = memory[cycle.address]
             if value is None:
                 raise ValueError(f"edge {edge}: read of undefined word {cycle.address}")
-            reads.append(Read(edge, cycle.address, value, cycle.label))
+            last_read = Read(edge, cycle.address, value, cycle.label)
+            reads.append(last_read)
     return reads
+
+
+def cut_short(sequence, edge):
+    """Return True when the RSTB fall that edge samples lands within the access window of the edge before it."""
+    previous = sequence.cycles[edge - 1]
+    if not previous.rstb:
+        return False
+    fall = sequence.edge_time(edge) - sequence.cycles[edge].lead.get("rstb", sequence.period / 2)
+    return fall < sequence.edge_time(edge - 1) + ACCESS_WINDOW
 
 
 # bench sequences
@@ -335,6 +358,13 @@ def function_sequence(name, period, mode):
     build.read(14, 2)
     build.write(14, 3, inverse(checkerboard(14, 3)))
     build.read(14, 3)
+
+    # reset during a read of row 15, then row 15 and a word that neither read left on DOUT
+    build.read(15, 2)
+    build.reset_during_read(15, 3)
+    build.read(3, 0)
+    for select in (3, 2, 1, 0):
+        build.read(15, select)
 
     # hold the last read until its sample
     build.idle()

@@ -59,7 +59,7 @@ def test_function_sequence_shape(name, period, mode):
     assert 180 <= len(sequence.cycles) <= 230
     assert sequence.cycles[0].mode == mode
     assert sequence.array is None
-    assert len(sequence.reads()) == 64 + 19 + 22
+    assert len(sequence.reads()) == 64 + 19 + 22 + 6
 
 
 def test_first_access_on_third_edge_after_release():
@@ -105,13 +105,17 @@ def test_transition_cases_are_present():
     exits = [cycles[edge] for edge in range(1, len(cycles)) if cycles[edge - 1].pd and not cycles[edge].pd]
     assert all(cycle.ce and not cycle.we for cycle in exits)
 
-    # reset pulse one nanosecond after a write's edge
+    # reset pulses one nanosecond after a write's edge and 1.5 ns after a read's edge
     pulses = [edge for edge in range(5, len(cycles)) if not cycles[edge].rstb]
-    assert len(pulses) == 1
-    edge = pulses[0]
-    assert cycles[edge - 1].we and cycles[edge - 1].ce
+    assert len(pulses) == 2
+    write_pulse, read_pulse = pulses
+    assert cycles[write_pulse - 1].we and cycles[write_pulse - 1].ce
     fall = changes(sequence, "rstb")[1]
-    assert fall == pytest.approx(sequence.edge_time(edge - 1) + 1e-9 + pattern.EDGE / 2)
+    assert fall == pytest.approx(sequence.edge_time(write_pulse - 1) + 1e-9 + pattern.EDGE / 2)
+    cut = cycles[read_pulse - 1]
+    assert cut.ce and not cut.we and split_address(cut.address)[0] == 15
+    fall = changes(sequence, "rstb")[3]
+    assert fall == pytest.approx(sequence.edge_time(read_pulse - 1) + 1.5e-9 + pattern.EDGE / 2)
 
 
 def test_reset_during_write_leaves_word_undefined():
@@ -124,6 +128,51 @@ def test_reset_during_write_leaves_word_undefined():
     sequence = Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array())
     with pytest.raises(ValueError, match="undefined"):
         sequence.reads()
+
+
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_read_cut_by_reset_is_not_counted(name):
+    sequence = pattern.sequence_for(name)
+    cycles = sequence.cycles
+    read_pulse = [edge for edge in range(5, len(cycles)) if not cycles[edge].rstb][-1]
+    reads = sequence.reads()
+    edges = [read.edge for read in reads]
+    assert read_pulse - 1 not in edges
+
+    # the read before the cut one and the reads after it are counted, row 15 again among them
+    assert read_pulse - 2 in edges
+    after = [read for read in reads if read.edge > read_pulse]
+    assert [split_address(read.address) for read in after] == [(3, 0), (15, 3), (15, 2), (15, 1), (15, 0)]
+    assert after[0].value not in (reads[edges.index(read_pulse - 2)].value, checkerboard(15, 3))
+
+
+def cut_read_trial(delay):
+    build = Builder(20e-9, 1)
+    build.reset()
+    build.read(2, 0)
+    build.reset_during_read(15, 3, delay=delay)
+    build.read(15, 3)
+    return Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array())
+
+
+def test_reset_inside_the_access_abandons_the_read():
+    reads = cut_read_trial(1.5e-9).reads()
+    assert [read.address for read in reads] == [8, 63]
+
+
+def test_reset_after_the_access_keeps_the_read():
+    reads = cut_read_trial(pattern.ACCESS_WINDOW + 1e-9).reads()
+    assert [read.address for read in reads] == [8, 63, 63]
+
+
+def test_reset_during_read_needs_the_synchroniser_edges():
+    build = Builder(20e-9, 1)
+    build.reset()
+    build.read(15, 3)
+    build.add(rstb=0, lead={"rstb": 18.5e-9})
+    build.read(15, 3)
+    with pytest.raises(ValueError, match="third edge"):
+        Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array()).reads()
 
 
 def test_access_before_third_edge_is_refused():
