@@ -40,6 +40,9 @@ if wrong = 0
 else
   echo "error: DOUT3 at the wrong level after $&wrong of the measured reads"
 end
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage access_economy
 .endc
 
 .end

@@ -50,6 +50,9 @@ if wrong = 0
 else
   echo "error: DOUT3 at the wrong level after $&wrong of the measured reads"
 end
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage access_fast
 .endc
 
 .end

@@ -17,6 +17,9 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata dout.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage func_economy
 .endc
 
 .end

@@ -25,6 +25,9 @@ let ipd_na = -(ivdd + ivdda) * 1e9
 let ipd_earlier_na = -(ivdd_earlier + ivdda_earlier) * 1e9
 echo "ipd_earlier_na = $&ipd_earlier_na"
 echo "ipd_na = $&ipd_na"
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage pd_current
 .endc
 
 .end

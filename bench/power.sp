@@ -17,6 +17,9 @@ option numdgt=7
 run
 wrdata dout.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3)
 wrdata power.txt i(vvdd) i(vvdda)
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage power
 .endc
 
 .end

@@ -36,6 +36,9 @@ alter rforceq 1e13
 alter rforceqb 1
 dc vsweep -0.1 1.1 0.002
 wrdata rsnm_qb.txt v(x1.q) v(x1.qb)
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage rsnm
 .endc
 
 .end

@@ -30,6 +30,9 @@ if right
 else
   echo "error: DOUT3 was $&level_before V at release and $&level_after V after the read"
 end
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage wake
 .endc
 
 .end

@@ -29,6 +29,9 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata wm.txt v(wl) v(bl) v(blb) v(x1.q) v(x1.qb)
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage wm
 .endc
 
 .end
