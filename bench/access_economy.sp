@@ -7,7 +7,10 @@
 .save v(clk) v(dout3)
 .csparam vsupply={vdd}
 
-.tran 0.02n {stim_stop} 0 0.05n
+* The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
+* own around each measured read, so the step stays fine there and may grow to
+* the 2 ns ceiling between the reads.
+.tran 0.02n {stim_stop} 0 2n
 
 .control
 run
@@ -22,13 +25,18 @@ meas tran tacc_read1 trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout3) val=$
 * check DOUT3 before the next edge
 meas tran level_read0 find v(dout3) at=$&tacc_read0_sample
 meas tran level_read1 find v(dout3) at=$&tacc_read1_sample
-compose levels values $&level_read0 $&level_read1
-compose expected values $&tacc_read0_bit3 $&tacc_read1_bit3
-let wrong = length(levels) * mean(abs(levels - expected * vsupply) gt 0.2 * vsupply)
+
+* count the wrong levels one read at a time; a low level can be slightly
+* negative, and compose would read "1.62 -6e-08" as one subtraction
+let wrong = 0
+let wrong = wrong + (abs(level_read0 - tacc_read0_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_read1 - tacc_read1_bit3 * vsupply) gt 0.2 * vsupply)
 
 let tacc_read0_ns = tacc_read0 * 1e9
 let tacc_read1_ns = tacc_read1 * 1e9
-compose times values $&tacc_read0_ns $&tacc_read1_ns
+let times = vector(2)
+let times[0] = tacc_read0_ns
+let times[1] = tacc_read1_ns
 let worst = vecmax(times)
 echo "tacc_read0_ns = $&tacc_read0_ns"
 echo "tacc_read1_ns = $&tacc_read1_ns"

@@ -7,7 +7,10 @@
 .save v(clk) v(dout3)
 .csparam vsupply={vdd}
 
-.tran 0.02n {stim_stop} 0 0.05n
+* The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
+* own around each measured read, so the step stays fine there and may grow to
+* the 2 ns ceiling between the reads.
+.tran 0.02n {stim_stop} 0 2n
 
 .control
 run
@@ -28,15 +31,24 @@ meas tran level_steady0 find v(dout3) at=$&tacc_steady0_sample
 meas tran level_steady1 find v(dout3) at=$&tacc_steady1_sample
 meas tran level_first1 find v(dout3) at=$&tacc_first1_sample
 meas tran level_first0 find v(dout3) at=$&tacc_first0_sample
-compose levels values $&level_steady0 $&level_steady1 $&level_first1 $&level_first0
-compose expected values $&tacc_steady0_bit3 $&tacc_steady1_bit3 $&tacc_first1_bit3 $&tacc_first0_bit3
-let wrong = length(levels) * mean(abs(levels - expected * vsupply) gt 0.2 * vsupply)
+
+* count the wrong levels one read at a time; a low level can be slightly
+* negative, and compose would read "1.62 -6e-08" as one subtraction
+let wrong = 0
+let wrong = wrong + (abs(level_steady0 - tacc_steady0_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_steady1 - tacc_steady1_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_first1 - tacc_first1_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_first0 - tacc_first0_bit3 * vsupply) gt 0.2 * vsupply)
 
 let tacc_steady0_ns = tacc_steady0 * 1e9
 let tacc_steady1_ns = tacc_steady1 * 1e9
 let tacc_first1_ns = tacc_first1 * 1e9
 let tacc_first0_ns = tacc_first0 * 1e9
-compose times values $&tacc_steady0_ns $&tacc_steady1_ns $&tacc_first1_ns $&tacc_first0_ns
+let times = vector(4)
+let times[0] = tacc_steady0_ns
+let times[1] = tacc_steady1_ns
+let times[2] = tacc_first1_ns
+let times[3] = tacc_first0_ns
 let worst = vecmax(times)
 echo "tacc_steady0_ns = $&tacc_steady0_ns"
 echo "tacc_steady1_ns = $&tacc_steady1_ns"

@@ -14,6 +14,8 @@ WORDS = ROWS * SELECTS
 EDGE = 100e-12
 SAMPLE_LEAD = 0.5e-9
 ACCESS_WINDOW = 6e-9
+FINE_LEAD = 0.2e-9
+FINE_SPACING = 0.2e-9
 FAST_PERIOD = 20e-9
 ECONOMY_PERIOD = 40e-9
 
@@ -146,6 +148,8 @@ class Sequence:
     array: list = None
     stop: float = None
     window: tuple = None
+    # (start, end) spans in which the deck forces fine time steps
+    fine: list = None
 
     def edge_time(self, edge):
         """Return the time of rising edge number edge."""
@@ -168,6 +172,10 @@ class Sequence:
     def labelled(self):
         """Return the reads that carry a label, by label."""
         return {read.label: read for read in self.reads() if read.label}
+
+    def access_span(self, edge, lead=FINE_LEAD):
+        """Return the span from just before an edge to the end of its access."""
+        return (self.edge_time(edge) - lead, self.edge_time(edge) + ACCESS_WINDOW)
 
 
 class Builder:
@@ -391,7 +399,9 @@ def access_fast_sequence():
     build.read(14, 3, mode=0)
     build.read(15, 3, label="tacc_first0")
     build.idle()
-    return Sequence("access_fast", FAST_PERIOD, build.cycles, array=checkerboard_array())
+    sequence = Sequence("access_fast", FAST_PERIOD, build.cycles, array=checkerboard_array())
+    sequence.fine = [sequence.access_span(read.edge) for read in sequence.labelled().values()]
+    return sequence
 
 
 def access_economy_sequence():
@@ -400,7 +410,9 @@ def access_economy_sequence():
     build.reset()
     read_zero_then_one(build, "tacc_read0", "tacc_read1")
     build.idle()
-    return Sequence("access_economy", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+    sequence = Sequence("access_economy", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+    sequence.fine = [sequence.access_span(read.edge) for read in sequence.labelled().values()]
+    return sequence
 
 
 def wake_sequence():
@@ -412,7 +424,10 @@ def wake_sequence():
     build.powerdown(4)
     build.read(15, 3, label="wake", lead={"pd": 2e-9})
     build.idle()
-    return Sequence("wake", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+    sequence = Sequence("wake", ECONOMY_PERIOD, build.cycles, array=checkerboard_array())
+    edge = sequence.labelled()["wake"].edge
+    sequence.fine = [sequence.access_span(edge, lead=build.cycles[edge].lead["pd"] + FINE_LEAD)]
+    return sequence
 
 
 def power_sequence(pairs=8):
@@ -435,6 +450,7 @@ def power_sequence(pairs=8):
 
     sequence = Sequence("power", FAST_PERIOD, build.cycles, array=checkerboard_array())
     sequence.window = (start * FAST_PERIOD, end * FAST_PERIOD)
+    sequence.fine = [sequence.access_span(edge) for edge in range(start, end)]
     return sequence
 
 
@@ -450,30 +466,26 @@ def pd_current_sequence(settle=2e-6, average=0.5e-6):
     return sequence
 
 
-def sense_array():
-    """Checkerboard with column 15 opposite to word 63's bit 3 in every other row."""
+def sense_array(bit):
+    """Return the checkerboard with bit 3 of word 63 set to bit and the rest of column 15 opposite."""
     state = checkerboard_array()
-    stored = state[ROWS - 1][COLUMNS - 1]
-    for row in range(ROWS - 1):
-        state[row][COLUMNS - 1] = 1 - stored
+    for row in range(ROWS):
+        state[row][COLUMNS - 1] = bit if row == ROWS - 1 else 1 - bit
     return state
 
 
-def sense_sequence():
-    """Word 63 read as a 0 and as a 1, the rest of column 15 opposite each time."""
+def sense_sequence(bit):
+    """Word 63 read once right after reset, for the split at sense enable."""
     build = Builder(FAST_PERIOD, 1)
-    build.reset()
-    array = sense_array()
-    memory = words_of(array)
-    build.read(15, 3, label="split_first")
+    build.reset(low=1)
+    build.read(15, 3, label="split")
+    sequence = Sequence(f"sense_read{bit}", FAST_PERIOD, build.cycles, array=sense_array(bit))
 
-    # invert bit 3 in every word of column address 3
-    for row in range(ROWS):
-        address = word_address(row, 3)
-        build.write(row, 3, memory[address] ^ (1 << (BITS - 1)))
-    build.read(15, 3, label="split_second")
-    build.idle()
-    return Sequence("sense_margin", FAST_PERIOD, build.cycles, array=array)
+    # stop once the read's access is over
+    edge = len(build.cycles) - 1
+    sequence.stop = sequence.edge_time(edge) + ACCESS_WINDOW
+    sequence.fine = [sequence.access_span(edge)]
+    return sequence
 
 
 SEQUENCES = {
@@ -484,7 +496,8 @@ SEQUENCES = {
     "wake": wake_sequence,
     "power": power_sequence,
     "pd_current": pd_current_sequence,
-    "sense_margin": sense_sequence,
+    "sense_read0": lambda: sense_sequence(0),
+    "sense_read1": lambda: sense_sequence(1),
 }
 
 
@@ -546,6 +559,22 @@ def pwl_source(pin, points, per_line=6):
     return lines
 
 
+def fine_points(spans, spacing=FINE_SPACING):
+    """Return PWL points with a corner every spacing inside each span and none between spans.
+
+    Every corner is a breakpoint, and ngspice takes its next step at a tenth
+    of the distance to the following one, so the spacing sets the step size.
+    """
+    points = [(0.0, 0)]
+    for start, end in sorted(spans):
+        if start <= points[-1][0]:
+            raise ValueError(f"fine span starting at {start:.4e} s overlaps the one before")
+        count = max(1, round((end - start) / spacing))
+        for index in range(count + 1):
+            points.append((start + index * (end - start) / count, index % 2))
+    return points
+
+
 def initial_condition_lines(state, per_line=4):
     """Return .ic lines that set both storage nodes of every cell."""
     entries = []
@@ -585,6 +614,10 @@ def include_text(sequence):
     for pin in PINS:
         points = clock_points(sequence) if pin == "clk" else pin_points(sequence, pin)
         lines += pwl_source(pin, points)
+
+    # force fine steps around the measured accesses on a node of its own
+    if sequence.fine:
+        lines += pwl_source("fine", fine_points(sequence.fine))
 
     # set the array state
     if sequence.array:

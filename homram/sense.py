@@ -1,139 +1,348 @@
-"""Sense margin: bitline split at sense enable less the sense-amplifier offset"""
+"""Sense margin: data-line split at sense enable less the sense-amplifier offset"""
 
+import os
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from homram.pattern import BITS, sequence_for
+from homram.pattern import BITS, include_text, sequence_for
 from homram.table import InputError, crossings, env_float, interpolate, read_table, run_dir
 
-SPLIT_FILE = "sense_split.txt"
-SPLIT_COLUMNS = ["time", "v(xdut.xbank.sae)", "v(xdut.xbank.xslice3.dl)", "v(xdut.xbank.xslice3.dlb)"]
-OFFSET_FILE = "sense_offset.txt"
+SPLIT_READS = {"split_read0": "sense_read0", "split_read1": "sense_read1"}
+SPLIT_NODES = ["v(xdut.xbank.sae)", "v(xdut.xbank.xslice3.dl)", "v(xdut.xbank.xslice3.dlb)"]
+SPLIT_COLUMNS = ["time"] + SPLIT_NODES
+OFFSET_FILE = "offset_steps.txt"
 INSTANCES = 32
-OFFSET_COLUMNS = ["time", "v(s_sae)", "v(measure)", "v(diff)"] + [f"v(sa_out{index})" for index in range(INSTANCES)]
-READS = ("split_first", "split_second")
 SIGMAS = 4
 RAIL_FRACTION = 0.2
-MIN_DECISIONS = 20
+
+# bisection of each instance's offset
+LIMIT = 0.08
+STEPS = 10
+PROBE_TOLERANCE = 1e-6
+COMMON_MODE_DROP = 0.045
+
+# offset deck timing: a preset pulse, then a measuring pulse
+PRESET_RISE = 1e-9
+INPUT_CHANGE = 4.5e-9
+MEASURE_RISE = 6.5e-9
+SAE_WIDTH = 2.4e-9
+PRESET_SAMPLE = 6.3e-9
+DECISION_SAMPLE = 10.5e-9
+GRID = 0.1e-9
+
+SIMULATOR = "ngspice"
 
 
 def signed_split(table, sequence, label, vdd):
     """Return DL - DLB of slice 3 at SAE rising in one read, positive when it favours the stored bit."""
     read = sequence.labelled()[label]
     start = sequence.edge_time(read.edge)
-    end = start + sequence.period
+    end = sequence.stop_time()
     time = table["time"]
     if not (time[0] <= start and end <= time[-1]):
         raise InputError(f"record ends before the read {label} at {start:.4e} s")
 
-    # find the one SAE rise in the read's cycle
+    # find the one SAE rise in the read's access
     rises = [
         moment
         for moment, direction in crossings(time, table["v(xdut.xbank.sae)"], vdd / 2)
         if direction > 0 and start < moment < end
     ]
     if len(rises) != 1:
-        raise InputError(f"SAE rises {len(rises)} times in the cycle of read {label}, expected once")
+        raise InputError(f"SAE rises {len(rises)} times in the access of read {label}, expected once")
 
     split = interpolate(time, table["v(xdut.xbank.xslice3.dl)"] - table["v(xdut.xbank.xslice3.dlb)"], rises[0])
     bit = (read.value >> (BITS - 1)) & 1
     return split if bit else -split
 
 
-def decide(table, instance, moments, vdd):
-    """Return one instance's decisions, read at the given moments."""
-    levels = np.interp(moments, table["time"], table[f"v(sa_out{instance})"])
-    found = []
-    for pulse, level in enumerate(levels):
-        if level < RAIL_FRACTION * vdd:
-            found.append(0)
-        elif level > (1 - RAIL_FRACTION) * vdd:
-            found.append(1)
-        else:
-            raise InputError(f"instance {instance} undecided ({level:.3f} V) at pulse {pulse}")
-    return np.array(found, dtype=int)
+def decide(level, vdd, instance, step, what):
+    """Return 0 or 1 for an output level within 20 % of a rail; anything between is an error."""
+    if level < RAIL_FRACTION * vdd:
+        return 0
+    if level > (1 - RAIL_FRACTION) * vdd:
+        return 1
+    raise InputError(f"instance {instance} undecided ({level:.3f} V) {what} at step {step}")
 
 
-def decisions(table, vdd):
-    """Return the differential input at each measuring SAE pulse and every instance's decision on it.
+def read_steps(path):
+    """Return the (probes, presets, levels) arrays of the offset deck's step record, one row per step."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != "step" or len(words) != 1 + 3 * INSTANCES:
+            raise InputError(f"{path}:{number}: expected 'step' and {3 * INSTANCES} numbers")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise InputError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+        if not all(np.isfinite(values)):
+            raise InputError(f"{path}:{number}: value that is not finite")
+        rows.append(values)
+    if len(rows) != STEPS:
+        raise InputError(f"{path}: {len(rows)} steps, expected {STEPS}")
+    data = np.array(rows)
+    return data[:, :INSTANCES], data[:, INSTANCES:2 * INSTANCES], data[:, 2 * INSTANCES:]
 
-    Pulses alternate between presets, which must leave every instance at 0,
-    and measurements, marked by v(measure) at the SAE rise. A decision is
-    read where SAE falls again. Returns (inputs, matrix) with one row per
-    measurement and one column per instance. An output between the rail
-    bands is an error.
+
+def offsets(probes, presets, levels, vdd):
+    """Return each instance's offset from its bisection.
+
+    Every step presets the instance to 0, then decides on the probe input.
+    The probes must follow the bisection of [-LIMIT, LIMIT] that the
+    decisions imply, and the offset is the middle of the last interval. An
+    instance that decides alike at every step has its offset outside the
+    interval, which is an error.
     """
-    time = table["time"]
-    edges = crossings(time, table["v(s_sae)"], vdd / 2)
-    pulses = []
-    for index, (moment, direction) in enumerate(edges):
-        if direction > 0 and index + 1 < len(edges):
-            pulses.append((moment, edges[index + 1][0]))
-    measuring = [interpolate(time, table["v(measure)"], rise) > 0.5 for rise, _ in pulses]
-    measured = [pulse for pulse, flag in zip(pulses, measuring) if flag]
-    presets = [pulse for pulse, flag in zip(pulses, measuring) if not flag]
-    if len(measured) < MIN_DECISIONS:
-        raise InputError(f"{len(measured)} measuring SAE pulses in the record, expected at least {MIN_DECISIONS}")
-    if len(presets) < len(measured):
-        raise InputError(f"{len(presets)} preset pulses for {len(measured)} measurements")
-
-    inputs = np.array([interpolate(time, table["v(diff)"], rise) for rise, _ in measured])
-    if not np.all(np.diff(inputs) >= 0) or not inputs[-1] > inputs[0]:
-        raise InputError("differential input does not ramp upward across the SAE pulses")
-    matrix = np.zeros((len(measured), INSTANCES), dtype=int)
-    for instance in range(INSTANCES):
-        if np.any(decide(table, instance, [fall for _, fall in presets], vdd)):
-            raise InputError(f"instance {instance} holds 1 after a preset pulse")
-        matrix[:, instance] = decide(table, instance, [fall for _, fall in measured], vdd)
-    return inputs, matrix
-
-
-def offsets(inputs, matrix):
-    """Return each instance's offset: the input midway between its last 0 and first 1."""
     found = []
-    for instance in range(matrix.shape[1]):
-        column = matrix[:, instance]
-        flips = np.flatnonzero(np.diff(column))
-        if len(flips) == 0:
-            raise InputError(f"instance {instance} decides {column[0]} over the whole ramp")
-        if len(flips) > 1:
-            raise InputError(f"instance {instance} flips {len(flips)} times on the ramp")
-        flip = flips[0]
-        if column[flip] != 0:
-            raise InputError(f"instance {instance} reads 1 below its flip and 0 above it")
-        found.append((inputs[flip] + inputs[flip + 1]) / 2)
+    for instance in range(INSTANCES):
+        low, high = -LIMIT, LIMIT
+        decisions = []
+        for step in range(STEPS):
+            probe = probes[step, instance]
+            if abs(probe - (low + high) / 2) > PROBE_TOLERANCE:
+                raise InputError(f"instance {instance} probed at {probe:.6f} V in step {step}, "
+                                 f"expected {(low + high) / 2:.6f} V")
+            if decide(presets[step, instance], vdd, instance, step, "after the preset"):
+                raise InputError(f"instance {instance} holds 1 after the preset in step {step}")
+            decision = decide(levels[step, instance], vdd, instance, step, "on the probe")
+            decisions.append(decision)
+            if decision:
+                high = probe
+            else:
+                low = probe
+        if len(set(decisions)) == 1:
+            raise InputError(f"instance {instance} decides {decisions[0]} at every step, "
+                             f"offset outside +-{1000 * LIMIT:.0f} mV")
+        found.append((low + high) / 2)
     return np.array(found)
 
 
-def main():
-    try:
-        folder = run_dir()
-        vdd = env_float("SIGNOFF_VDD")
-        sequence = sequence_for("sense_margin")
-        print(f"reading sense runs from {folder}")
-
-        # take the worse split of the two reads
-        split_table = read_table(folder / SPLIT_FILE, SPLIT_COLUMNS)
-        splits = {label: signed_split(split_table, sequence, label, vdd) for label in READS}
-
-        # find every instance's offset
-        offset_table = read_table(folder / OFFSET_FILE, OFFSET_COLUMNS)
-        inputs, matrix = decisions(offset_table, vdd)
-        values = offsets(inputs, matrix)
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
+def margin_figures(splits, values):
+    """Return the printed figures, margin last, from the signed splits and the offsets."""
     split = min(splits.values())
     mean = float(np.mean(values))
     sigma = float(np.std(values, ddof=1))
-    for label, value in splits.items():
-        print(f"{label}_mv = {1000 * value:.2f}")
-    print(f"split_mv = {1000 * split:.2f}")
-    print(f"offset_mean_mv = {1000 * mean:.3f}")
-    print(f"offset_sigma_mv = {1000 * sigma:.3f}")
-    print(f"margin_mv = {1000 * (split - (abs(mean) + SIGMAS * sigma)):.2f}")
+    figures = [(f"{label}_mv", 1000 * value, 2) for label, value in splits.items()]
+    figures += [
+        ("split_mv", 1000 * split, 2),
+        ("offset_mean_mv", 1000 * mean, 3),
+        ("offset_sigma_mv", 1000 * sigma, 3),
+        ("margin_mv", 1000 * (split - (abs(mean) + SIGMAS * sigma)), 2),
+    ]
+    return figures
+
+
+def evaluate(folder, vdd):
+    """Return the figures of one run from the split records and the offset step record."""
+    splits = {}
+    for label, bench in SPLIT_READS.items():
+        sequence = sequence_for(bench)
+        table = read_table(Path(folder) / f"{label}.txt", SPLIT_COLUMNS)
+        splits[label] = signed_split(table, sequence, "split", vdd)
+    probes, presets, levels = read_steps(Path(folder) / OFFSET_FILE)
+    return margin_figures(splits, offsets(probes, presets, levels, vdd))
+
+
+# decks
+
+def usage_line(root, label):
+    return f"shell PYTHONPATH={root} python3 -m homram.usage {label}"
+
+
+def split_deck(root, header, netlist, label, bench):
+    """Return the deck of one short macro read."""
+    nodes = " ".join(SPLIT_NODES)
+    return f"""* homram sense split, {bench}
+.include {header}
+.include {netlist}
+.include {root}/netlist/homram.spice
+.include {root}/bench/common/harness.sp
+.include {bench}.inc
+
+.save {nodes}
+
+* The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
+* own over the read, so the step is fine there and may grow to 2 ns before it.
+.tran 0.02n {{stim_stop}} 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {label}.txt {nodes}
+{usage_line(root, label)}
+.endc
+
+.end
+"""
+
+
+def offset_deck(root, header, netlist):
+    """Return the deck that bisects the offset of 32 sense amplifiers, each behind its own data line."""
+    lines = [
+        "* homram sense-amplifier offset",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* One instance on the data lines of a slice: the selected mux leg fed from",
+        "* the bitline inputs, three unselected legs on precharged bitlines, the",
+        "* data-line precharge and write driver switched off, and the wire.",
+        ".subckt offset_slice BL BLB SAE DOUT VDD VSS",
+        "xmux0 BL BLB DL DLB VDD VSS VDD VSS colmux",
+        "xmux1 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+        "xmux2 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+        "xmux3 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+        "xdpre DL DLB VDD VDD precharge",
+        "xwd DL DLB VSS VSS VDD VSS wdriver",
+        "xsa DL DLB SAE DOUT VDD VSS senseamp",
+        "* data-line wire, as estimated in the slice",
+        "cdl DL VSS 6.5f",
+        "cdlb DLB VSS 6.5f",
+        "* DOUT wire and a flip-flop D input",
+        "cdout DOUT VSS 7f",
+        ".ends offset_slice",
+        "",
+        "* supplies, SAE pulses and the switch from preset to probe",
+        "vsense vsense 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        f"vs_sae s_sae 0 pwl(0 0 {PRESET_RISE:.4e} 0 {PRESET_RISE + 1e-10:.4e} {{vdd}} "
+        f"{PRESET_RISE + SAE_WIDTH:.4e} {{vdd}} {PRESET_RISE + SAE_WIDTH + 1e-10:.4e} 0 "
+        f"{MEASURE_RISE:.4e} 0 {MEASURE_RISE + 1e-10:.4e} {{vdd}} "
+        f"{MEASURE_RISE + SAE_WIDTH:.4e} {{vdd}} {MEASURE_RISE + SAE_WIDTH + 1e-10:.4e} 0)",
+        f"vs_measure measure 0 pwl(0 0 {INPUT_CHANGE:.4e} 0 {INPUT_CHANGE + 1e-10:.4e} 1)",
+        "",
+        f"* Bitline inputs sit {1000 * COMMON_MODE_DROP:.0f} mV below vdd on average. The preset drives",
+        f"* -{1000 * LIMIT:.0f} mV, so every instance starts from 0, and each probe source is",
+        "* altered between transients.",
+    ]
+    for index in range(INSTANCES):
+        difference = f"(v(measure) * v(probe{index}) - (1 - v(measure)) * {LIMIT})"
+        lines += [
+            f"vprobe{index} probe{index} 0 dc 0",
+            f"bbl{index} bl{index} 0 v={{vdd}} - {COMMON_MODE_DROP} + {difference} / 2",
+            f"bblb{index} blb{index} 0 v={{vdd}} - {COMMON_MODE_DROP} - {difference} / 2",
+            f"xsae{index} s_sae 0 0 vbench vbench sae{index} sky130_fd_sc_hd__buf_2",
+            f"xslice{index} bl{index} blb{index} sae{index} sa_out{index} vsense 0 offset_slice",
+        ]
+    outputs = " ".join(f"v(sa_out{index})" for index in range(INSTANCES))
+    lines += [
+        "",
+        ".csparam vhalf={vdd / 2}",
+        f".save {outputs}",
+        "",
+        ".control",
+        f"let low = 0 * vector({INSTANCES}) - {LIMIT}",
+        f"let high = 0 * vector({INSTANCES}) + {LIMIT}",
+        f"repeat {STEPS}",
+        "",
+        "* probe the middle of each instance's interval",
+        "let probe = (low + high) / 2",
+    ]
+    lines += [f"alter vprobe{index} dc = probe[{index}]" for index in range(INSTANCES)]
+    preset_index = round(PRESET_SAMPLE / GRID)
+    decision_index = round(DECISION_SAMPLE / GRID)
+    lines += [
+        f"tran {GRID:.4e} {DECISION_SAMPLE:.4e} 0 0.05n",
+        f"linearize {outputs}",
+        "",
+        "* read the preset and the decision on a uniform grid",
+        f"let preset = vector({INSTANCES})",
+        f"let level = vector({INSTANCES})",
+    ]
+    for index in range(INSTANCES):
+        lines += [
+            f"let preset[{index}] = v(sa_out{index})[{preset_index}]",
+            f"let level[{index}] = v(sa_out{index})[{decision_index}]",
+        ]
+    lines += [
+        "echo step $&probe $&preset $&level >> " + OFFSET_FILE,
+        "",
+        "* halve each interval toward the decision",
+        "let decision = level gt vhalf",
+        "let high = decision * probe + (1 - decision) * high",
+        "let low = (1 - decision) * probe + decision * low",
+        "end",
+        usage_line(root, "offset"),
+        ".endc",
+        "",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def spiceinit(root):
+    """Return the simulator settings of the decks, those of signoff's own runs."""
+    return "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        "set ngbehavior=hsa",
+        f"setcs sourcepath = ( $sourcepath '{root}' )",
+        "",
+    ])
+
+
+def simulate(folder, deck_name, text):
+    """Write one deck into the run folder and run it; raise InputError when the simulation fails."""
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = folder / deck_name.replace(".sp", ".log")
+    print(f"simulating {deck_name}", flush=True)
+    with open(log, "w") as output:
+        result = subprocess.run([SIMULATOR, "-b", deck_name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text()
+    failed = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {result.returncode}"
+        raise InputError(f"{deck_name} failed ({reason}); see {log}")
+
+
+def run_decks(folder, root):
+    """Simulate both reads and the offset deck of one corner and sample."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+    (folder / ".spiceinit").write_text(spiceinit(root))
+    (folder / OFFSET_FILE).unlink(missing_ok=True)
+
+    # two short macro reads
+    for label, bench in SPLIT_READS.items():
+        (folder / f"{bench}.inc").write_text(include_text(sequence_for(bench)))
+        simulate(folder, f"{label}.sp", split_deck(root, header, netlist, label, bench))
+
+    # offsets of 32 instances
+    simulate(folder, "offset.sp", offset_deck(root, header, netlist))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    simulating = argv != ["--evaluate"]
+    try:
+        folder = run_dir()
+        vdd = env_float("SIGNOFF_VDD")
+        if simulating:
+            run_decks(folder, Path.cwd().resolve())
+        print(f"reading sense runs from {folder}")
+        figures = evaluate(folder, vdd)
+    except InputError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value, digits in figures:
+        print(f"{name} = {value:.{digits}f}")
     return 0
 
 

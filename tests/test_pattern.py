@@ -243,13 +243,44 @@ def test_pd_current_stops_clock_after_pd_edge():
     assert sequence.stop_time() - sequence.window[1] == 0 and sequence.window[0] > 1e-6
 
 
-def test_sense_array_and_reads():
-    sequence = pattern.sequence_for("sense_margin")
+@pytest.mark.parametrize("bit", [0, 1])
+def test_sense_reads(bit):
+    sequence = pattern.sequence_for(f"sense_read{bit}")
     state = sequence.array
-    assert state[15][15] == 0 and all(state[row][15] == 1 for row in range(15))
-    labelled = sequence.labelled()
-    assert (labelled["split_first"].value >> 3) & 1 == 0
-    assert (labelled["split_second"].value >> 3) & 1 == 1
+    assert state[15][15] == bit and all(state[row][15] == 1 - bit for row in range(15))
+    read = sequence.labelled()["split"]
+    assert read.address == 63 and (read.value >> 3) & 1 == bit
+    assert sequence.stop_time() == pytest.approx(sequence.edge_time(read.edge) + pattern.ACCESS_WINDOW)
+    assert sequence.fine == [sequence.access_span(read.edge)]
+
+
+def test_fine_spans_cover_the_measured_reads():
+    for name in ("access_fast", "access_economy"):
+        sequence = pattern.sequence_for(name)
+        spans = sorted(sequence.fine)
+        assert len(spans) == len(sequence.labelled())
+        for read in sequence.labelled().values():
+            edge = sequence.edge_time(read.edge)
+            assert any(start < edge and edge + 5e-9 < end for start, end in spans)
+    wake = pattern.sequence_for("wake")
+    (start, end), = wake.fine
+    release = wake.edge_time(wake.labelled()["wake"].edge) - 2e-9
+    assert start < release < end
+    power = pattern.sequence_for("power")
+    assert len(power.fine) == 16
+
+
+def test_fine_points_step_inside_spans_only():
+    points = pattern.fine_points([(10e-9, 11e-9), (30e-9, 30.6e-9)], spacing=0.2e-9)
+    times = [time for time, _ in points]
+    assert times[0] == 0.0 and len(times) == 1 + 6 + 4
+    inside = [time for time in times[1:] if time < 20e-9]
+    assert inside[0] == pytest.approx(10e-9) and inside[-1] == pytest.approx(11e-9)
+    assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(0.2e-9)
+    levels = [level for _, level in points[1:]]
+    assert all(a != b for a, b in zip(levels[:6], levels[1:6]))
+    with pytest.raises(ValueError, match="overlaps"):
+        pattern.fine_points([(10e-9, 12e-9), (11e-9, 13e-9)])
 
 
 # Include files
@@ -264,6 +295,8 @@ def test_include_files(tmp_path):
             assert len(re.findall(rf"^vs_{pin} s_{pin} 0 pwl\(", text, flags=re.M)) == 1
         tokens = " ".join(line[2:] for line in lines if line.startswith("+ ")).replace(")", "").split()
         assert set(tokens[1::2]) == {"0", "{vdd}"}
+        sources = len(pattern.PINS) + (1 if pattern.sequence_for(name).fine else 0)
+        assert len(re.findall(r"^vs_\w+ s_\w+ 0 pwl\(", text, flags=re.M)) == sources
         initial = " ".join(line for line in lines if line.startswith(".ic"))
         if name.startswith("func"):
             assert not initial

@@ -1,4 +1,4 @@
-"""Sense margin from the split and the offset ramp"""
+"""Sense margin from the split and the bisected offsets"""
 
 import numpy as np
 import pytest
@@ -6,108 +6,102 @@ import pytest
 from homram import pattern, sense
 from records import VDD, evaluate, run_post, write_table
 
-SEQUENCE = pattern.sequence_for("sense_margin")
-PULSES = 41
-STEP = 1e-3
 
-
-def split_record(folder, first=0.15, second=0.2, sae=True):
-    """Write sense_split.txt; each read shows the given split, positive when correct."""
-    time = np.arange(0.0, SEQUENCE.stop_time(), 0.1e-9)
+def split_record(folder, label, split, sae=True):
+    """Write one read's split record; the read shows the given split, positive when correct."""
+    bench = sense.SPLIT_READS[label]
+    sequence = pattern.sequence_for(bench)
+    read = sequence.labelled()["split"]
+    time = np.arange(0.0, sequence.stop_time() + 0.05e-9, 0.1e-9)
+    start = sequence.edge_time(read.edge)
+    bit = (read.value >> 3) & 1
+    difference = split if bit else -split
+    dl = VDD - max(0.0, -difference)
+    dlb = VDD - max(0.0, difference)
     sae_points, dl_points, dlb_points = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
-    for label, split in (("split_first", first), ("split_second", second)):
-        read = SEQUENCE.labelled()[label]
-        start = SEQUENCE.edge_time(read.edge)
-        bit = (read.value >> 3) & 1
-        difference = split if bit else -split
-        dl = VDD - max(0.0, -difference)
-        dlb = VDD - max(0.0, difference)
-        dl_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dl), (start + 5e-9, dl), (start + 6e-9, VDD)]
-        dlb_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dlb), (start + 5e-9, dlb), (start + 6e-9, VDD)]
-        if sae:
-            sae_points += [(start + 2.95e-9, 0.0), (start + 3.05e-9, VDD), (start + 4e-9, VDD), (start + 4.1e-9, 0.0)]
+    dl_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dl), (start + 5e-9, dl), (start + 6e-9, VDD)]
+    dlb_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dlb), (start + 5e-9, dlb), (start + 6e-9, VDD)]
+    if sae:
+        sae_points += [(start + 2.95e-9, 0.0), (start + 3.05e-9, VDD), (start + 4e-9, VDD), (start + 4.1e-9, 0.0)]
     columns = [time] + [evaluate(points, time) for points in (sae_points, dl_points, dlb_points)]
-    write_table(folder / "sense_split.txt", sense.SPLIT_COLUMNS, columns)
+    write_table(folder / f"{label}.txt", sense.SPLIT_COLUMNS, columns)
 
 
-def offset_record(folder, offsets, flip_twice=None, reverse=None, undecided=None, sticky=None):
-    """Write sense_offset.txt; instance n decides 1 once the input exceeds offsets[n].
-
-    SAE pulses alternate between presets at the ramp's low end and
-    measurements on the ramp, as in the bench.
-    """
-    period, first = 5e-9, 20e-9
-    stop = first + 2 * PULSES * period
-    time = np.arange(0.0, stop, 0.1e-9)
-    low = -(PULSES - 1) / 2 * STEP
-    measure_points, diff_points, sae_points = [(0.0, 0.0)], [(0.0, low)], [(0.0, 0.0)]
-    levels = [[(0.0, 0.0)] for _ in offsets]
-    for pulse in range(2 * PULSES):
-        rise = first + pulse * period
-        measuring = pulse % 2 == 1
-        value = low + (pulse // 2) * STEP if measuring else low
-        sae_points += [(rise - 0.05e-9, 0.0), (rise + 0.05e-9, VDD), (rise + 2.35e-9, VDD), (rise + 2.45e-9, 0.0)]
-        measure_points += [(rise - 2.45e-9, measure_points[-1][1]), (rise - 2.35e-9, float(measuring))]
-        diff_points += [(rise - 2.45e-9, diff_points[-1][1]), (rise - 2.35e-9, value)]
-        for instance, offset in enumerate(offsets):
-            decision = value > offset
-            if measuring and instance == reverse:
-                decision = not decision
-            if measuring and instance == flip_twice and pulse // 2 == PULSES - 3:
-                decision = not decision
-            if not measuring and instance == sticky and pulse > 10:
-                decision = True
-            level = VDD * decision
-            if instance == undecided and pulse == 21:
-                level = VDD / 2
-            points = levels[instance]
-            points += [(rise + 0.95e-9, points[-1][1]), (rise + 1.05e-9, level)]
-    columns = [time] + [evaluate(points, time) for points in (sae_points, measure_points, diff_points)]
-    columns += [evaluate(points, time) for points in levels]
-    write_table(folder / "sense_offset.txt", sense.OFFSET_COLUMNS, columns)
+def splits_record(folder, read0=0.15, read1=0.2, sae=True):
+    split_record(folder, "split_read0", read0, sae)
+    split_record(folder, "split_read1", read1, sae)
 
 
-def midpoint_offsets(center, seed=7):
-    """Offsets on the midpoints between decisions, so the measured value is exact."""
+def steps_record(folder, offsets, undecided=None, sticky=None, skewed=None, steps=sense.STEPS):
+    """Write the step record of a bisection; instance n decides 1 once the input exceeds offsets[n]."""
+    low = np.full(len(offsets), -sense.LIMIT)
+    high = np.full(len(offsets), sense.LIMIT)
+    lines = []
+    for step in range(steps):
+        probe = (low + high) / 2
+        shown = probe.copy()
+        if skewed is not None and step == 4:
+            shown[skewed] += 1e-3
+        preset = np.zeros(len(offsets))
+        if sticky is not None and step > 2:
+            preset[sticky] = VDD
+        decision = probe > offsets
+        level = VDD * decision
+        if undecided is not None and step == 3:
+            level[undecided] = VDD / 2
+        lines.append("step " + " ".join(f"{value:.9g}" for value in np.concatenate([shown, preset, level])))
+        high = np.where(decision, probe, high)
+        low = np.where(decision, low, probe)
+    (folder / sense.OFFSET_FILE).write_text("\n".join(lines) + "\n")
+    return (low + high) / 2
+
+
+def spread_offsets(center, seed=7):
     random = np.random.default_rng(seed)
-    steps = random.integers(-6, 6, size=sense.INSTANCES)
-    return (steps + 0.5) * STEP + center
+    return center + random.normal(0.0, 0.008, size=sense.INSTANCES)
 
 
 def run_main(folder, monkeypatch, capsys):
-    code, figures, output = run_post(sense.main, folder, monkeypatch, capsys, vdd=VDD)
+    code, figures, output = run_post(lambda: sense.main(["--evaluate"]), folder, monkeypatch, capsys, vdd=VDD)
     return code, figures, output.err
 
 
-@pytest.mark.parametrize("first, second", [(0.15, 0.2), (0.2, 0.15)])
-def test_margin_from_worse_split(tmp_path, monkeypatch, capsys, first, second):
-    offsets = midpoint_offsets(0.002)
-    split_record(tmp_path, first, second)
-    offset_record(tmp_path, offsets)
+@pytest.mark.parametrize("read0, read1", [(0.15, 0.2), (0.2, 0.15)])
+def test_margin_from_worse_split(tmp_path, monkeypatch, capsys, read0, read1):
+    splits_record(tmp_path, read0, read1)
+    found = steps_record(tmp_path, spread_offsets(0.002))
     code, figures, _ = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0
-    mean, sigma = offsets.mean(), offsets.std(ddof=1)
-    assert figures["split_first_mv"] == pytest.approx(1000 * first, abs=0.01)
-    assert figures["split_second_mv"] == pytest.approx(1000 * second, abs=0.01)
+    mean, sigma = found.mean(), found.std(ddof=1)
+    assert figures["split_read0_mv"] == pytest.approx(1000 * read0, abs=0.01)
+    assert figures["split_read1_mv"] == pytest.approx(1000 * read1, abs=0.01)
     assert figures["split_mv"] == pytest.approx(150, abs=0.01)
     assert figures["offset_mean_mv"] == pytest.approx(1000 * mean, abs=0.002)
     assert figures["offset_sigma_mv"] == pytest.approx(1000 * sigma, abs=0.002)
-    assert figures["margin_mv"] == pytest.approx(1000 * (0.15 - mean - 4 * sigma), abs=0.02)
+    assert figures["margin_mv"] == pytest.approx(1000 * (0.15 - abs(mean) - 4 * sigma), abs=0.02)
+
+
+def test_bisection_finds_each_offset(tmp_path, monkeypatch, capsys):
+    offsets = spread_offsets(0.0)
+    steps_record(tmp_path, offsets)
+    probes, presets, levels = sense.read_steps(tmp_path / sense.OFFSET_FILE)
+    found = sense.offsets(probes, presets, levels, VDD)
+    resolution = 2 * sense.LIMIT / 2**sense.STEPS
+    assert np.all(np.abs(found - offsets) <= resolution / 2 + 1e-12)
 
 
 def test_negative_mean_offset_counts_by_size(tmp_path, monkeypatch, capsys):
-    offsets = midpoint_offsets(-0.004)
-    split_record(tmp_path)
-    offset_record(tmp_path, offsets)
+    splits_record(tmp_path)
+    found = steps_record(tmp_path, spread_offsets(-0.004))
     code, figures, _ = run_main(tmp_path, monkeypatch, capsys)
-    mean, sigma = offsets.mean(), offsets.std(ddof=1)
+    mean, sigma = found.mean(), found.std(ddof=1)
     assert mean < -0.002
     assert figures["margin_mv"] == pytest.approx(1000 * (0.15 + mean - 4 * sigma), abs=0.02)
 
 
 def test_split_against_stored_data_is_negative(tmp_path, monkeypatch, capsys):
-    split_record(tmp_path, first=-0.1, second=0.2)
-    offset_record(tmp_path, midpoint_offsets(0.0))
+    splits_record(tmp_path, read0=-0.1, read1=0.2)
+    steps_record(tmp_path, spread_offsets(0.0))
     code, figures, _ = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["split_mv"] == pytest.approx(-100, abs=0.01)
@@ -115,8 +109,8 @@ def test_split_against_stored_data_is_negative(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_sense_enable_fails(tmp_path, monkeypatch, capsys):
-    split_record(tmp_path, sae=False)
-    offset_record(tmp_path, midpoint_offsets(0.0))
+    splits_record(tmp_path, sae=False)
+    steps_record(tmp_path, spread_offsets(0.0))
     code, figures, error = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
     assert "margin_mv" not in figures
@@ -124,42 +118,62 @@ def test_missing_sense_enable_fails(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("fault, message", [
-    ({"flip_twice": 5}, "flips 3 times"),
-    ({"reverse": 9}, "reads 1 below"),
-    ({"undecided": 3}, "undecided"),
-    ({"sticky": 6}, "instance 6 holds 1 after a preset"),
+    ({"undecided": 3}, "instance 3 undecided"),
+    ({"sticky": 6}, "instance 6 holds 1 after the preset"),
+    ({"skewed": 9}, "instance 9 probed at"),
+    ({"steps": sense.STEPS - 1}, f"{sense.STEPS - 1} steps, expected {sense.STEPS}"),
 ])
 def test_bad_decisions_fail(tmp_path, monkeypatch, capsys, fault, message):
-    split_record(tmp_path)
-    offset_record(tmp_path, midpoint_offsets(0.0), **fault)
+    splits_record(tmp_path)
+    steps_record(tmp_path, spread_offsets(0.0), **fault)
     code, figures, error = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
     assert "margin_mv" not in figures
     assert message in error
 
 
-def test_instance_that_never_flips_fails(tmp_path, monkeypatch, capsys):
-    offsets = midpoint_offsets(0.0)
-    offsets[4] = 0.05
-    split_record(tmp_path)
-    offset_record(tmp_path, offsets)
+def test_instance_outside_the_interval_fails(tmp_path, monkeypatch, capsys):
+    offsets = spread_offsets(0.0)
+    offsets[4] = 0.09
+    splits_record(tmp_path)
+    steps_record(tmp_path, offsets)
     code, figures, error = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
-    assert "instance 4 decides 0 over the whole ramp" in error
+    assert "instance 4 decides 0 at every step" in error
 
 
-def test_missing_offset_record_fails(tmp_path, monkeypatch, capsys):
-    split_record(tmp_path)
+def test_negative_numbers_stay_apart(tmp_path):
+    line = "step " + " ".join(["-0.04"] * sense.INSTANCES + ["-6.08e-08"] * sense.INSTANCES + ["1.62"] * sense.INSTANCES)
+    (tmp_path / sense.OFFSET_FILE).write_text((line + "\n") * sense.STEPS)
+    probes, presets, levels = sense.read_steps(tmp_path / sense.OFFSET_FILE)
+    assert probes[0, 0] == -0.04 and presets[0, 31] == -6.08e-08 and levels[9, 0] == 1.62
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 steps"),
+    ("step 1 2 3\n", "expected 'step'"),
+    ("step " + " ".join(["x"] * 3 * sense.INSTANCES) + "\n", "unparsed"),
+    ("step " + " ".join(["nan"] * 3 * sense.INSTANCES) + "\n", "not finite"),
+])
+def test_malformed_step_record_fails(tmp_path, text, message):
+    (tmp_path / sense.OFFSET_FILE).write_text(text)
+    with pytest.raises(sense.InputError, match=message):
+        sense.read_steps(tmp_path / sense.OFFSET_FILE)
+
+
+def test_missing_record_fails(tmp_path, monkeypatch, capsys):
+    steps_record(tmp_path, spread_offsets(0.0))
     code, figures, error = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
-    assert "missing" in error
+    assert "split_read0.txt is missing" in error
 
 
-def test_short_split_record_fails(tmp_path, monkeypatch, capsys):
-    split_record(tmp_path)
-    offset_record(tmp_path, midpoint_offsets(0.0))
-    lines = (tmp_path / "sense_split.txt").read_text().splitlines()
-    (tmp_path / "sense_split.txt").write_text("\n".join(lines[:1000]) + "\n")
-    code, figures, error = run_main(tmp_path, monkeypatch, capsys)
-    assert code != 0
-    assert "record ends before" in error
+def test_offset_deck_feeds_each_instance_through_a_data_line():
+    deck = sense.offset_deck("/root", "/header.spice", "/cells.spice")
+    assert deck.splitlines()[0].startswith("* ")
+    assert ".include /header.spice" in deck and ".include /cells.spice" in deck
+    assert len([line for line in deck.splitlines() if line.startswith("xslice")]) == sense.INSTANCES
+    assert deck.count("alter vprobe") == sense.INSTANCES
+    assert "xsa DL DLB SAE DOUT VDD VSS senseamp" in deck
+    assert "xmux0 BL BLB DL DLB VDD VSS VDD VSS colmux" in deck
+    assert f"repeat {sense.STEPS}" in deck
