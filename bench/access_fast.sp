@@ -10,7 +10,10 @@
 * The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
 * own around each measured read, so the step stays fine there and may grow to
 * the 2 ns ceiling between the reads.
-.tran 0.02n {stim_stop} 0 2n
+* Start from the array's .ic state with uic. An operating point that holds
+* the 512 storage nodes cost 35 s of CPU, and 120 s with mismatch, while the
+* reset cycles at the start settle every other node anyway.
+.tran 0.02n {stim_stop} 0 2n uic
 
 .control
 run

@@ -9,7 +9,11 @@
 * A settled transient: reset, one read, PD registered and CLK stopped low,
 * then the macro is left to settle and the current is averaged over the
 * last stretch. Nothing switches after the PD edge, so the step can grow.
-.tran 0.1n {stim_stop} 0 5n
+*
+* Start from the array's .ic state with uic. An operating point that holds
+* the 512 storage nodes cost 35 s of CPU, and 120 s with mismatch, while the
+* reset cycles at the start settle every other node anyway.
+.tran 0.1n {stim_stop} 0 5n uic
 
 .control
 run

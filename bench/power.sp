@@ -6,9 +6,14 @@
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) i(vvdd) i(vvdda)
 
-* The supply currents are integrated by the post script, so the step stays
-* fine enough to follow each access's current pulse.
-.tran 0.02n {stim_stop} 0 0.05n
+* The supply currents are integrated by the post script. The stimulus puts a
+* PWL source with a corner every 0.2 ns on a node of its own over each access,
+* so the step follows every current pulse and may grow to the 2 ns ceiling
+* only where the macro is quiet.
+* Start from the array's .ic state with uic. An operating point that holds
+* the 512 storage nodes cost 35 s of CPU, and 120 s with mismatch, while the
+* reset cycles at the start settle every other node anyway.
+.tran 0.02n {stim_stop} 0 2n uic
 
 .control
 set wr_singlescale

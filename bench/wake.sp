@@ -7,7 +7,13 @@
 .save v(pd) v(dout3)
 .csparam vsupply={vdd}
 
-.tran 0.02n {stim_stop} 0 0.05n
+* The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
+* own from just before PD release to the end of the read, so the step stays
+* fine there and may grow to the 2 ns ceiling before it.
+* Start from the array's .ic state with uic. An operating point that holds
+* the 512 storage nodes cost 35 s of CPU, and 120 s with mismatch, while the
+* reset cycles at the start settle every other node anyway.
+.tran 0.02n {stim_stop} 0 2n uic
 
 .control
 run

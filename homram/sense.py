@@ -172,7 +172,9 @@ def split_deck(root, header, netlist, label, bench):
 
 * The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
 * own over the read, so the step is fine there and may grow to 2 ns before it.
-.tran 0.02n {{stim_stop}} 0 2n
+* The transient starts from the array's .ic state with uic, because an
+* operating point that holds the 512 storage nodes cost 120 s with mismatch.
+.tran 0.02n {{stim_stop}} 0 2n uic
 
 .control
 set wr_singlescale

@@ -1,7 +1,18 @@
 # Function benches: run time over the budget
 
-The simulation budget allows about 10 CPU minutes for each whole-macro function run. The first func_fast run at tt (`signoff sim signoff/homram.toml func_fast --corner tt`, 213 cycles, 0.5 ns step ceiling) took 23 minutes. A 15-cycle access deck run by hand with `rusage all` showed why: about 450 Newton iterations a cycle at 8 to 14 ms each for the roughly 3,000 transistors of the macro, its sequencer and the bench cells, and about 5 iterations for every accepted time point.
+The simulation budget allows about 8 CPU minutes for each whole-macro function run. The first func_fast run at tt (`signoff sim signoff/homram.toml func_fast --corner tt`, 213 cycles, 0.5 ns step ceiling) took 23 minutes. A 15-cycle access deck run by hand with `rusage all` showed why: about 450 Newton iterations a cycle at 8 to 14 ms each for the roughly 3,000 transistors of the macro, its sequencer and the bench cells, and about 5 iterations for every accepted time point.
 
-Raising the step ceiling to 2 ns cut the iterations of that deck by 2.6 times with the same errors and reads, and the function benches now use it. A step ceiling of 2 ns or none at all gave the same count, and `method=gear` or looser `vntol` and `abstol` saved under 10 %. The access benches keep a 0.05 ns ceiling, because a 2 ns ceiling moved the access time by 70 ps (3.6 %).
+Raising the step ceiling to 2 ns cut the iterations of that deck by 2.6 times with the same errors and reads, and the function benches now use it. A step ceiling of 2 ns or none at all gave the same count.
 
-In the first whole CI run the function runs still took 17 to 27 minutes each, and the whole `signoff run` took 54 minutes on eight cores. The budget is still missed. The next step is fewer cycles per run or a lighter sequencer netlist, never a coarser check of DOUT.
+A 21-cycle deck cut from the start of func_fast (reset, 8 checkerboard writes, 8 reads) was then run by hand at tt with `rusage all` to see where the time goes. It took 109 s of CPU. An access cycle takes about 85 time points, a reset or idle cycle about 40, and 6.4 Newton iterations go to each accepted point, with 15 % of the points rejected. Most points fall in the first 4 ns after the CLK edge (57 %) and around the CLK fall, where the inputs change (25 %), so the length of the cycle costs little and a shorter economy period would save about 1 %. Device evaluation is 73 % of the time. These variants were run on the same deck:
+
+| Variant | CPU (s) | DOUT edges against the default |
+|---|---|---|
+| default (trap, `klu bypass=1`, 2 ns ceiling) | 109 | |
+| `method=gear` | 160 | not compared |
+| `bypass=0` | 137 | not compared |
+| `itl4=25` | 105 | same |
+| 300 ps input edges in place of 100 ps | 105 | same within 78 ps |
+| `reltol=2e-3` | 77 | wrong: 4 of 8 reads returned another word |
+
+None of them is usable, so the function benches keep the default method and tolerances. With the reset-during-read case added, `signoff sim signoff/homram.toml func_fast --corner tt` runs 223 cycles in 18.5 CPU minutes with 0 errors in 111 reads. The budget is still missed by about two times. The next step is a lighter netlist (the sequencer and the bench cells) or a cheaper device model, never a coarser check of DOUT.

@@ -1,5 +1,7 @@
 # Sense margin bench: runs killed for memory
 
-The sense_margin bench simulates the whole macro with the kit's mismatch switched on, together with 32 extra sense amplifiers. Each such run holds about 3.5 GB, because every device instance gets its own model card. In the first whole `signoff run` (eight runs at a time on a 24 GB machine) the kernel's out-of-memory killer ended 6 of the 10 runs (tt, ss, and the first samples at sf and fs), so the row printed no figure at those corners. The runs that finished gave margins of 153.5 and 276.5 mV at ff and 182.4 mV at fs, and the second sample at sf stopped because one offset instance was still undecided at one ramp step.
+The sense_margin bench simulated the whole macro with the kit's mismatch switched on, together with 32 extra sense amplifiers with their SAE buffers and DOUT flip-flops. Each such run held about 3.5 GB and took 24 minutes, because every device instance gets its own model card and the offset ramp kept the macro running for 675 ns. In the first whole `signoff run` (eight runs at a time on a 24 GB machine) the kernel's out-of-memory killer ended 6 of the 10 runs (tt, ss, and the first samples at sf and fs), so the row printed no figure at those corners. The second sample at sf stopped because one offset instance was still undecided at one ramp step, read at the SAE fall while its latch was still resolving.
 
-A whole-macro run without mismatch (access_fast at tt) was seen to hold 2.2 GB, so most of the memory goes with the macro's device instances rather than with the mismatch draw. The fix is still open: the runs must hold less memory, or no more than five mismatch runs of the macro may overlap. The undecided instance needs a later sample point or a longer SAE pulse at sf.
+The bench is now a command bench (`python3 -m homram.sense`) that runs three decks in turn through the header and cell netlist of its corner and sample. Two short macro reads of word 63, one for a 0 and one for a 1, each start from their own array state and stop 6 ns after the read's edge. The offset deck holds only the 32 sense amplifiers, each behind the data lines of a slice (selected mux leg, three unselected legs, data-line precharge, write driver and wire), and finds each instance's offset by a bisection of ten steps between -80 and +80 mV. Each step presets every instance to 0, applies its probe and reads the decision 1.6 ns after SAE falls, when the output latch has settled, so no instance is left undecided by the timing of the read. An output between the rail bands is still an error.
+
+`signoff sim signoff/homram.toml sense_margin --corner sf --samples 2 -j 1` gave, for sample 2, splits of 386.1 and 329.2 mV, an offset sigma of 11.9 mV and a margin of 281.3 mV. The macro reads held 2.19 GB and the offset deck 1.51 GB.
