@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from homram.pattern import BITS, sequence_for, split_address, word_text
+from homram.pattern import BITS, EDGE, sequence_for, split_address, word_text
 from homram.table import InputError, crossings, env_float, read_table, run_dir
 
 DOUT_FILE = "dout.txt"
@@ -46,14 +46,16 @@ def check_reads(table, sequence, vdd):
     """Compare DOUT before the edge after each read with the expected word.
 
     Returns (bit errors, reads checked, messages). Raises InputError when the
-    record ends before the last read's sample, so a short run cannot pass.
+    record starts after the first CLK edge or ends before the last read's
+    sample, so a short run cannot pass. A run started with uic records its
+    first point one step after zero.
     """
     time = table["time"]
     reads = sequence.reads()
     if not reads:
         raise InputError(f"bench {sequence.name} expects no reads")
     last = sequence.sample_time(reads[-1].edge)
-    if time[0] > 0 or time[-1] < last:
+    if time[0] >= sequence.edge_time(0) - EDGE or time[-1] < last:
         raise InputError(
             f"record spans {time[0]:.4e}..{time[-1]:.4e} s, reads are sampled up to {last:.4e} s"
         )

@@ -562,8 +562,10 @@ def pwl_source(pin, points, per_line=6):
 def fine_points(spans, spacing=FINE_SPACING):
     """Return PWL points with a corner every spacing inside each span and none between spans.
 
-    Every corner is a breakpoint, and ngspice takes its next step at a tenth
-    of the distance to the following one, so the spacing sets the step size.
+    Every corner is a breakpoint. ngspice takes its next step at a tenth of
+    the distance to the following corner and with backward Euler, so the
+    spacing sets both the step size and how much of the span is integrated
+    at first order.
     """
     points = [(0.0, 0)]
     for start, end in sorted(spans):

@@ -68,10 +68,10 @@ def dout_points(sequence, bit, delay=3e-9, vdd=VDD, ramp=0.1e-9, values=None):
     return points
 
 
-def dout_record(path, sequence, values=None, delay=3e-9, stop=None, swap=None):
+def dout_record(path, sequence, values=None, delay=3e-9, stop=None, swap=None, start=0.0):
     """Write dout.txt for a sequence; values may replace each read's word or give per-bit levels."""
     stop = sequence.stop_time() if stop is None else stop
-    grid = np.arange(0.0, stop, 0.25e-9)
+    grid = np.arange(start, stop, 0.25e-9)
     columns = ["time", "v(clk)"] + [f"v(dout{bit})" for bit in range(BITS)]
     data = [grid, evaluate(clock_points(sequence), grid)]
     for bit in range(BITS):

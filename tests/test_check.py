@@ -97,6 +97,21 @@ def test_short_record_fails(tmp_path, monkeypatch, capsys):
     assert "reads are sampled up to" in output.err
 
 
+def test_record_from_first_step_passes(tmp_path, monkeypatch, capsys):
+    dout_record(tmp_path / "dout.txt", FAST, start=0.2e-12)
+    code, figures, _ = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures == {"errors": 0, "reads": len(READS)}
+
+
+def test_record_starting_after_first_edge_fails(tmp_path, monkeypatch, capsys):
+    dout_record(tmp_path / "dout.txt", FAST, start=FAST.edge_time(0))
+    code, figures, output = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "errors" not in figures
+    assert "record spans" in output.err
+
+
 def test_record_of_other_period_fails(tmp_path, monkeypatch, capsys):
     dout_record(tmp_path / "dout.txt", pattern.sequence_for("func_economy"))
     code, figures, output = run_main(tmp_path, monkeypatch, capsys)
