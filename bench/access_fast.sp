@@ -7,7 +7,13 @@
 .save v(clk) v(dout3)
 .csparam vsupply={vdd}
 
-.tran 0.02n {stim_stop} 0 0.05n
+* The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
+* own around each measured read, so the step stays fine there and may grow to
+* the 2 ns ceiling between the reads.
+* Start from the array's .ic state with uic. An operating point that holds
+* the 512 storage nodes cost 35 s of CPU, and 120 s with mismatch, while the
+* reset cycles at the start settle every other node anyway.
+.tran 0.02n {stim_stop} 0 2n uic
 
 .control
 run
@@ -28,15 +34,24 @@ meas tran level_steady0 find v(dout3) at=$&tacc_steady0_sample
 meas tran level_steady1 find v(dout3) at=$&tacc_steady1_sample
 meas tran level_first1 find v(dout3) at=$&tacc_first1_sample
 meas tran level_first0 find v(dout3) at=$&tacc_first0_sample
-compose levels values $&level_steady0 $&level_steady1 $&level_first1 $&level_first0
-compose expected values $&tacc_steady0_bit3 $&tacc_steady1_bit3 $&tacc_first1_bit3 $&tacc_first0_bit3
-let wrong = length(levels) * mean(abs(levels - expected * vsupply) gt 0.2 * vsupply)
+
+* count the wrong levels one read at a time; a low level can be slightly
+* negative, and compose would read "1.62 -6e-08" as one subtraction
+let wrong = 0
+let wrong = wrong + (abs(level_steady0 - tacc_steady0_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_steady1 - tacc_steady1_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_first1 - tacc_first1_bit3 * vsupply) gt 0.2 * vsupply)
+let wrong = wrong + (abs(level_first0 - tacc_first0_bit3 * vsupply) gt 0.2 * vsupply)
 
 let tacc_steady0_ns = tacc_steady0 * 1e9
 let tacc_steady1_ns = tacc_steady1 * 1e9
 let tacc_first1_ns = tacc_first1 * 1e9
 let tacc_first0_ns = tacc_first0 * 1e9
-compose times values $&tacc_steady0_ns $&tacc_steady1_ns $&tacc_first1_ns $&tacc_first0_ns
+let times = vector(4)
+let times[0] = tacc_steady0_ns
+let times[1] = tacc_steady1_ns
+let times[2] = tacc_first1_ns
+let times[3] = tacc_first0_ns
 let worst = vecmax(times)
 echo "tacc_steady0_ns = $&tacc_steady0_ns"
 echo "tacc_steady1_ns = $&tacc_steady1_ns"
@@ -50,6 +65,9 @@ if wrong = 0
 else
   echo "error: DOUT3 at the wrong level after $&wrong of the measured reads"
 end
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage access_fast
 .endc
 
 .end
