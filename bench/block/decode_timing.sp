@@ -6,13 +6,15 @@ vdda vdda 0 {vdda}
 vbench vbench 0 {vdd}
 
 * address and enables, through hd buffers as the sequencer registers would drive them
-vsa0 sa0 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vsa1 sa1 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vsa2 sa2 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vsa3 sa3 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* The row address returns to row 15 at 10 ns while WLEN is held high, so the
+* wordline NAND3 outputs show when the decode has settled.
+vsa0 sa0 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
+vsa1 sa1 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
+vsa2 sa2 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
+vsa3 sa3 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
 vsc0 sc0 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vsc1 sc1 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vswlen swlen 0 pwl(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0)
+vswlen swlen 0 pwl(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 8n 0 8.1n {vdd})
 vscolen scolen 0 pwl(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0)
 xba0 sa0 0 0 vbench vbench ra0 sky130_fd_sc_hd__buf_1
 xba1 sa1 0 0 vbench vbench ra1 sky130_fd_sc_hd__buf_1
@@ -113,8 +115,9 @@ csel2 sel2 0 30f
 csel3 sel3 0 30f
 
 .save v(vdd) v(ra0) v(ra2) v(ca0) v(pa0) v(pa3) v(pb0) v(pb3) v(cy0) v(cy3) v(wlen) v(colen) v(wl0) v(wl15) v(sel0) v(sel3) v(xc15.q)
+.save v(xwl0.wlb) v(xwl15.wlb)
 
-.tran 5p 8n
+.tran 5p 13n
 
 .control
 run
@@ -134,6 +137,10 @@ meas tran t_wlen_wl_fall trig v(wlen) val=$&vhalf fall=1 targ v(wl0) val=$&vhalf
 meas tran t_colen_sel trig v(colen) val=$&vhalf rise=1 targ v(sel0) val=$&vhalf rise=1
 meas tran t_colen_sel_fall trig v(colen) val=$&vhalf fall=1 targ v(sel0) val=$&vhalf fall=1
 
+* address to wordline NAND3 output with WLEN high: row 15 selected, row 0 released
+meas tran t_addr_nand_select trig v(ra0) val=$&vhalf rise=1 targ v(xwl15.wlb) val=$&vhalf fall=1 td=9n
+meas tran t_addr_nand_release trig v(ra0) val=$&vhalf rise=1 targ v(xwl0.wlb) val=$&vhalf rise=1 td=9n
+
 * unselected lines stay low
 meas tran wl15_max max v(wl15) from=2n to=8n
 meas tran sel3_max max v(sel3) from=2n to=8n
@@ -147,6 +154,8 @@ let wlen_wl90_ns = t_wlen_wl90*1e9
 let wlen_wl_fall_ns = t_wlen_wl_fall*1e9
 let colen_sel_ns = t_colen_sel*1e9
 let colen_sel_fall_ns = t_colen_sel_fall*1e9
+let addr_nand_select_ns = t_addr_nand_select*1e9
+let addr_nand_release_ns = t_addr_nand_release*1e9
 let wl_unselected_mv = wl15_max*1e3
 let sel_unselected_mv = sel3_max*1e3
 echo "addr_row_rise_ns = $&addr_row_rise_ns"
@@ -158,6 +167,8 @@ echo "wlen_wl90_ns = $&wlen_wl90_ns"
 echo "wlen_wl_fall_ns = $&wlen_wl_fall_ns"
 echo "colen_sel_ns = $&colen_sel_ns"
 echo "colen_sel_fall_ns = $&colen_sel_fall_ns"
+echo "addr_nand_select_ns = $&addr_nand_select_ns"
+echo "addr_nand_release_ns = $&addr_nand_release_ns"
 echo "wl_unselected_mv = $&wl_unselected_mv"
 echo "sel_unselected_mv = $&sel_unselected_mv"
 .endc

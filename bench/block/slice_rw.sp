@@ -257,6 +257,18 @@ if errors eq 0
   echo "wl_rise_ns = $&wl_rise_ns"
   echo "wl_sae_ns = $&wl_sae_ns"
   echo "sae_wl_fall_ns = $&sae_wl_fall_ns"
+
+  * growth of a 150 mV data-line split after the wordline's rise, third access
+  let growth0 = v(xa.dlb) - v(xa.dl)
+  let growth1 = v(xb.dl) - v(xb.dlb)
+  meas tran tsp0 trig v(wl15) val=$&half rise=3 targ growth0 val=0.15 rise=1 td=14n
+  meas tran tsp1 trig v(wl15) val=$&half rise=3 targ growth1 val=0.15 rise=1 td=14n
+  let split150_0_ns = 1e9 * tsp0
+  let split150_1_ns = 1e9 * tsp1
+  let split150_ns = (tsp0 gt tsp1) * split150_0_ns + (tsp0 le tsp1) * split150_1_ns
+  echo "split150_0_ns = $&split150_0_ns"
+  echo "split150_1_ns = $&split150_1_ns"
+  echo "split150_ns = $&split150_ns"
   let cella = v(xa.xcore.xcore.xr15.q) - v(xa.xcore.xcore.xr15.qb)
   let cellb = v(xb.xcore.xcore.xr15.q) - v(xb.xcore.xcore.xr15.qb)
   meas tran tw0 trig v(wl15) val=$&half rise=2 targ cella val=0 cross=1
