@@ -10,7 +10,7 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl stimulus test check clean
+.PHONY: all cells rtl stimulus test check crossings clean
 
 all: cells rtl stimulus
 
@@ -55,6 +55,16 @@ test:
 check: all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# corner crossings, outside CI
+# The runs take about 30 minutes on three cores. A command that already ended
+# with exit 0 is skipped, so an interrupted record can be finished.
+CROSSINGS_ROOT ?= build/crossings
+
+crossings: all
+	$(PYTHON) scripts/crossings.py decks
+	$(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT)
+	$(PYTHON) scripts/crossings.py table --root $(CROSSINGS_ROOT)
 
 clean:
 	rm -rf build
