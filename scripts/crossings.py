@@ -23,7 +23,8 @@ CORES = 3
 # figures shown for each bench
 FIGURES = {
     "slice_rw": ["errors", "restore_bl_ns", "restore_dl_ns", "split0_mv", "split1_mv", "split150_ns",
-                 "wl_rise_ns", "wl_sae_ns", "sae_dout0_ns", "sae_dout1_ns", "dout_glitch_mv", "bl_deficit_mv"],
+                 "wl_rise_ns", "wl_sae_ns", "sae_dout0_ns", "sae_dout1_ns", "dout_glitch_mv", "bl_deficit_mv",
+                 "wl_pulse_ns", "write0_ns", "write1_ns"],
     "slice_write": ["errors", "half_selected_kept", "wl_pulse0_ns", "wl_pulse1_ns", "write0_ns", "write1_ns",
                     "write_slack_ns"],
     "chain_timing": ["t_dec_ns_read_fast", "t_dec_ns_write_economy", "precharge_window_ns_write_economy",
@@ -175,7 +176,7 @@ def run_all(root, force):
     for thread in threads:
         thread.join()
 
-    # report, without judging: signoff's own tables are read by the table step
+    # report exit codes only, since the table step reads signoff's own verdicts
     failed = [name for name, code in codes.items() if code]
     print(f"{len(runs) - len(failed)} commands ended with exit 0, {len(failed)} did not: {' '.join(failed) or 'none'}",
           flush=True)
@@ -329,7 +330,7 @@ def table(root, out_file):
     lines = []
     misses = []
 
-    # heading and crossings
+    # write the heading and the corners
     lines += [
         "# Corner crossings",
         "",
@@ -370,7 +371,7 @@ def table(root, out_file):
             misses.append(f"The command for {name} did not end with exit 0 ({state}).")
     lines.append("")
 
-    # block benches
+    # list the block benches
     lines += ["## Block benches", "",
               "Each table gives a bench's figures at every corner, and then signoff's verdict on each row of"
               " the crossings configuration with its worst figure. A row that is not judged at a corner has"
@@ -388,7 +389,7 @@ def table(root, out_file):
                     if not cell.startswith("met") and cell not in ("not judged", "not run"):
                         misses.append(f"Row {name} at {corner}: {cell}.")
 
-    # margins between blocks
+    # relate the blocks
     lines += ["### Timing between blocks", "",
               "These relations come from the figures above and carry no row of their own. decode_ratio is"
               " CLK to ACLK plus t_dec, over the register clock to Q plus the address to wordline NAND settle,"
@@ -406,7 +407,7 @@ def table(root, out_file):
             if cell == "none" or float(cell) < bounds[name]:
                 misses.append(f"{name} at {corner} is {cell}, against {bounds[name]}.")
 
-    # wire corners on the schematic
+    # flag wire corners that moved nothing
     for crossing, reference in (("ss_rc_low", "ss"), ("ff_rc_high", "ff")):
         if same_figures(found_blocks, crossing, reference):
             lines += [f"Note that {crossing} printed exactly the figures of {reference} in every block bench."
@@ -415,7 +416,7 @@ def table(root, out_file):
                       " moves, so the wire crossing is not exercised on the schematic.", ""]
             misses.append(f"{crossing} reproduces {reference}: the wire loads do not follow the corner's res and cap.")
 
-    # whole macro
+    # add the fast read
     lines += ["## Fast read", ""]
     found, figure_lines = bench_section(root, "access_fast", CROSSINGS, lambda corner: f"access_{corner}")
     lines += figure_lines + [""]
@@ -426,14 +427,17 @@ def table(root, out_file):
             if not cell.startswith("met") and cell not in ("not judged", "not run") and not name.endswith("stretch"):
                 misses.append(f"Row {name} at {corner}: {cell}.")
 
-    # write under mismatch
+    # add the write under mismatch
     lines += ["## Write under mismatch", "",
               "The slice_write bench writes a 0 and then a 1 into row 15 of column 3 through the delay chain's"
               " own wordline pulse, with the wordline driver, write driver and column select of the bank."
               " The slack of a write is the time from the cell's flip, when the later of its two storage nodes"
               " crosses VDDA/2, to the wordline's fall through VDD/2. The worse of the two writes is the"
               f" sample's figure. Each corner runs {SAMPLES} fixed-seed mismatch samples, and every sample"
-              " must write both values, keep the half-selected cells of row 15 and show positive slack.", ""]
+              " must write both values, keep the half-selected cells of row 15 and show positive slack."
+              " Note that slice_rw times its phases with standard cells in place of the delay chain, so its"
+              " wordline pulse (wl_pulse_ns above) is shorter than the chain's and is not the pulse that a"
+              " write in the macro gets.", ""]
     summary = []
     per_sample = {}
     for corner in MISMATCH_CORNERS:
@@ -472,7 +476,7 @@ def table(root, out_file):
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     lines.append("")
 
-    # misses
+    # list the misses
     lines += ["## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["No row, relation or sample missed at any crossing."]
     lines.append("")
