@@ -451,18 +451,19 @@ def table(root, out_file):
         failed = sum(1 for value, error in zip(slacks, errors) if not isinstance(value, float) or value <= 0 or error != 0)
         rows = judged_rows(folder) or []
         abouts = {spec.get("about"): spec["name"] for spec in config["spec"] if spec["name"].endswith("mismatch")}
-        verdict = "; ".join(f"{abouts[row.get('Row')]} {row.get('Status')} ({row.get('Worst')} at {row.get('Where')})"
+        verdict = "; ".join(f"{abouts[row.get('Row')]} {row.get('Status', '').replace(' on the schematic', '')}"
+                            f" ({row.get('Worst')} at {row.get('Where')})"
                             for row in rows if row.get("Row") in abouts) or "no row judged"
         pulses = [figures.get("wl_pulse0_ns") for _, figures in records if isinstance(figures.get("wl_pulse0_ns"), float)]
         summary.append((corner, [str(len(records)), number(worst), number(min(pulses) if pulses else None),
                                  str(failed), verdict]))
-        if len(records) != SAMPLES or failed or verdict.count(" met ") != len(abouts):
+        if len(records) != SAMPLES or failed or verdict.count(" met (") != len(abouts):
             misses.append(f"Write under mismatch at {corner}: {len(records)} samples, {failed} failed, {verdict}.")
-    lines += ["| Corner | Samples | Worst slack (ns) | Shortest pulse (ns) | Samples failed | signoff rows |",
+    lines += ["| Corner | Samples | Worst slack (ns) | Shortest pulse of write 0 (ns) | Samples failed | signoff rows |",
               "|---|---|---|---|---|---|"]
     lines += [f"| {corner} | " + " | ".join(cells) + " |" for corner, cells in summary]
     lines += ["", "Every sample's figures follow (ns). A sample whose write failed prints no slack.", ""]
-    header = "| Sample | " + " | ".join(f"{corner} write 0 | {corner} write 1 | {corner} pulse | {corner} slack"
+    header = "| Sample | " + " | ".join(f"{corner} write 0 | {corner} write 1 | {corner} pulse of write 0 | {corner} slack"
                                          for corner in MISMATCH_CORNERS) + " |"
     lines += [header, "|---" * (1 + 4 * len(MISMATCH_CORNERS)) + "|"]
     for sample in range(1, SAMPLES + 1):
