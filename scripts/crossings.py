@@ -36,7 +36,7 @@ FIGURES = {
                       "wl_unselected_mv", "sel_unselected_mv"],
     "seq_cells": ["aclk_first_edge_after_release", "aclk_pulses", "clk_aclk_ns", "clk_q_max_ns", "clk_rst_ns",
                   "aclk_ce_low_max_mv", "aclk_pd_max_mv", "aclk_reset_max_mv"],
-    "access_fast": ["tacc_ns"],
+    "access_fast": ["tacc_steady0_ns", "tacc_steady1_ns", "tacc_first1_ns", "tacc_first0_ns", "wrong_reads", "tacc_ns"],
 }
 
 INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -222,6 +222,17 @@ def run_state(root, name):
         return None, "not run"
     lines = record.read_text().splitlines()
     return lines[0], lines[1] if len(lines) > 1 else "no exit code"
+
+
+def read_levels(log):
+    """Return {read: (DOUT3 level, expected bit)} from an access_fast log and the stimulus."""
+    bits = dict(re.findall(r"^\.csparam tacc_(\w+)_bit3=(\d)", Path("build/stim/access_fast.inc").read_text(), re.M))
+    levels = {}
+    if log.exists():
+        for name, value in re.findall(r"^level_(\w+)\s+=\s+(\S+)", log.read_text(errors="replace"), re.M):
+            if name in bits:
+                levels[name] = (float(value), int(bits[name]))
+    return levels
 
 
 def number(value):
@@ -420,6 +431,20 @@ def table(root, out_file):
     lines += ["## Fast read", ""]
     found, figure_lines = bench_section(root, "access_fast", CROSSINGS, lambda corner: f"access_{corner}")
     lines += figure_lines + [""]
+    fractions = [corner for corner in CROSSINGS
+                 if isinstance((found[corner] or {}).get("wrong_reads"), float) and found[corner]["wrong_reads"] % 1]
+    for corner in fractions:
+        levels = read_levels(root / f"access_{corner}" / "spec" / "access_fast" / corner / "run.log")
+        supply = next(entry["vdd"] for entry in config["corner"] if entry["name"] == corner)
+        shown = ", ".join(f"{name} {value:.3g} V (bit {bit})" for name, (value, bit) in levels.items())
+        right = bool(levels) and all(abs(value - bit * supply) <= 0.2 * supply for value, bit in levels.values())
+        lines += [f"At {corner} the bench printed a wrong_reads of {number(found[corner]['wrong_reads'])}, which"
+                  " is not a whole number, and so no tacc_ns. The bench gathers the four DOUT3 levels with"
+                  " ngspice's compose, which reads a level followed by a negative one as a single difference,"
+                  " so the vector holds three levels and is compared with four expected bits. The levels in the"
+                  f" run's log are {shown or 'missing'}, and they are "
+                  + ("all within 20 % of the expected rail." if right else "not all at the expected rail."), ""]
+        misses.append(f"access_fast at {corner}: the bench's level check miscounts, so signoff has no tacc_ns.")
     verdicts = verdict_rows(root, ["access_fast"], CROSSINGS, lambda corner: f"access_{corner}", config)
     lines += corner_table(verdicts, CROSSINGS, "Row") + [""]
     for name, cells in verdicts:
