@@ -10,9 +10,9 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl stimulus test check clean
+.PHONY: all cells rtl stimulus layout test check clean
 
-all: cells rtl stimulus
+all: cells rtl stimulus layout
 
 # netlist the xschem leaves
 cells: $(CELL_NETLISTS)
@@ -39,6 +39,16 @@ build/rtl/sequencer.json: rtl/sequencer.sv scripts/synth.tcl
 build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/yosys_spice.py
 	$(PYTHON) scripts/yosys_spice.py --liberty $(HD_LIBERTY) \
 	  --ports "$(SEQUENCER_PORTS)" $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# drawn critical column
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
 
 # bench stimulus
 stimulus: build/stim/.done
