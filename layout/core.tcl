@@ -686,4 +686,14 @@ core
 select top cell
 gds write $out_dir/core.gds
 puts "wrote $out_dir/core.gds"
+
+# Extract capacitance only: Magic extracts no inductance, and the simulations
+# use the "c" parasitics.
+cd $out_dir
+extract no resistance
+extract all
+ext2spice cthresh 0
+ext2spice subcircuit top on
+ext2spice -o core.spice
+puts "wrote $out_dir/core.spice"
 quit -noprompt
