@@ -9,20 +9,23 @@ vbench vbench 0 {vdd}
 * These are the shortest phases of the delay chain over the five corners, all
 * at ff, from signoff sim signoff/homram.toml chain_timing --corner
 * tt,ss,ff,sf,fs (fast-mode read and write). They are used unchanged at every
-* corner, so the slow corners see the fast chain's short sense delay and
-* wordline pulse.
+* corner: SAE rises tsense after the wordline, and a write opens the wordline
+* for wlwrite. Every control reaches the core through the same two buffer
+* stages, and wl_sae_ns and wl_write_ns print what arrives at its pins.
 .param tdec=0.669n guard=0.097n tsense=0.379n saewl=0.162n saewidth=0.471n
 .param wlwrite=0.544n wdenrise=0.172n wdenwidth=0.647n colenskew=0.113n colenoff=0.204n
 .param edge=0.05n
 
 * cycle starts and the wordline rise in each
-.param t0=2n t1=12n t2=22n t3=32n t4=42n t5=52n tstop=62n
+.param t0=2n t1=12n t2=22n t3=32n t4=42n t5=52n t6=62n
 .param w0={t0+tdec+guard} w1={t1+tdec+guard} w2={t2+tdec+guard}
 .param w3={t3+tdec+guard} w4={t4+tdec+guard} w5={t5+tdec+guard}
+.param w6={t6+tdec+guard}
 
 * Cycles 0 to 2 run in fast mode: write row 0, read it, write it back. Cycles
 * 3 to 5 run in economy mode: write row 15, read it, read row 0. Copy xa holds 1
-* in every cell and writes 0, copy xb holds 0 and writes 1.
+* in every cell and writes 0, copy xb holds 0 and writes 1. Cycle 6 is an
+* economy read with no row open, so that the data lines see the SAE edge alone.
 
 * precharge: low between fast accesses, a pulse of tdec in economy mode
 vpre prein 0 pwl(0 0 {t0+tdec} 0 {t0+tdec+edge} {vdd}
@@ -32,15 +35,16 @@ vpre prein 0 pwl(0 0 {t0+tdec} 0 {t0+tdec+edge} {vdd}
 + {t2+tdec} 0 {t2+tdec+edge} {vdd}
 + {t3} {vdd} {t3+edge} 0 {t3+tdec} 0 {t3+tdec+edge} {vdd}
 + {t4} {vdd} {t4+edge} 0 {t4+tdec} 0 {t4+tdec+edge} {vdd}
-+ {t5} {vdd} {t5+edge} 0 {t5+tdec} 0 {t5+tdec+edge} {vdd})
++ {t5} {vdd} {t5+edge} 0 {t5+tdec} 0 {t5+tdec+edge} {vdd}
++ {t6} {vdd} {t6+edge} 0 {t6+tdec} 0 {t6+tdec+edge} {vdd})
 
-* wordline enable: write, read, write, write, read, read
-vwlen wlenin 0 pwl(0 0 {w0} 0 {w0+edge} {vdd} {w0+wlwrite} {vdd} {w0+wlwrite+edge} 0
+* wordlines: row 0 in cycles 0, 1, 2 and 5, row 15 in cycles 3 and 4
+vwl0 wl0in 0 pwl(0 0 {w0} 0 {w0+edge} {vdd} {w0+wlwrite} {vdd} {w0+wlwrite+edge} 0
 + {w1} 0 {w1+edge} {vdd} {w1+tsense+saewl} {vdd} {w1+tsense+saewl+edge} 0
 + {w2} 0 {w2+edge} {vdd} {w2+wlwrite} {vdd} {w2+wlwrite+edge} 0
-+ {w3} 0 {w3+edge} {vdd} {w3+wlwrite} {vdd} {w3+wlwrite+edge} 0
-+ {w4} 0 {w4+edge} {vdd} {w4+tsense+saewl} {vdd} {w4+tsense+saewl+edge} 0
 + {w5} 0 {w5+edge} {vdd} {w5+tsense+saewl} {vdd} {w5+tsense+saewl+edge} 0)
+vwl15 wl15in 0 pwl(0 0 {w3} 0 {w3+edge} {vdd} {w3+wlwrite} {vdd} {w3+wlwrite+edge} 0
++ {w4} 0 {w4+edge} {vdd} {w4+tsense+saewl} {vdd} {w4+tsense+saewl+edge} 0)
 
 * column enable
 vcolen colenin 0 pwl(0 0 {w0+colenskew} 0 {w0+colenskew+edge} {vdd}
@@ -54,7 +58,9 @@ vcolen colenin 0 pwl(0 0 {w0+colenskew} 0 {w0+colenskew+edge} {vdd}
 + {w4+colenskew} 0 {w4+colenskew+edge} {vdd}
 + {w4+tsense+saewl+colenoff} {vdd} {w4+tsense+saewl+colenoff+edge} 0
 + {w5+colenskew} 0 {w5+colenskew+edge} {vdd}
-+ {w5+tsense+saewl+colenoff} {vdd} {w5+tsense+saewl+colenoff+edge} 0)
++ {w5+tsense+saewl+colenoff} {vdd} {w5+tsense+saewl+colenoff+edge} 0
++ {w6+colenskew} 0 {w6+colenskew+edge} {vdd}
++ {w6+tsense+saewl+colenoff} {vdd} {w6+tsense+saewl+colenoff+edge} 0)
 
 * write enable in cycles 0, 2 and 3
 vwden wdenin 0 pwl(0 0 {w0+wdenrise} 0 {w0+wdenrise+edge} {vdd}
@@ -64,17 +70,15 @@ vwden wdenin 0 pwl(0 0 {w0+wdenrise} 0 {w0+wdenrise+edge} {vdd}
 + {w3+wdenrise} 0 {w3+wdenrise+edge} {vdd}
 + {w3+wdenrise+wdenwidth} {vdd} {w3+wdenrise+wdenwidth+edge} 0)
 
-* sense enable in cycles 1, 4 and 5
+* sense enable in cycles 1, 4, 5 and 6
 vsae saein 0 pwl(0 0 {w1+tsense} 0 {w1+tsense+edge} {vdd}
 + {w1+tsense+saewidth} {vdd} {w1+tsense+saewidth+edge} 0
 + {w4+tsense} 0 {w4+tsense+edge} {vdd}
 + {w4+tsense+saewidth} {vdd} {w4+tsense+saewidth+edge} 0
 + {w5+tsense} 0 {w5+tsense+edge} {vdd}
-+ {w5+tsense+saewidth} {vdd} {w5+tsense+saewidth+edge} 0)
-
-* row selects change at the cycle start
-vrow0 row0in 0 pwl(0 {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd})
-vrow15 row15in 0 pwl(0 0 {t3} 0 {t3+edge} {vdd} {t5} {vdd} {t5+edge} 0)
++ {w5+tsense+saewidth} {vdd} {w5+tsense+saewidth+edge} 0
++ {w6+tsense} 0 {w6+tsense+edge} {vdd}
++ {w6+tsense+saewidth} {vdd} {w6+tsense+saewidth+edge} 0)
 
 * write data: xa writes 0, 1, 0 and xb the opposite
 vda dain 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t3} {vdd} {t3+edge} 0)
@@ -85,30 +89,18 @@ xbpre0 prein 0 0 vbench vbench pre1 sky130_fd_sc_hd__buf_2
 xbpre1 pre1 0 0 vbench vbench preb sky130_fd_sc_hd__buf_8
 cpreb preb 0 83f
 
-* wordline enable: two stages stand for the chain's output, then the bank's buffer
-* WLEN, COLEN, WDEN and SAE all leave their sources through the same two
-* stages, so the phases between the chain outputs are those of the chain.
-xbwlen0 wlenin 0 0 vbench vbench wlen1 sky130_fd_sc_hd__buf_2
-xbwlen1 wlen1 0 0 vbench vbench wlenc sky130_fd_sc_hd__buf_4
-xbwlen2 wlenc 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_6
-cwlen wlen 0 30f
-xbrow0 row0in 0 0 vbench vbench row0 sky130_fd_sc_hd__buf_1
-xbrow15 row15in 0 0 vbench vbench row15 sky130_fd_sc_hd__buf_1
-
-* rows 0 and 15, each driver with eight more columns (2.8 fF a slice) and 20 fF of wire
-xwlg0 wlen row0 vdd 0 0 vdd vdd wlb0 sky130_fd_sc_hd__nand3_1
-xwld0 wlb0 0 0 vdd vdd wl0 sky130_fd_sc_hd__inv_2
+* rows 0 and 15, each with eight more columns (2.8 fF a slice) and 20 fF of wire
+xbwl0a wl0in 0 0 vbench vbench wl0a sky130_fd_sc_hd__buf_2
+xbwl0b wl0a 0 0 vbench vbench wl0 sky130_fd_sc_hd__buf_4
 cwl0 wl0 0 26f
-xwlg15 wlen row15 vdd 0 0 vdd vdd wlb15 sky130_fd_sc_hd__nand3_1
-xwld15 wlb15 0 0 vdd vdd wl15 sky130_fd_sc_hd__inv_2
+xbwl15a wl15in 0 0 vbench vbench wl15a sky130_fd_sc_hd__buf_2
+xbwl15b wl15a 0 0 vbench vbench wl15 sky130_fd_sc_hd__buf_4
 cwl15 wl15 0 26f
 
 * column select and its complement, each with two more slices and 10 fF of wire
-xbcolen0 colenin 0 0 vbench vbench colen1 sky130_fd_sc_hd__buf_2
-xbcolen1 colen1 0 0 vbench vbench colen sky130_fd_sc_hd__buf_4
-xselg colen vdd vdd 0 0 vdd vdd selg sky130_fd_sc_hd__nand3_1
-xseld selg 0 0 vdd vdd sel sky130_fd_sc_hd__inv_4
-xselb sel 0 0 vdd vdd selb sky130_fd_sc_hd__inv_4
+xbsel0 colenin 0 0 vbench vbench sel1 sky130_fd_sc_hd__buf_2
+xbsel1 sel1 0 0 vbench vbench sel sky130_fd_sc_hd__buf_4
+xselb sel 0 0 vbench vbench selb sky130_fd_sc_hd__inv_4
 csel sel 0 13f
 cselb selb 0 15f
 
@@ -172,17 +164,18 @@ cdoutb doutb 0 5f
 * output latches start opposite to the first read
 .ic v(xa.xsa.qr)=0 v(xb.xsa.ql)=0
 
-.save v(vdd) v(vdda) v(wl0) v(wlenc) v(sae) v(douta) v(doutb)
+.save v(vdd) v(vdda) v(wl0) v(sae) v(douta) v(doutb)
 .save v(dla) v(dlba) v(dlb) v(dlbb)
 .save v(xa.xr0.q) v(xa.xr15.q) v(xb.xr0.q) v(xb.xr15.q)
 
-.tran 5p 62n
+.tran 5p 72n
 
 .control
 run
 let half = v(vdd)[0] / 2
 let halfa = v(vdda)[0] / 2
 let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
 
 * cell state after each write
 meas tran qa1 find v(xa.xr0.q) at=12n
@@ -206,70 +199,59 @@ echo "dout_errors = $&dout_errors"
 let errors = cell_errors + dout_errors
 echo "errors = $&errors"
 
-* data lines at sense enable
-* The split is signed by the data read, so a positive split reads right. The
-* kick is the change of that split over the first half of the SAE edge (10 % to
-* 50 %), before the latch decides, and holds the cell's own growth over that
-* time too.
+* data-line split at sense enable
+* The split is signed by the data read, so a positive split reads right.
 meas tran ts1 when v(sae)=$&half rise=1
 meas tran ts4 when v(sae)=$&half rise=2
 meas tran ts5 when v(sae)=$&half rise=3
-meas tran tl1 when v(sae)=$&low rise=1
-meas tran tl4 when v(sae)=$&low rise=2
-meas tran tl5 when v(sae)=$&low rise=3
 let diffa = v(dla) - v(dlba)
 let diffb = v(dlb) - v(dlbb)
-meas tran sa1 find diffa at=ts1
-meas tran sa4 find diffa at=ts4
-meas tran sa5 find diffa at=ts5
-meas tran sb1 find diffb at=ts1
-meas tran sb4 find diffb at=ts4
-meas tran sb5 find diffb at=ts5
-let na1 = -sa1
-let na4 = -sa4
-let nb5 = -sb5
-compose signed values $&na1 $&na4 $&sa5 $&sb1 $&sb4 $&nb5
-let signed = 1e3 * signed
+foreach read 1 4 5
+  meas tran sa$read find diffa at=ts$read
+  meas tran sb$read find diffb at=ts$read
+end
+compose split values ($&sa1) ($&sa4) ($&sa5) ($&sb1) ($&sb4) ($&sb5)
+compose data values 0 0 1 1 1 0
+let signed = 1e3 * (2 * data - 1) * split
 let dl_split_min_mv = vecmin(signed)
 let dl_split_max_mv = vecmax(signed)
 echo "dl_split_min_mv = $&dl_split_min_mv"
 echo "dl_split_max_mv = $&dl_split_max_mv"
 
-meas tran la1 find diffa at=tl1
-meas tran la4 find diffa at=tl4
-meas tran la5 find diffa at=tl5
-meas tran lb1 find diffb at=tl1
-meas tran lb4 find diffb at=tl4
-meas tran lb5 find diffb at=tl5
-let ka1 = la1 - sa1
-let ka4 = la4 - sa4
-let ka5 = sa5 - la5
-let kb1 = sb1 - lb1
-let kb4 = sb4 - lb4
-let kb5 = lb5 - sb5
-compose kick values $&ka1 $&ka4 $&ka5 $&kb1 $&kb4 $&kb5
-let kick = 1e3 * kick
-let dl_kick_min_mv = vecmin(kick)
-let dl_kick_max_mv = vecmax(kick)
-echo "dl_kick_min_mv = $&dl_kick_min_mv"
-echo "dl_kick_max_mv = $&dl_kick_max_mv"
+* kick of the SAE edge on floating data lines, from 10 % to 90 % of SAE
+meas tran tk0 when v(sae)=$&low rise=4
+meas tran tk1 when v(sae)=$&high rise=4
+meas tran ka0 find diffa at=tk0
+meas tran ka1 find diffa at=tk1
+meas tran kb0 find diffb at=tk0
+meas tran kb1 find diffb at=tk1
+meas tran ma0 find v(dla) at=tk0
+meas tran ma1 find v(dla) at=tk1
+meas tran mb0 find v(dlb) at=tk0
+meas tran mb1 find v(dlb) at=tk1
+compose kick values ($&ka1 - $&ka0) ($&kb1 - $&kb0)
+compose common values ($&ma1 - $&ma0) ($&mb1 - $&mb0)
+let dl_kick_mv = 1e3 * vecmax(abs(kick))
+let dl_common_kick_mv = 1e3 * vecmax(common)
+echo "dl_kick_mv = $&dl_kick_mv"
+echo "dl_common_kick_mv = $&dl_common_kick_mv"
 
 * floating data lines after the economy read of row 15
 meas tran fa max v(dla) from=44n to=52n
 meas tran fab max v(dlba) from=44n to=52n
 meas tran fb max v(dlb) from=44n to=52n
 meas tran fbb max v(dlbb) from=44n to=52n
-compose float values $&fa $&fab $&fb $&fbb
+compose float values ($&fa) ($&fab) ($&fb) ($&fbb)
 let dl_float_over_vdd_mv = 1e3 * (vecmax(float) - v(vdd)[0])
 echo "dl_float_over_vdd_mv = $&dl_float_over_vdd_mv"
 
-* sense delay between the chain outputs, and from row 0 rising to SAE
-meas tran tsense trig v(wlenc) val=$&half rise=2 targ v(sae) val=$&half rise=1
+* sense delay and write pulse as they reach the core
 meas tran twl trig v(wl0) val=$&half rise=2 targ v(sae) val=$&half rise=1
-let t_sense_ns = 1e9 * tsense
+meas tran twp trig v(wl0) val=$&half rise=1 targ v(wl0) val=$&half fall=1
 let wl_sae_ns = 1e9 * twl
-echo "t_sense_ns = $&t_sense_ns"
+let wl_write_ns = 1e9 * twp
 echo "wl_sae_ns = $&wl_sae_ns"
+echo "wl_write_ns = $&wl_write_ns"
 .endc
 
 .end
