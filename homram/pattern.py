@@ -43,14 +43,15 @@ def column_of(bit, select):
 def storage_nodes(row, column):
     """Return the (q, qb) node names of one bitcell as seen from the testbench.
 
-    q holds the stored bit. Column 15 sits in the core of slice 3, every other
-    column in its own column block.
+    q holds the stored bit. Column 15 sits in the drawn core of slice 3, every
+    other column in its own column block. The core is simulated from its flat
+    extraction, where the cell's nodes are named xr<row>_q and xr<row>_qb.
     """
     bit, select = divmod(column, SELECTS)
     if bit == BITS - 1 and select == SELECTS - 1:
-        base = f"xdut.xbank.xslice{bit}.xcore.xcore.xr{row}"
-    else:
-        base = f"xdut.xbank.xslice{bit}.xcol{select}.xr{row}"
+        base = f"xdut.xbank.xslice{bit}.xcore.xr{row}"
+        return f"{base}_q", f"{base}_qb"
+    base = f"xdut.xbank.xslice{bit}.xcol{select}.xr{row}"
     return f"{base}.q", f"{base}.qb"
 
 

@@ -20,8 +20,8 @@ def test_storage_nodes():
     assert pattern.storage_nodes(0, 0) == ("xdut.xbank.xslice0.xcol0.xr0.q", "xdut.xbank.xslice0.xcol0.xr0.qb")
     assert pattern.storage_nodes(7, 9)[0] == "xdut.xbank.xslice2.xcol1.xr7.q"
     assert pattern.storage_nodes(15, 14)[1] == "xdut.xbank.xslice3.xcol2.xr15.qb"
-    assert pattern.storage_nodes(4, 15) == ("xdut.xbank.xslice3.xcore.xcore.xr4.q",
-                                            "xdut.xbank.xslice3.xcore.xcore.xr4.qb")
+    assert pattern.storage_nodes(4, 15) == ("xdut.xbank.xslice3.xcore.xr4_q",
+                                            "xdut.xbank.xslice3.xcore.xr4_qb")
 
 
 def test_every_cell_has_its_own_nodes():
