@@ -676,6 +676,34 @@ proc core {} {
 }
 
 # ------------------------------------------------------------------
+# Leaf cells for the column's loads
+
+# The mux leg and precharge on their own, for the sibling columns that load
+# the data lines in the core's testbench. Each gets the tap and supply pad that
+# the column otherwise takes from its neighbours.
+proc colmux_cell {} {
+    mux 0
+    frame_at 0
+    rect psd -205 355 205 645
+    cut psc 0 500
+    rect li -165 415 165 585
+    cut mcon 0 500
+    port_label VSS m1 -200 385 200 615
+    port_label VDD m1 -200 -1150 200 -890
+    port_label BL m2 -3410 590 -3110 910
+    port_label BLB m2 3110 590 3410 910
+    port_label DL m2 -2840 -1430 -2540 -1110
+    port_label DLB m2 2540 -1430 2840 -1110
+}
+
+proc precharge_cell {} {
+    precharge 0
+    port_label BL m2 -3410 40 -3110 360
+    port_label BLB m2 3110 40 3410 360
+    port_label VDD m1 -1235 870 1235 1130
+}
+
+# ------------------------------------------------------------------
 # Build
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -696,4 +724,13 @@ ext2spice cthresh 0
 ext2spice subcircuit top on
 ext2spice -o core.spice
 puts "wrote $out_dir/core.spice"
+
+# write the leaf cells
+foreach cell {colmux precharge} {
+    load $cell
+    ${cell}_cell
+    select top cell
+    gds write $cell.gds
+    puts "wrote $out_dir/$cell.gds"
+}
 quit -noprompt
