@@ -49,7 +49,9 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
-	@test -s $(@D)/core.spice || { echo "magic wrote no $(@D)/core.spice (see $(@D)/magic.log)"; rm -f $@; exit 1; }
+	@for file in core.spice colmux.gds precharge.gds; do \
+	  test -s $(@D)/$$file || { echo "magic wrote no $(@D)/$$file (see $(@D)/magic.log)"; rm -f $@; exit 1; }; \
+	done
 
 # bench stimulus
 stimulus: build/stim/.done
