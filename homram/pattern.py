@@ -303,76 +303,67 @@ def cut_short(sequence, edge):
 # bench sequences
 
 def function_sequence(name, period, mode):
-    """Checkerboard, aliasing and transition cases in one mode."""
+    """Checkerboard with its transition cases, then the aliasing, mode and power-down cases, in one mode.
+
+    No checkerboard can see two rows or two column addresses an even distance
+    apart answer as one, so row numbers are written down column address 0 and
+    column numbers across row 0 afterwards.
+    """
     other = 1 - mode
     build = Builder(period, mode)
     build.reset()
 
-    # write and read the checkerboard
-    for address in range(WORDS):
-        row, select = split_address(address)
+    # write the checkerboard down each column address, so that back-to-back
+    # writes to a column carry opposite data, ending in column address 0
+    order = [(row, select) for select in reversed(range(SELECTS)) for row in range(ROWS)]
+    for row, select in order[:-1]:
         build.write(row, select, checkerboard(row, select))
+
+    # cut the last write with a reset, then write it again
+    row, select = order[-1]
+    build.reset_during_write(row, select, inverse(checkerboard(row, select)))
+    build.write(row, select, checkerboard(row, select))
+
+    # read back in serpentine order, starting with another row of the column just written
     for row in range(ROWS):
         selects = range(SELECTS) if row % 2 == 0 else reversed(range(SELECTS))
         for select in selects:
             build.read(row, select)
 
-    # write row numbers down column address 0 and column numbers across row 0
-    for row in range(ROWS):
+    # write row numbers down column address 0, changing mode at consecutive
+    # edges and entering power-down after a write in each mode, left with a
+    # read and then a write
+    for row in range(6):
         build.write(row, 0, row)
-    for select in range(SELECTS):
+    build.powerdown(2)
+    build.read(2, 0)
+    for row in range(6, 12):
+        build.write(row, 0, row, mode=mode if row < 8 else other)
+    build.powerdown(2, mode=other)
+    build.read(9, 0, mode=other)
+    build.write(12, 0, 12, mode=other)
+    for row in range(13, ROWS):
+        build.write(row, 0, row)
+
+    # write column numbers across row 0
+    for select in range(1, SELECTS):
         build.write(0, select, select)
-    for row in range(ROWS):
-        build.read(row, 0)
+
+    # read them all back, changing mode across idle cycles
     for select in range(1, SELECTS):
         build.read(0, select)
-
-    # write opposite data back to back, then read after a write
-    build.write(6, 1, 0b0101)
-    build.write(7, 1, 0b1010)
-    build.read(6, 1)
-    build.read(7, 1)
-    build.write(8, 2, 0b1010)
-    build.read(10, 2)
-    build.read(8, 2)
-
-    # change mode at consecutive edges
-    build.read(1, 1)
-    build.read(1, 2, mode=other)
-    build.write(2, 2, 0b1010, mode=other)
-    build.read(3, 3, mode=other)
-    build.read(2, 2)
-
-    # change mode across idle cycles
     build.idle(mode=other)
-    build.read(4, 2, mode=other)
+    for row in range(8):
+        build.read(row, 0, mode=other)
     build.idle()
-    build.read(5, 2)
+    for row in range(8, ROWS):
+        build.read(row, 0)
 
-    # enter power-down after a write, leave it with a read
-    for first_row, access_mode in ((9, mode), (11, other)):
-        build.write(first_row, 1, inverse(checkerboard(first_row, 1)), mode=access_mode)
-        build.powerdown(2, mode=access_mode)
-        build.read(first_row, 3, mode=access_mode)
-        build.write(first_row + 1, 1, inverse(checkerboard(first_row + 1, 1)), mode=access_mode)
-    for row in (9, 10, 11, 12):
-        build.read(row, 1)
-
-    # reset during a write, then read the neighbours
-    build.reset_during_write(13, 2, inverse(checkerboard(13, 2)))
-    build.read(13, 1)
-    build.read(13, 0)
-    build.read(13, 3)
-    build.read(12, 2)
-    build.read(14, 2)
-    build.write(14, 3, inverse(checkerboard(14, 3)))
-    build.read(14, 3)
-
-    # reset during a read of row 15, then row 15 and a word that neither read left on DOUT
-    build.read(15, 2)
+    # cut a read of row 15 with a reset, then read row 0, which neither read
+    # left on DOUT, and row 15
     build.reset_during_read(15, 3)
-    build.read(3, 0)
-    for select in (3, 2, 1, 0):
+    build.read(0, 0)
+    for select in reversed(range(SELECTS)):
         build.read(15, select)
 
     # hold the last read until its sample

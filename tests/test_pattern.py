@@ -56,10 +56,10 @@ def test_checkerboard_array_holds_the_words():
 def test_function_sequence_shape(name, period, mode):
     sequence = pattern.sequence_for(name)
     assert sequence.period == period
-    assert 180 <= len(sequence.cycles) <= 230
+    assert len(sequence.cycles) == 192
     assert sequence.cycles[0].mode == mode
     assert sequence.array is None
-    assert len(sequence.reads()) == 64 + 19 + 22 + 6
+    assert len(sequence.reads()) == 64 + 2 + 19 + 5
 
 
 def test_first_access_on_third_edge_after_release():
@@ -82,9 +82,33 @@ def test_checkerboard_reads_toggle_every_bit():
 
 
 def test_aliasing_reads():
-    reads = pattern.sequence_for("func_fast").reads()[64:83]
-    assert [read.value for read in reads] == list(range(16)) + [1, 2, 3]
-    assert [read.address for read in reads] == [4 * row for row in range(16)] + [1, 2, 3]
+    reads = pattern.sequence_for("func_fast").reads()[66:85]
+    assert [read.value for read in reads] == [1, 2, 3] + list(range(16))
+    assert [read.address for read in reads] == [1, 2, 3] + [4 * row for row in range(16)]
+
+
+def test_checkerboard_writes_go_down_each_column():
+    cycles = pattern.sequence_for("func_fast").cycles
+    writes = [cycle for cycle in cycles[:80] if cycle.ce and cycle.we][:63]
+
+    # back-to-back writes of opposite data to one column
+    pairs = [(a, b) for a, b in zip(writes, writes[1:]) if split_address(a.address)[1] == split_address(b.address)[1]]
+    assert len(pairs) == 59
+    assert all(a.data ^ b.data == 0b1111 for a, b in pairs)
+
+    # the last write is followed by a read of another row in the same column
+    edge = max(edge for edge, cycle in enumerate(cycles[:80]) if cycle.ce and cycle.we)
+    written, read = cycles[edge], cycles[edge + 1]
+    assert read.ce and not read.we
+    assert split_address(read.address)[1] == split_address(written.address)[1]
+    assert split_address(read.address)[0] != split_address(written.address)[0]
+
+
+def test_every_word_is_read_after_the_reset_during_a_write():
+    sequence = pattern.sequence_for("func_fast")
+    pulse = next(edge for edge in range(5, len(sequence.cycles)) if not sequence.cycles[edge].rstb)
+    after = {read.address for read in sequence.reads() if read.edge > pulse}
+    assert after == set(range(64))
 
 
 def test_transition_cases_are_present():
@@ -142,7 +166,7 @@ def test_read_cut_by_reset_is_not_counted(name):
     # the read before the cut one and the reads after it are counted, row 15 again among them
     assert read_pulse - 2 in edges
     after = [read for read in reads if read.edge > read_pulse]
-    assert [split_address(read.address) for read in after] == [(3, 0), (15, 3), (15, 2), (15, 1), (15, 0)]
+    assert [split_address(read.address) for read in after] == [(0, 0), (15, 3), (15, 2), (15, 1), (15, 0)]
     assert after[0].value not in (reads[edges.index(read_pulse - 2)].value, checkerboard(15, 3))
 
 

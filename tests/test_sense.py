@@ -177,3 +177,17 @@ def test_offset_deck_feeds_each_instance_through_a_data_line():
     assert "xsa DL DLB SAE DOUT VDD VSS senseamp" in deck
     assert "xmux0 BL BLB DL DLB VDD VSS VDD VSS colmux" in deck
     assert f"repeat {sense.STEPS}" in deck
+
+
+def test_macro_takes_the_extracted_core(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist/homram.spice").write_text(".include netlist/slice.spice\n.subckt homram A\n.ends homram\n")
+    (tmp_path / "netlist/slice.spice").write_text(".include netlist/core.spice\n.subckt slice A\nxcore A core\n.ends slice\n")
+    (tmp_path / "netlist/core.spice").write_text(".subckt core A\nxr0 A bitcell\n.ends core\n")
+
+    extracted = sense.macro_lines(tmp_path, {"core", "bitcell"})
+    assert ".subckt slice A" in extracted
+    assert ".subckt core A" not in extracted
+
+    schematic = sense.macro_lines(tmp_path, {"bitcell"})
+    assert ".subckt core A" in schematic
