@@ -99,10 +99,10 @@ cdoutb doutb 0 5f
 .ic v(xa.xcol2.xr4.q)=0 v(xa.xcol2.xr5.qb)=0 v(xa.xcol2.xr6.q)=0 v(xa.xcol2.xr7.qb)=0
 .ic v(xa.xcol2.xr8.q)=0 v(xa.xcol2.xr9.qb)=0 v(xa.xcol2.xr10.q)=0 v(xa.xcol2.xr11.qb)=0
 .ic v(xa.xcol2.xr12.q)=0 v(xa.xcol2.xr13.qb)=0 v(xa.xcol2.xr14.q)=0 v(xa.xcol2.xr15.qb)=0
-.ic v(xa.xcore.xcore.xr0.qb)=0 v(xa.xcore.xcore.xr1.qb)=0 v(xa.xcore.xcore.xr2.qb)=0 v(xa.xcore.xcore.xr3.qb)=0
-.ic v(xa.xcore.xcore.xr4.qb)=0 v(xa.xcore.xcore.xr5.qb)=0 v(xa.xcore.xcore.xr6.qb)=0 v(xa.xcore.xcore.xr7.qb)=0
-.ic v(xa.xcore.xcore.xr8.qb)=0 v(xa.xcore.xcore.xr9.qb)=0 v(xa.xcore.xcore.xr10.qb)=0 v(xa.xcore.xcore.xr11.qb)=0
-.ic v(xa.xcore.xcore.xr12.qb)=0 v(xa.xcore.xcore.xr13.qb)=0 v(xa.xcore.xcore.xr14.qb)=0 v(xa.xcore.xcore.xr15.qb)=0
+.ic v(xa.xcore.xr0_qb)=0 v(xa.xcore.xr1_qb)=0 v(xa.xcore.xr2_qb)=0 v(xa.xcore.xr3_qb)=0
+.ic v(xa.xcore.xr4_qb)=0 v(xa.xcore.xr5_qb)=0 v(xa.xcore.xr6_qb)=0 v(xa.xcore.xr7_qb)=0
+.ic v(xa.xcore.xr8_qb)=0 v(xa.xcore.xr9_qb)=0 v(xa.xcore.xr10_qb)=0 v(xa.xcore.xr11_qb)=0
+.ic v(xa.xcore.xr12_qb)=0 v(xa.xcore.xr13_qb)=0 v(xa.xcore.xr14_qb)=0 v(xa.xcore.xr15_qb)=0
 .ic v(xb.xcol0.xr0.q)=0 v(xb.xcol0.xr1.qb)=0 v(xb.xcol0.xr2.q)=0 v(xb.xcol0.xr3.qb)=0
 .ic v(xb.xcol0.xr4.q)=0 v(xb.xcol0.xr5.qb)=0 v(xb.xcol0.xr6.q)=0 v(xb.xcol0.xr7.qb)=0
 .ic v(xb.xcol0.xr8.q)=0 v(xb.xcol0.xr9.qb)=0 v(xb.xcol0.xr10.q)=0 v(xb.xcol0.xr11.qb)=0
@@ -115,26 +115,26 @@ cdoutb doutb 0 5f
 .ic v(xb.xcol2.xr4.q)=0 v(xb.xcol2.xr5.qb)=0 v(xb.xcol2.xr6.q)=0 v(xb.xcol2.xr7.qb)=0
 .ic v(xb.xcol2.xr8.q)=0 v(xb.xcol2.xr9.qb)=0 v(xb.xcol2.xr10.q)=0 v(xb.xcol2.xr11.qb)=0
 .ic v(xb.xcol2.xr12.q)=0 v(xb.xcol2.xr13.qb)=0 v(xb.xcol2.xr14.q)=0 v(xb.xcol2.xr15.qb)=0
-.ic v(xb.xcore.xcore.xr0.q)=0 v(xb.xcore.xcore.xr1.q)=0 v(xb.xcore.xcore.xr2.q)=0 v(xb.xcore.xcore.xr3.q)=0
-.ic v(xb.xcore.xcore.xr4.q)=0 v(xb.xcore.xcore.xr5.q)=0 v(xb.xcore.xcore.xr6.q)=0 v(xb.xcore.xcore.xr7.q)=0
-.ic v(xb.xcore.xcore.xr8.q)=0 v(xb.xcore.xcore.xr9.q)=0 v(xb.xcore.xcore.xr10.q)=0 v(xb.xcore.xcore.xr11.q)=0
-.ic v(xb.xcore.xcore.xr12.q)=0 v(xb.xcore.xcore.xr13.q)=0 v(xb.xcore.xcore.xr14.q)=0 v(xb.xcore.xcore.xr15.q)=0
+.ic v(xb.xcore.xr0_q)=0 v(xb.xcore.xr1_q)=0 v(xb.xcore.xr2_q)=0 v(xb.xcore.xr3_q)=0
+.ic v(xb.xcore.xr4_q)=0 v(xb.xcore.xr5_q)=0 v(xb.xcore.xr6_q)=0 v(xb.xcore.xr7_q)=0
+.ic v(xb.xcore.xr8_q)=0 v(xb.xcore.xr9_q)=0 v(xb.xcore.xr10_q)=0 v(xb.xcore.xr11_q)=0
+.ic v(xb.xcore.xr12_q)=0 v(xb.xcore.xr13_q)=0 v(xb.xcore.xr14_q)=0 v(xb.xcore.xr15_q)=0
 
 * output latches start opposite to the first read
-.ic v(xa.xcore.xcore.xsa.ql)=0 v(xb.xcore.xcore.xsa.qr)=0
+.ic v(xa.xcore.xsa_ql)=0 v(xb.xcore.xsa_qr)=0
 
 * column 3 of xa and its data lines start at 0 V, as after an economy write
-.ic v(xa.xcore.bl)=0 v(xa.xcore.blb)=0 v(xa.dl)=0 v(xa.dlb)=0
+.ic v(xa.bl)=0 v(xa.blb)=0 v(xa.dl)=0 v(xa.dlb)=0
 
 .save v(vdd) v(vdda) v(preb) v(wl15) v(sae) v(douta) v(doutb)
 .save v(wlen) v(tap) v(endb) v(sel3) v(selb3) v(wden)
-.save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.xcore.bl) v(xa.xcore.blb)
-.save v(xa.xcore.xcore.xr15.q) v(xa.xcore.xcore.xr15.qb)
-.save v(xb.xcore.xcore.xr15.q) v(xb.xcore.xcore.xr15.qb)
+.save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.bl) v(xa.blb)
+.save v(xa.xcore.xr15_q) v(xa.xcore.xr15_qb)
+.save v(xb.xcore.xr15_q) v(xb.xcore.xr15_qb)
 .save v(xa.xcol0.bl) v(xa.xcol0.blb) v(xa.xcol1.bl) v(xa.xcol1.blb)
 .save v(xa.xcol2.bl) v(xa.xcol2.blb) v(xb.xcol0.bl) v(xb.xcol0.blb)
 .save v(xb.xcol1.bl) v(xb.xcol1.blb) v(xb.xcol2.bl) v(xb.xcol2.blb)
-.save v(xb.xcore.bl) v(xb.xcore.blb)
+.save v(xb.bl) v(xb.blb)
 
 .tran 5p 23.5n
 
@@ -145,8 +145,8 @@ let halfa = v(vdda)[0]/2
 let top = v(vdd)[0] - 0.01
 
 * restore from 0 V after PREB falls
-meas tran tbl trig v(preb) val=$&half fall=1 targ v(xa.xcore.bl) val=$&top rise=1
-meas tran tblb trig v(preb) val=$&half fall=1 targ v(xa.xcore.blb) val=$&top rise=1
+meas tran tbl trig v(preb) val=$&half fall=1 targ v(xa.bl) val=$&top rise=1
+meas tran tblb trig v(preb) val=$&half fall=1 targ v(xa.blb) val=$&top rise=1
 meas tran tdl trig v(preb) val=$&half fall=1 targ v(xa.dl) val=$&top rise=1
 meas tran tdlb trig v(preb) val=$&half fall=1 targ v(xa.dlb) val=$&top rise=1
 let restore_bl_ns = 1e9 * ((tbl gt tblb) * tbl + (tbl le tblb) * tblb)
@@ -222,7 +222,7 @@ echo "dout_glitch_mv = $&dout_glitch_mv"
 
 * bitlines at the access after the write
 let deficit = 0
-foreach line xa.xcol0.bl xa.xcol0.blb xa.xcol1.bl xa.xcol1.blb xa.xcol2.bl xa.xcol2.blb xa.xcore.bl xa.xcore.blb xb.xcol0.bl xb.xcol0.blb xb.xcol1.bl xb.xcol1.blb xb.xcol2.bl xb.xcol2.blb xb.xcore.bl xb.xcore.blb
+foreach line xa.xcol0.bl xa.xcol0.blb xa.xcol1.bl xa.xcol1.blb xa.xcol2.bl xa.xcol2.blb xa.bl xa.blb xb.xcol0.bl xb.xcol0.blb xb.xcol1.bl xb.xcol1.blb xb.xcol2.bl xb.xcol2.blb xb.bl xb.blb
   meas tran vline find v($line) at=14n
   let short = v(vdd)[0] - vline
   let deficit = (deficit gt short) * deficit + (deficit le short) * short
@@ -231,8 +231,8 @@ let bl_deficit_mv = 1e3 * deficit
 echo "bl_deficit_mv = $&bl_deficit_mv"
 
 * cell state after the write
-meas tran qa find v(xa.xcore.xcore.xr15.q) at=13n
-meas tran qb find v(xb.xcore.xcore.xr15.q) at=13n
+meas tran qa find v(xa.xcore.xr15_q) at=13n
+meas tran qb find v(xb.xcore.xr15_q) at=13n
 let wrote0 = qa lt halfa
 let wrote1 = qb gt halfa
 echo "wrote0 = $&wrote0"
@@ -269,8 +269,8 @@ if errors eq 0
   echo "split150_0_ns = $&split150_0_ns"
   echo "split150_1_ns = $&split150_1_ns"
   echo "split150_ns = $&split150_ns"
-  let cella = v(xa.xcore.xcore.xr15.q) - v(xa.xcore.xcore.xr15.qb)
-  let cellb = v(xb.xcore.xcore.xr15.q) - v(xb.xcore.xcore.xr15.qb)
+  let cella = v(xa.xcore.xr15_q) - v(xa.xcore.xr15_qb)
+  let cellb = v(xb.xcore.xr15_q) - v(xb.xcore.xr15_qb)
   meas tran tw0 trig v(wl15) val=$&half rise=2 targ cella val=0 cross=1
   meas tran tw1 trig v(wl15) val=$&half rise=2 targ cellb val=0 cross=1
   meas tran twp trig v(wl15) val=$&half rise=2 targ v(wl15) val=$&half fall=2
@@ -280,6 +280,23 @@ if errors eq 0
   echo "write0_ns = $&write0_ns"
   echo "write1_ns = $&write1_ns"
   echo "wl_pulse_ns = $&wl_pulse_ns"
+
+  * slack from the cell's flip to the wordline's fall
+  * The flip is the later of the two storage nodes crossing VDDA/2, as in
+  * slice_write, so the cell has passed its own trip point.
+  meas tran twoff when v(wl15)=$&half fall=2
+  meas tran tqa when v(xa.xcore.xr15_q)=$&halfa fall=1 td=9n
+  meas tran tqba when v(xa.xcore.xr15_qb)=$&halfa rise=1 td=9n
+  meas tran tqb when v(xb.xcore.xr15_q)=$&halfa rise=1 td=9n
+  meas tran tqbb when v(xb.xcore.xr15_qb)=$&halfa fall=1 td=9n
+  let tflip0 = (tqa gt tqba) * tqa + (tqa le tqba) * tqba
+  let tflip1 = (tqb gt tqbb) * tqb + (tqb le tqbb) * tqbb
+  let slack0_ns = 1e9 * (twoff - tflip0)
+  let slack1_ns = 1e9 * (twoff - tflip1)
+  let slack_ns = (slack0_ns lt slack1_ns) * slack0_ns + (slack0_ns ge slack1_ns) * slack1_ns
+  echo "slack0_ns = $&slack0_ns"
+  echo "slack1_ns = $&slack1_ns"
+  echo "write_slack_ns = $&slack_ns"
 end
 .endc
 

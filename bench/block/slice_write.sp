@@ -78,14 +78,14 @@ cdout dout 0 5f
 .ic v(xs.xcol2.xr4.q)=0 v(xs.xcol2.xr5.qb)=0 v(xs.xcol2.xr6.q)=0 v(xs.xcol2.xr7.qb)=0
 .ic v(xs.xcol2.xr8.q)=0 v(xs.xcol2.xr9.qb)=0 v(xs.xcol2.xr10.q)=0 v(xs.xcol2.xr11.qb)=0
 .ic v(xs.xcol2.xr12.q)=0 v(xs.xcol2.xr13.qb)=0 v(xs.xcol2.xr14.q)=0 v(xs.xcol2.xr15.qb)=0
-.ic v(xs.xcore.xcore.xr0.qb)=0 v(xs.xcore.xcore.xr1.qb)=0 v(xs.xcore.xcore.xr2.qb)=0 v(xs.xcore.xcore.xr3.qb)=0
-.ic v(xs.xcore.xcore.xr4.qb)=0 v(xs.xcore.xcore.xr5.qb)=0 v(xs.xcore.xcore.xr6.qb)=0 v(xs.xcore.xcore.xr7.qb)=0
-.ic v(xs.xcore.xcore.xr8.qb)=0 v(xs.xcore.xcore.xr9.qb)=0 v(xs.xcore.xcore.xr10.qb)=0 v(xs.xcore.xcore.xr11.qb)=0
-.ic v(xs.xcore.xcore.xr12.qb)=0 v(xs.xcore.xcore.xr13.qb)=0 v(xs.xcore.xcore.xr14.qb)=0 v(xs.xcore.xcore.xr15.qb)=0
+.ic v(xs.xcore.xr0_qb)=0 v(xs.xcore.xr1_qb)=0 v(xs.xcore.xr2_qb)=0 v(xs.xcore.xr3_qb)=0
+.ic v(xs.xcore.xr4_qb)=0 v(xs.xcore.xr5_qb)=0 v(xs.xcore.xr6_qb)=0 v(xs.xcore.xr7_qb)=0
+.ic v(xs.xcore.xr8_qb)=0 v(xs.xcore.xr9_qb)=0 v(xs.xcore.xr10_qb)=0 v(xs.xcore.xr11_qb)=0
+.ic v(xs.xcore.xr12_qb)=0 v(xs.xcore.xr13_qb)=0 v(xs.xcore.xr14_qb)=0 v(xs.xcore.xr15_qb)=0
 
 .save v(vdd) v(vdda) v(aclk) v(preb) v(wlen) v(wl15) v(wden) v(sel3)
-.save v(xs.dl) v(xs.dlb) v(xs.xcore.bl) v(xs.xcore.blb)
-.save v(xs.xcore.xcore.xr15.q) v(xs.xcore.xcore.xr15.qb)
+.save v(xs.dl) v(xs.dlb) v(xs.bl) v(xs.blb)
+.save v(xs.xcore.xr15_q) v(xs.xcore.xr15_qb)
 .save v(xs.xcol0.xr15.q) v(xs.xcol1.xr15.q) v(xs.xcol2.xr15.q)
 
 .tran 5p 18n
@@ -96,8 +96,8 @@ let half = v(vdd)[0]/2
 let halfa = v(vdda)[0]/2
 
 * cell state after each write, and the half-selected cells of row 15
-meas tran q_after0 find v(xs.xcore.xcore.xr15.q) at=9.5n
-meas tran q_after1 find v(xs.xcore.xcore.xr15.q) at=18n
+meas tran q_after0 find v(xs.xcore.xr15_q) at=9.5n
+meas tran q_after1 find v(xs.xcore.xr15_q) at=18n
 meas tran q_col0 find v(xs.xcol0.xr15.q) at=18n
 meas tran q_col1 find v(xs.xcol1.xr15.q) at=18n
 meas tran q_col2 find v(xs.xcol2.xr15.q) at=18n
@@ -130,10 +130,10 @@ echo "wden_wl_fall1_ns = $&wden_wl_fall1_ns"
 * The flip is the later of the two storage nodes crossing VDDA/2, so the cell
 * has passed its own trip point before the wordline lets go.
 if errors eq 0
-  meas tran tq0 when v(xs.xcore.xcore.xr15.q)=$&halfa fall=1
-  meas tran tqb0 when v(xs.xcore.xcore.xr15.qb)=$&halfa rise=1
-  meas tran tq1 when v(xs.xcore.xcore.xr15.q)=$&halfa rise=1
-  meas tran tqb1 when v(xs.xcore.xcore.xr15.qb)=$&halfa fall=1
+  meas tran tq0 when v(xs.xcore.xr15_q)=$&halfa fall=1
+  meas tran tqb0 when v(xs.xcore.xr15_qb)=$&halfa rise=1
+  meas tran tq1 when v(xs.xcore.xr15_q)=$&halfa rise=1
+  meas tran tqb1 when v(xs.xcore.xr15_qb)=$&halfa fall=1
   let tflip0 = (tq0 gt tqb0) * tq0 + (tq0 le tqb0) * tqb0
   let tflip1 = (tq1 gt tqb1) * tq1 + (tq1 le tqb1) * tqb1
   let write0_ns = 1e9 * (tflip0 - twl_on0)
