@@ -121,20 +121,23 @@ def write_decks():
 # Runs
 
 def plan():
-    """Every signoff sim command of the record, as (folder name, benches, corner, samples, cores)."""
+    """Every signoff sim command of the record, as (folder name, configuration, benches, corner, samples, cores)."""
     runs = []
     for corner in CROSSINGS + REFERENCES:
-        runs.append((f"blocks_{corner}", BLOCK_BENCHES, corner, 0, 3))
+        runs.append((f"blocks_{corner}", CONFIG, BLOCK_BENCHES, corner, 0, 3))
     for prefix, bench in MISMATCH_BENCHES.items():
         for corner in MISMATCH_CORNERS:
-            runs.append((f"{prefix}_{corner}", [bench], corner, SAMPLES, 3))
+            runs.append((f"{prefix}_{corner}", CONFIG, [bench], corner, SAMPLES, 3))
     for corner in CROSSINGS + REFERENCES:
-        runs.append((f"access_{corner}", ["access_fast"], corner, None, 1))
+        runs.append((f"access_{corner}", CONFIG, ["access_fast"], corner, None, 1))
+
+    # the same benches at ss through the macro's own configuration
+    runs.append(("macro_ss", MACRO_CONFIG, ["slice_rw", "access_fast"], "ss", None, 2))
     return runs
 
 
-def command(root, name, benches, corner, samples, cores):
-    words = ["signoff", "sim", CONFIG, *benches, "--corner", corner]
+def command(root, name, config, benches, corner, samples, cores):
+    words = ["signoff", "sim", config, *benches, "--corner", corner]
     if samples is not None:
         words += ["--samples", str(samples)]
     return words + ["-j", str(cores), "--out", str(root / name)]
@@ -159,8 +162,8 @@ class Cores:
 
 
 def run_one(root, run, cores, force):
-    name, benches, corner, samples, count = run
-    words = command(root, name, *run[1:])
+    name, count = run[0], run[-1]
+    words = command(root, *run)
     record = root / f"{name}.command"
     if not force and record.exists() and record.read_text().splitlines()[:2] == [" ".join(words), "exit 0"]:
         print(f"skip {name}: done with this command", flush=True)
@@ -264,6 +267,14 @@ def number(value):
 
 # Tables
 
+def made_by(root, prefix):
+    """The command pattern of a group of runs, with the corner as CORNER."""
+    run = next(run for run in plan() if run[0].startswith(prefix + "_"))
+    words = command(root, f"{prefix}_CORNER", run[1], run[2], "CORNER", run[4], run[5])
+    return (f"Made by `{' '.join(words)}` for each CORNER of the table, then"
+            f" `python3 scripts/crossings.py table --root {root}`.")
+
+
 def corner_table(rows, corners, header):
     lines = ["| " + header + " | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     lines += ["| " + label + " | " + " | ".join(cells) + " |" for label, cells in rows]
@@ -329,10 +340,10 @@ def derived_margins(found_blocks, corners):
     return list(rows.items())
 
 
-def sample_records(folder, corner):
-    """Return [(sample, figures)] for every mismatch sample of slice_write at a corner."""
+def sample_records(folder, bench, corner):
+    """Return [(sample, figures)] for every mismatch sample of a bench at a corner."""
     records = []
-    for run in sorted((folder / "spec" / "slice_write").glob(f"{corner}_sample_*")):
+    for run in sorted((folder / "spec" / bench).glob(f"{corner}_sample_*")):
         match = SAMPLE_FOLDER.match(run.name)
         if match and match.group(1) == corner:
             records.append((int(match.group(2)), run_figures(run / "run.log") or {}))
@@ -371,7 +382,8 @@ def table(root, out_file):
         " The crossings below pair them the other way, within the specification's supply range"
         " (1.62 to 1.98 V) and temperature range (-20 to 85 C). Each block's shortest bench and"
         " the fast read of the whole macro run once at every crossing, outside CI, and the ss and"
-        " ff sign-off corners are run beside them for comparison. Every figure is from the schematic.",
+        " ff sign-off corners are run beside them for comparison. The critical column (core) is simulated"
+        " from its layout extraction, as in the macro's configuration, and every other cell from its schematic.",
         "",
         "The res and cap of a corner select the PDK's resistor and capacitor models. The macro contains"
         " none, and its estimated wire loads are plain capacitors, so ss_rc_low and ff_rc_high move no"
@@ -381,13 +393,15 @@ def table(root, out_file):
         " (15 to 19 % below and 28 to 31 % above nominal). Because the bench capacitors that stand for"
         " gate loads are scaled too, the stand-in bounds the wire crossing rather than reproducing it."
         " The benches run from copies that scripts/crossings.py writes under build/crossings/decks, each"
-        " the project's bench with its levels inlined and every capacitor written as {wire*value}.",
+        " the project's bench with its levels inlined and every capacitor written as {wire*value}. The"
+        " core's extraction is written the same way to build/crossings/netlists/core.spice, so the drawn"
+        " bitlines and data lines scale with the estimated wires.",
         "",
         "| Corner | Process | VDD and VDDA | Temperature | PDK R and C | Wire loads |",
         "|---|---|---|---|---|---|",
     ]
     for corner in config["corner"]:
-        if corner["name"] in corners:
+        if corner["name"] in corners + MISMATCH_CORNERS:
             passives = corner.get("res", "typical")
             wire = corner.get("params", {}).get("wire", "none")
             lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} V | {corner['temp']} C"
@@ -410,7 +424,7 @@ def table(root, out_file):
     for bench in BLOCK_BENCHES:
         found, figure_lines = bench_section(root, bench, corners, lambda corner: f"blocks_{corner}")
         found_blocks[bench] = found
-        lines += [f"### {bench}", ""] + figure_lines + [""]
+        lines += [f"### {bench}", ""] + figure_lines + ["", made_by(root, "blocks"), ""]
         verdicts = verdict_rows(root, [bench], corners, lambda corner: f"blocks_{corner}", config)
         if verdicts:
             lines += corner_table(verdicts, corners, "Row") + [""]
@@ -428,7 +442,8 @@ def table(root, out_file):
               " 150 mV at sense enable. restore_ratio is the economy precharge window over the slower of the"
               " bitline and data line restore from 0 V, for which the plan also asks 1.3 or more.", ""]
     margins = derived_margins(found_blocks, corners)
-    lines += corner_table(margins, corners, "Relation") + [""]
+    lines += corner_table(margins, corners, "Relation")
+    lines += ["", f"Made from the block figures above by `python3 scripts/crossings.py table --root {root}`.", ""]
     bounds = {"decode_ratio": 1.3, "sense_window_ns": 0.0, "restore_ratio": 1.3}
     for name, cells in margins:
         for corner, cell in zip(corners, cells):
@@ -447,79 +462,115 @@ def table(root, out_file):
             misses.append(f"{crossing} reproduces {reference}: the wire loads do not follow the corner's res and cap.")
 
     # add the fast read
-    lines += ["## Fast read", ""]
-    found, figure_lines = bench_section(root, "access_fast", CROSSINGS, lambda corner: f"access_{corner}")
-    lines += figure_lines + [""]
-    fractions = [corner for corner in CROSSINGS
-                 if isinstance((found[corner] or {}).get("wrong_reads"), float) and found[corner]["wrong_reads"] % 1]
-    for corner in fractions:
+    lines += ["## Fast read", "",
+              "access_fast reads word 0x3F of the whole macro four times, a 0 and a 1 in steady fast mode and"
+              " as the first fast read after an economy access, and its figure is the slowest of the four from"
+              " the CLK pin to the DOUT3 pin. The rows below judge every corner, the ss and ff columns"
+              " included, because signoff sim applies a row at the corners it is given.", ""]
+    found, figure_lines = bench_section(root, "access_fast", corners, lambda corner: f"access_{corner}")
+    lines += figure_lines + ["", made_by(root, "access"), ""]
+    for corner in corners:
+        figures = found[corner]
+        if figures is None or figures.get("wrong_reads") == 0:
+            continue
         levels = read_levels(root / f"access_{corner}" / "spec" / "access_fast" / corner / "run.log")
-        supply = next(entry["vdd"] for entry in config["corner"] if entry["name"] == corner)
         shown = ", ".join(f"{name} {value:.3g} V (bit {bit})" for name, (value, bit) in levels.items())
-        right = bool(levels) and all(abs(value - bit * supply) <= 0.2 * supply for value, bit in levels.values())
-        lines += [f"At {corner} the bench printed a wrong_reads of {number(found[corner]['wrong_reads'])}, which"
-                  " is not a whole number, and so no tacc_ns. The bench gathers the four DOUT3 levels with"
-                  " ngspice's compose, which reads a level followed by a negative one as a single difference,"
-                  " so the vector holds three levels and is compared with four expected bits. The levels in the"
-                  f" run's log are {shown or 'missing'}, and they are "
-                  + ("all within 20 % of the expected rail." if right else "not all at the expected rail."), ""]
-        misses.append(f"access_fast at {corner}: the bench's level check miscounts, so signoff has no tacc_ns.")
-    verdicts = verdict_rows(root, ["access_fast"], CROSSINGS, lambda corner: f"access_{corner}", config)
-    lines += corner_table(verdicts, CROSSINGS, "Row") + [""]
+        lines += [f"At {corner} the bench printed wrong_reads = {number(figures.get('wrong_reads'))}, and so no"
+                  f" tacc_ns. The DOUT3 levels before the next edge are {shown or 'missing from the log'}.", ""]
+        misses.append(f"access_fast at {corner}: wrong_reads = {number(figures.get('wrong_reads'))}.")
+    verdicts = verdict_rows(root, ["access_fast"], corners, lambda corner: f"access_{corner}", config)
+    lines += corner_table(verdicts, corners, "Row") + [""]
     for name, cells in verdicts:
-        for corner, cell in zip(CROSSINGS, cells):
+        for corner, cell in zip(corners, cells):
             if not cell.startswith("met") and cell not in ("not judged", "not run") and not name.endswith("stretch"):
                 misses.append(f"Row {name} at {corner}: {cell}.")
 
+    # compare with the macro's configuration
+    lines += ["## Against the macro's configuration", "",
+              "The crossings run from deck copies and a core netlist of their own, so slice_rw and access_fast"
+              " are also run at ss through signoff/homram.toml, which extracts the core itself. The two must agree"
+              " within 1 %.", ""]
+    compared = []
+    for bench, folder in (("slice_rw", "blocks_ss"), ("access_fast", "access_ss")):
+        own = run_figures(root / folder / "spec" / bench / "ss" / "run.log")
+        macro = run_figures(root / "macro_ss" / "spec" / bench / "ss" / "run.log")
+        if own is None or macro is None:
+            misses.append(f"{bench} at ss is not compared with the macro's configuration, since a run is missing.")
+        for figure in FIGURES[bench]:
+            first = (own or {}).get(figure)
+            second = (macro or {}).get(figure)
+            agree = "not run" if own is None or macro is None else "no figure"
+            if isinstance(first, float) and isinstance(second, float):
+                agree = "yes" if abs(first - second) <= 0.01 * max(abs(second), 1e-9) else "no"
+            compared.append((f"{bench}.{figure}", [number(first), number(second), agree]))
+            if agree == "no":
+                misses.append(f"{bench}.{figure} at ss: {number(first)} here against {number(second)} in the macro's"
+                              " configuration.")
+    lines += corner_table(compared, ["crossings.toml", "homram.toml", "Within 1 %"], "Figure at ss")
+    macro = next(run for run in plan() if run[0] == "macro_ss")
+    lines += ["", f"Made by the blocks_ss and access_ss commands above and `{' '.join(command(root, *macro))}`.", ""]
+
     # add the write under mismatch
     lines += ["## Write under mismatch", "",
-              "The slice_write bench writes a 0 and then a 1 into row 15 of column 3 through the delay chain's"
-              " own wordline pulse, with the wordline driver, write driver and column select of the bank."
-              " The slack of a write is the time from the cell's flip, when the later of its two storage nodes"
-              " crosses VDDA/2, to the wordline's fall through VDD/2. The worse of the two writes is the"
-              f" sample's figure. Each corner runs {SAMPLES} fixed-seed mismatch samples, and every sample"
-              " must write both values, keep the half-selected cells of row 15 and show positive slack."
-              " Note that slice_rw times its phases with standard cells in place of the delay chain, so its"
-              " wordline pulse (wl_pulse_ns above) is shorter than the chain's and is not the pulse that a"
-              " write in the macro gets.", ""]
+              "Two benches write row 15 of column 3 of bit 3 under mismatch. slice_write writes a 0 and then a 1"
+              " through the delay chain's own wordline pulse, with the wordline driver, write driver and column"
+              " select of the bank, so its pulse is the one that a write in the macro gets. slice_rw runs a read,"
+              " a write, and two more reads in two copies of the slice, one writing a 0 and one a 1, with standard"
+              " cells standing in for the chain, so its wordline pulse is shorter than the chain's and its write is"
+              " the harder one. In both, the slack of a write is the time from the cell's flip, when the later of"
+              " its two storage nodes crosses VDDA/2, to the wordline's fall through VDD/2, and the worse of the 0"
+              " and the 1 write is the sample's figure. Each bench runs"
+              f" {SAMPLES} fixed-seed mismatch samples at fs and at ss. Every sample must write both values with"
+              " positive slack, and slice_write must keep the half-selected cells of row 15 while slice_rw must"
+              " read every value back.", ""]
+    pulse_figures = {"slice_write": "wl_pulse0_ns", "slice_rw": "wl_pulse_ns"}
+    abouts = {spec.get("about"): spec["name"] for spec in config["spec"] if spec["name"].endswith("mismatch")}
     summary = []
     per_sample = {}
-    for corner in MISMATCH_CORNERS:
-        folder = root / f"write_{corner}"
-        records = sample_records(folder, corner)
-        per_sample[corner] = dict(records)
-        slacks = [figures.get("write_slack_ns") for _, figures in records]
-        numeric = [value for value in slacks if isinstance(value, float)]
-        errors = [figures.get("errors") for _, figures in records]
-        worst = min(numeric) if numeric else None
-        failed = sum(1 for value, error in zip(slacks, errors) if not isinstance(value, float) or value <= 0 or error != 0)
-        rows = judged_rows(folder) or []
-        abouts = {spec.get("about"): spec["name"] for spec in config["spec"] if spec["name"].endswith("mismatch")}
-        verdict = "; ".join(f"{abouts[row.get('Row')]} {row.get('Status', '').replace(' on the schematic', '')}"
-                            f" ({row.get('Worst')} at {row.get('Where')})"
-                            for row in rows if row.get("Row") in abouts) or "no row judged"
-        pulses = [figures.get("wl_pulse0_ns") for _, figures in records if isinstance(figures.get("wl_pulse0_ns"), float)]
-        summary.append((corner, [str(len(records)), number(worst), number(min(pulses) if pulses else None),
-                                 str(failed), verdict]))
-        if len(records) != SAMPLES or failed or verdict.count(" met (") != len(abouts):
-            misses.append(f"Write under mismatch at {corner}: {len(records)} samples, {failed} failed, {verdict}.")
-    lines += ["| Corner | Samples | Worst slack (ns) | Shortest pulse of write 0 (ns) | Samples failed | signoff rows |",
-              "|---|---|---|---|---|---|"]
-    lines += [f"| {corner} | " + " | ".join(cells) + " |" for corner, cells in summary]
-    lines += ["", "Every sample's figures follow (ns). A sample whose write failed prints no slack.", ""]
-    header = "| Sample | " + " | ".join(f"{corner} write 0 | {corner} write 1 | {corner} pulse of write 0 | {corner} slack"
-                                         for corner in MISMATCH_CORNERS) + " |"
-    lines += [header, "|---" * (1 + 4 * len(MISMATCH_CORNERS)) + "|"]
+    for prefix, bench in MISMATCH_BENCHES.items():
+        for corner in MISMATCH_CORNERS:
+            folder = root / f"{prefix}_{corner}"
+            records = sample_records(folder, bench, corner)
+            per_sample[bench, corner] = dict(records)
+            slacks = [figures.get("write_slack_ns") for _, figures in records]
+            numeric = [value for value in slacks if isinstance(value, float)]
+            errors = [figures.get("errors") for _, figures in records]
+            worst = min(numeric) if numeric else None
+            failed = sum(1 for value, error in zip(slacks, errors)
+                         if not isinstance(value, float) or value <= 0 or error != 0)
+            rows = [row for row in judged_rows(folder) or [] if row.get("Row") in abouts]
+            verdict = "; ".join(f"{abouts[row['Row']]} {row.get('Status', '').replace(' on the schematic', '')}"
+                                f" ({row.get('Worst')} at {row.get('Where')})" for row in rows) or "no row judged"
+            pulses = [figures.get(pulse_figures[bench]) for _, figures in records]
+            pulses = [value for value in pulses if isinstance(value, float)]
+            summary.append((bench, corner, [str(len(records)), str(failed), number(worst),
+                                            number(min(pulses) if pulses else None), verdict]))
+            if len(records) != SAMPLES or failed or len(rows) != 2 or any(" met (" not in part for part in verdict.split("; ")):
+                misses.append(f"Write under mismatch, {bench} at {corner}: {len(records)} samples, {failed} failed,"
+                              f" {verdict}.")
+    lines += ["| Bench | Corner | Samples | Samples failed | Worst slack (ns) | Shortest wordline pulse (ns) | signoff rows |",
+              "|---|---|---|---|---|---|---|"]
+    lines += [f"| {bench} | {corner} | " + " | ".join(cells) + " |" for bench, corner, cells in summary]
+    lines += ["", "Made by `" + "`, `".join(" ".join(command(root, *run)) for run in plan()
+                                         if run[0].split("_")[0] in MISMATCH_BENCHES) + "`, then"
+              f" `python3 scripts/crossings.py table --root {root}`."]
+    lines += ["", "Every sample's wordline pulse and slack follow, in ns. A sample whose write or read failed prints"
+              " no slack and is shown with its error count.", ""]
+    columns = [(bench, corner) for bench in MISMATCH_BENCHES.values() for corner in MISMATCH_CORNERS]
+    lines += ["| Sample | " + " | ".join(f"{bench} {corner} pulse | {bench} {corner} slack" for bench, corner in columns) + " |",
+              "|---" * (1 + 2 * len(columns)) + "|"]
     for sample in range(1, SAMPLES + 1):
         cells = []
-        for corner in MISMATCH_CORNERS:
-            figures = per_sample[corner].get(sample)
+        for bench, corner in columns:
+            figures = per_sample[bench, corner].get(sample)
             if figures is None:
-                cells += ["not run"] * 4
-            else:
-                cells += [number(figures.get(name)) for name in ("write0_ns", "write1_ns", "wl_pulse0_ns", "write_slack_ns")]
+                cells += ["not run"] * 2
+                continue
+            cells.append(number(figures.get(pulse_figures[bench])))
+            slack = figures.get("write_slack_ns")
+            cells.append(number(slack) if slack is not None else f"none, errors = {number(figures.get('errors'))}")
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
-    lines.append("")
+    lines += ["", "Made by the same commands as the table before.", ""]
 
     # list the misses
     lines += ["## Misses", ""]
