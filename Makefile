@@ -71,14 +71,15 @@ check: all
 	@for config in $(CONFIGS); do echo "signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 # corner crossings, outside CI
-# The runs take about 30 minutes on three cores. A command that already ended
-# with exit 0 is skipped, so an interrupted record can be finished.
+# A command that already ended with exit 0 on the same inputs is skipped, so an
+# interrupted record can be finished. The table is written even when a command
+# failed, and the target then fails.
 CROSSINGS_ROOT ?= build/crossings
 
 crossings: all
 	$(PYTHON) scripts/crossings.py decks
-	$(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT)
-	$(PYTHON) scripts/crossings.py table --root $(CROSSINGS_ROOT)
+	status=0; $(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT) || status=$$?; \
+	$(PYTHON) scripts/crossings.py table --root $(CROSSINGS_ROOT) && exit $$status
 
 clean:
 	rm -rf build

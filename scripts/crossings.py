@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import re
 import subprocess
 import sys
@@ -143,6 +144,20 @@ def command(root, name, config, benches, corner, samples, cores):
     return words + ["-j", str(cores), "--out", str(root / name)]
 
 
+def inputs_digest():
+    """Hash every file that a run reads, so that a finished run is redone when any of them changed."""
+    files = [Path(CONFIG), Path(MACRO_CONFIG), Path("signoff/homram.limits.toml"), NETLISTS / "core.spice",
+             Path("build/layout/core.gds")]
+    for pattern in ("build/crossings/decks/*.sp", "build/cells/*.spice", "build/rtl/sequencer.spice",
+                    "build/stim/*.inc", "netlist/*.spice", "bench/*.sp", "bench/*/*.sp", "homram/*.py"):
+        files += sorted(Path().glob(pattern))
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes() if path.exists() else b"missing")
+    return digest.hexdigest()[:16]
+
+
 class Cores:
     """Count the cores in use so that no more than CORES simulations run at once."""
 
@@ -161,12 +176,13 @@ class Cores:
             self.condition.notify_all()
 
 
-def run_one(root, run, cores, force):
+def run_one(root, run, cores, force, digest):
     name, count = run[0], run[-1]
     words = command(root, *run)
     record = root / f"{name}.command"
-    if not force and record.exists() and record.read_text().splitlines()[:2] == [" ".join(words), "exit 0"]:
-        print(f"skip {name}: done with this command", flush=True)
+    done = [" ".join(words), "exit 0", f"inputs {digest}"]
+    if not force and record.exists() and record.read_text().splitlines()[:3] == done:
+        print(f"skip {name}: done with this command and these inputs", flush=True)
         return 0
     cores.take(count)
     try:
@@ -174,7 +190,7 @@ def run_one(root, run, cores, force):
         start = time.time()
         with open(root / f"{name}.log", "w") as log:
             result = subprocess.run(words, stdout=log, stderr=subprocess.STDOUT)
-        record.write_text(f"{' '.join(words)}\nexit {result.returncode}\n")
+        record.write_text(f"{' '.join(words)}\nexit {result.returncode}\ninputs {digest}\n")
         print(f"end {name}: exit {result.returncode} after {time.time() - start:.0f} s", flush=True)
     finally:
         cores.give(count)
@@ -186,12 +202,13 @@ def run_all(root, force):
     runs = plan()
     cores = Cores(CORES)
     codes = {}
+    digest = inputs_digest()
     print(f"{len(runs)} commands into {root}, at most {CORES} simulations at once", flush=True)
 
     # start every command, each waiting for its cores
     threads = []
     for run in runs:
-        thread = threading.Thread(target=lambda run=run: codes.__setitem__(run[0], run_one(root, run, cores, force)))
+        thread = threading.Thread(target=lambda run=run: codes.__setitem__(run[0], run_one(root, run, cores, force, digest)))
         thread.start()
         threads.append(thread)
         time.sleep(0.5)
@@ -202,7 +219,7 @@ def run_all(root, force):
     failed = [name for name, code in codes.items() if code]
     print(f"{len(runs) - len(failed)} commands ended with exit 0, {len(failed)} did not: {' '.join(failed) or 'none'}",
           flush=True)
-    return 0
+    return 1 if failed else 0
 
 
 # Reading the run folders
@@ -407,13 +424,18 @@ def table(root, out_file):
             lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} V | {corner['temp']} C"
                          f" | {passives} | {wire} |")
     lines += ["", "You make the record with `make crossings`, which runs these commands and then this table step:", ""]
+    digest = inputs_digest()
     for run in plan():
         name = run[0]
         words, state = run_state(root, name)
         lines.append(f"- `{words or ' '.join(command(root, *run))}` ({state})")
         if state != "exit 0":
             misses.append(f"The command for {name} did not end with exit 0 ({state}).")
-    lines.append("")
+        elif (root / f"{name}.command").read_text().splitlines()[2:3] != [f"inputs {digest}"]:
+            misses.append(f"The run {name} was made from other inputs than the present decks, netlists and benches.")
+    lines += ["", f"Each run records a digest of the configurations, decks, netlists, benches and stimulus that it"
+              f" read. The present inputs give {digest}, and a run recorded with another digest is listed as a"
+              " miss and is redone by the next `make crossings`.", ""]
 
     # list the block benches
     lines += ["## Block benches", "",
