@@ -576,7 +576,31 @@ def table(root, out_file):
     lines += ["", "Made by `" + "`, `".join(" ".join(command(root, *run)) for run in plan()
                                          if run[0].split("_")[0] in MISMATCH_BENCHES) + "`, then"
               f" `python3 scripts/crossings.py table --root {root}`."]
-    lines += ["", "Every sample's wordline pulse and slack follow, in ns. A sample whose write or read failed prints"
+    # set the stand-in pulse against the chain's
+    lines.append("")
+    for corner in MISMATCH_CORNERS:
+        stand_in = per_sample["slice_rw", corner].values()
+        chain = per_sample["slice_write", corner].values()
+        failed = sum(1 for figures in stand_in if figures.get("errors") != 0 or figures.get("write_slack_ns") is None)
+        if not failed:
+            continue
+        rw_pulses = [figures[pulse_figures["slice_rw"]] for figures in stand_in
+                     if isinstance(figures.get(pulse_figures["slice_rw"]), float)]
+        chain_pulses = [figures[pulse_figures["slice_write"]] for figures in chain
+                        if isinstance(figures.get(pulse_figures["slice_write"]), float)]
+        chain_slacks = [figures["write_slack_ns"] for figures in chain if isinstance(figures.get("write_slack_ns"), float)]
+        chain_failed = sum(1 for figures in chain if figures.get("errors") != 0 or figures.get("write_slack_ns") is None)
+        if not rw_pulses or not chain_pulses or chain_failed or len(chain_slacks) != SAMPLES:
+            continue
+        lines += [f"At {corner}, {failed} of the {len(stand_in)} slice_rw samples failed a write. Their wordline"
+                  f" pulse comes from the bench's stand-in gates and lasted {min(rw_pulses):.3g} to {max(rw_pulses):.3g} ns"
+                  " in the samples that printed it, because the stand-in gates end it soon after sense enable. The"
+                  f" delay chain holds the wordline for {min(chain_pulses):.3g} to {max(chain_pulses):.3g} ns at the"
+                  f" same corner, and with that pulse every slice_write sample wrote both values with at least"
+                  f" {min(chain_slacks):.3g} ns of slack. The macro's pulse is therefore not widened, and the"
+                  " slice_rw samples stay listed as misses of the stand-in timing.", ""]
+
+    lines += ["Every sample's wordline pulse and slack follow, in ns. A sample whose write or read failed prints"
               " no slack and is shown with its error count.", ""]
     columns = [(bench, corner) for bench in MISMATCH_BENCHES.values() for corner in MISMATCH_CORNERS]
     lines += ["| Sample | " + " | ".join(f"{bench} {corner} pulse | {bench} {corner} slack" for bench, corner in columns) + " |",
