@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification, the plan and the locked limits. Each finding below was worked as a
 concrete case through the plan, and the plan was changed before the first cut was
-built. A second reading of the plan added the cases S1 to S3. No limit was eased.
+built. A second reading of the plan added the cases S1 to S3, and a review of the
+first cut (waveforms of ``access_fast`` at ss, the run times, the pending list and
+the read SNM recomputed from the runs' own butterfly files) added V1 to V8. No limit
+was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
 on a broken design or be lost at a corner) or *minor*.
@@ -103,8 +106,9 @@ on a broken design or be lost at a corner) or *minor*.
    * - M4
      - The core schematic lacked its bitline wire loads.
      - minor
-     - A wrapper (``core_wires``) carries them until the extracted core replaces it.
-     - Netlist ``core_wires``.
+     - The critical column is drawn (``layout/core.tcl``) and every whole-macro
+       bench runs with it extracted; the estimated loads of ``core_wires`` are gone.
+     - ``signoff/homram.toml`` lists ``core`` with its layout; every whole-macro row.
    * - M5
      - Input registers toggled in power-down on a running clock.
      - minor
@@ -133,8 +137,9 @@ on a broken design or be lost at a corner) or *minor*.
    * - M10
      - The drawn core needs its own configuration of kind analog.
      - minor
-     - It comes with the drawn core.
-     - Not built yet (pending).
+     - ``signoff/core.toml`` of kind analog with its own locked limits.
+     - ``signoff run signoff/core.toml``: DRC, LVS, extraction and ``core_function``
+       at five corners.
    * - S1
      - A predecoder input wired to ADDR[5] instead of ADDR[3] aliases rows an even
        distance apart, which the checkerboard gives equal data, so only 32 words
@@ -159,3 +164,65 @@ on a broken design or be lost at a corner) or *minor*.
        first that can start an access.
      - The function benches start at that edge. The logic bench is not built yet
        (pending).
+   * - V1
+     - The sign-off cost 387 CPU-minutes and 54 minutes on eight cores; on a
+       two-core machine it would not finish inside CI's 120 minutes.
+     - serious
+     - Function sequences of 192 cycles that keep every case (213 in the first cut) with a
+       2 ns step ceiling; access, economy and wake benches with fine steps only
+       around the measured reads; the sense margin split into short decks (V2);
+       ``.ci/run`` runs as many simulations at once as the cores and memory allow,
+       one for each 2.8 GB.
+     - ``doc/run_times.md`` from the final CI run; what is still over the budget
+       stands under ``ci-time`` in ``signoff/pending``.
+   * - V2
+     - ``sense_margin`` simulated the whole macro with mismatch plus 32 offset
+       instances, 3.5 GB and 24 minutes a run; six of ten runs were killed, so tt
+       and ss printed nothing.
+     - serious
+     - A command bench (``python3 -m homram.sense``) runs two short macro reads of
+       word 63 and a deck of the 32 offset instances, each bisected in ten steps,
+       through the header of one corner and sample (about 2 minutes, 2.19 GB).
+     - ``sense_margin`` at every corner, two samples each.
+   * - V3
+     - The offset instances took ideal sources straight at their gates, so the
+       StrongARM's kick into a real data line never entered the offset.
+     - serious
+     - Each instance sits behind the data lines of a slice: the selected mux leg,
+       three unselected legs, the data-line precharge, the write driver and the
+       data-line wire.
+     - ``sense_margin``.
+   * - V4
+     - Floating data lines rise 0.16 to 0.18 V above VDD at ss after an economy
+       read; the differential part of that kick at SAE was unmeasured.
+     - minor
+     - Measured on the extracted core and stated in the datasheet.
+     - ``core_rw`` prints the data-line split and the differential kick at SAE.
+   * - V5
+     - At fs the write completes in 0.37 ns of a 0.49 ns wordline pulse on nominal
+       devices, with no run under mismatch.
+     - serious
+     - The write is simulated under mismatch; the pulse is widened if a sample fails.
+     - ``slice_rw`` and ``slice_write`` with 30 mismatch samples at fs and ss
+       (``make crossings``, record in ``doc/crossings.md``).
+   * - V6
+     - At ss the wordline rises 0.65 ns after PREB and SAE fires with about 330 mV
+       on the data lines; whether the extracted core keeps the 3.5 ns stretch was
+       open.
+     - minor
+     - Every whole-macro bench runs with the core extracted.
+     - ``access_fast`` at every corner.
+   * - V7
+     - RSTB during a read was not simulated.
+     - serious
+     - Both function benches pulse RSTB during a read of row 15 and then read row
+       15 and row 0 back.
+     - ``func_fast``, ``func_economy``.
+   * - V8
+     - ``access_fast`` counted a correct read wrong at ss: DOUT's low level of
+       -6e-8 V merged with the value before it in a ``compose`` list, so no access
+       time was printed.
+     - serious
+     - Each level is compared with its bit on a line of its own, and the access
+       times fill their vector one element at a time.
+     - ``access_fast`` at ss.
