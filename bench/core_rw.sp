@@ -252,6 +252,9 @@ let wl_sae_ns = 1e9 * twl
 let wl_write_ns = 1e9 * twp
 echo "wl_sae_ns = $&wl_sae_ns"
 echo "wl_write_ns = $&wl_write_ns"
+
+* record CPU time and peak memory
+shell PYTHONPATH=$ROOT python3 -m homram.usage core_rw
 .endc
 
 .end

@@ -132,3 +132,22 @@ def test_run_without_record_fails(tmp_path, capsys):
     (spec / "wake" / "tt" / "run.log.cmd").write_text("ngspice -b run.sp\n")
     assert run_times.main([str(spec)]) == 1
     assert "usage.txt is missing" in capsys.readouterr().err
+
+
+def test_table_over_two_configurations(tmp_path, capsys):
+    spec = synthetic_spec(tmp_path)
+    core = tmp_path / "core" / "spec"
+    write_run(core / "core_rw" / "tt", ["core_rw cpu_s=30 peak_mb=300"])
+    assert run_times.main([str(spec), str(core), "--wall-min", "61.25"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| core_rw | 1 | 0.50 | 0.50 | 300 |" in lines
+    assert "| all | | | 18.50 | 2260 |" in lines
+    assert lines[-1] == "Wall time of the whole run: 61.2 min."
+
+
+def test_bench_in_two_configurations_is_refused(tmp_path, capsys):
+    spec = synthetic_spec(tmp_path)
+    other = tmp_path / "other" / "spec"
+    write_run(other / "func_fast" / "tt", ["func_fast cpu_s=30 peak_mb=300"])
+    assert run_times.main([str(spec), str(other)]) == 1
+    assert "more than one spec folder: func_fast" in capsys.readouterr().err
