@@ -145,11 +145,15 @@ def command(root, name, config, benches, corner, samples, cores):
 
 
 def inputs_digest():
-    """Hash every file that a run reads, so that a finished run is redone when any of them changed."""
+    """Hash every file that a run reads, so that a finished run is redone when any of them changed.
+
+    Of the project's benches only those that the record runs count: the block
+    benches, access_fast and the harness.
+    """
     files = [Path(CONFIG), Path(MACRO_CONFIG), Path("signoff/homram.limits.toml"), NETLISTS / "core.spice",
-             Path("build/layout/core.gds")]
+             Path("build/layout/core.gds"), Path("bench/access_fast.sp")]
     for pattern in ("build/crossings/decks/*.sp", "build/cells/*.spice", "build/rtl/sequencer.spice",
-                    "build/stim/*.inc", "netlist/*.spice", "bench/*.sp", "bench/*/*.sp", "homram/*.py"):
+                    "build/stim/*.inc", "netlist/*.spice", "bench/block/*.sp", "bench/common/*.sp", "homram/*.py"):
         files += sorted(Path().glob(pattern))
     digest = hashlib.sha256()
     for path in files:
