@@ -33,11 +33,13 @@ def table(specs, label, wall_min=None):
     """Return the lines of the run-time table over one or more spec folders, and the list of runs over a limit."""
     benches = []
     for spec in specs:
-        found = sorted(path for path in spec.iterdir() if path.is_dir())
+        # a spec folder given as PREFIX=PATH lists its benches as PREFIX/bench
+        prefix, _, path = str(spec).rpartition("=")
+        found = sorted(path for path in pathlib.Path(path).iterdir() if path.is_dir())
         if not found:
             raise UsageError(f"{spec}: no bench folders")
-        benches += found
-    names = [bench.name for bench in benches]
+        benches += [(f"{prefix}/{bench.name}" if prefix else bench.name, bench) for bench in found]
+    names = [name for name, _ in benches]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise UsageError(f"bench names in more than one spec folder: {' '.join(repeated)}")
@@ -50,18 +52,18 @@ def table(specs, label, wall_min=None):
     over = []
     total = 0.0
     peak = 0.0
-    for bench in benches:
+    for name, bench in benches:
         usage = bench_usage(bench)
         seconds = [cpu for _, cpu, _ in usage]
         memory = [megabytes for _, _, megabytes in usage]
         total += sum(seconds)
         peak = max(peak, max(memory))
         lines.append(
-            f"| {bench.name} | {len(usage)} | {max(seconds) / 60:.2f} | {sum(seconds) / 60:.2f} | {max(memory):.0f} |"
+            f"| {name} | {len(usage)} | {max(seconds) / 60:.2f} | {sum(seconds) / 60:.2f} | {max(memory):.0f} |"
         )
         for run, cpu, megabytes in usage:
             if cpu / 60 > RUN_LIMIT_MIN or megabytes > MEMORY_LIMIT_MB:
-                over.append(f"{run.relative_to(bench.parent)}: {cpu / 60:.2f} CPU min, {megabytes:.0f} MB")
+                over.append(f"{name}/{run.relative_to(bench)}: {cpu / 60:.2f} CPU min, {megabytes:.0f} MB")
     lines.append(f"| all | | | {total / 60:.2f} | {peak:.0f} |")
     if total / 60 > TOTAL_LIMIT_MIN:
         over.append(f"all runs: {total / 60:.2f} CPU min")
@@ -72,7 +74,7 @@ def table(specs, label, wall_min=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", type=pathlib.Path, nargs="+", help="the spec folder of each signoff run")
+    parser.add_argument("spec", nargs="+", help="the spec folder of each signoff run, or PREFIX=FOLDER")
     parser.add_argument("--label", default="", help="name of the run, for the heading")
     parser.add_argument("--wall-min", type=float, help="wall time of the whole CI run, in minutes")
     arguments = parser.parse_args(argv)
@@ -82,9 +84,12 @@ def main(argv=None):
     except (OSError, UsageError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # name every run over the budget in the table's page too, and fail
+    if over:
+        lines += ["", f"Over the budget ({RUN_LIMIT_MIN} CPU minutes or {MEMORY_LIMIT_MB:.0f} MB a run,"
+                      f" {TOTAL_LIMIT_MIN} CPU minutes in all):", ""]
+        lines += [f"- {entry}" for entry in over]
     print("\n".join(lines))
-
-    # name every run over the budget, and fail
     for entry in over:
         print(f"over budget: {entry}", file=sys.stderr)
     return 1 if over else 0

@@ -151,3 +151,13 @@ def test_bench_in_two_configurations_is_refused(tmp_path, capsys):
     write_run(other / "func_fast" / "tt", ["func_fast cpu_s=30 peak_mb=300"])
     assert run_times.main([str(spec), str(other)]) == 1
     assert "more than one spec folder: func_fast" in capsys.readouterr().err
+
+
+def test_prefixed_spec_folder_keeps_a_repeated_bench_apart(tmp_path, capsys):
+    spec = synthetic_spec(tmp_path)
+    fault = tmp_path / "fault" / "spec"
+    write_run(fault / "func_fast" / "tt", ["func_fast cpu_s=60 peak_mb=300"])
+    assert run_times.main([str(spec), f"fault={fault}"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| fault/func_fast | 1 | 1.00 | 1.00 | 300 |" in lines
+    assert "| all | | | 19.00 | 2260 |" in lines

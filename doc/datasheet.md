@@ -79,7 +79,7 @@ sky130_fd_sc_hd buffers.
 | Corner | Process | VDD = VDDA | Temperature |
 |---|---|---|---|
 | tt | tt | 1.80 V | 27 C |
-| ss | ss | 1.62 V | 85 C |
+| ss | ss | 1.62 V | -20 C |
 | ff | ff | 1.98 V | -20 C |
 | sf | sf | 1.62 V | -20 C |
 | fs | fs | 1.62 V | 85 C |
