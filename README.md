@@ -40,34 +40,52 @@ sky130_fd_sc_hd, and is simulated whole, on transistors, in ngspice 45.
 
 ## Results
 
-All figures below come from the first whole CI run: `.ci/run` in a fresh clone of
-commit 85b09f2 with an empty HOME, which ran `signoff run signoff/homram.toml` at all
-five corners on the schematic netlists (no layout is drawn yet, and no figure comes
-from the model). That run ended SIGNOFF FAIL only because the sense margin row was not
-yet on the pending list; it is now.
+Every figure below comes from one whole CI run: `.ci/run` in a fresh clone of
+commit f0c4c65 with an empty HOME, which ran `signoff run signoff/core.toml` and
+`signoff run signoff/homram.toml` at all five corners, eight simulations at once.
+The critical column (core) is drawn in Magic and every whole-macro bench and
+`core_rw` simulate it extracted (transistors and capacitors, from
+`build/layout/core.gds`). Every other cell, the other 15 columns of the array
+included, is simulated from its schematic, and the sequencer from its synthesised
+netlist of sky130_fd_sc_hd cells. No figure comes from the model, which is not built
+yet. `signoff/core.toml` ended SIGNOFF PASS and `signoff/homram.toml` SIGNOFF OPEN,
+with only the model, logic and flow rows failing, all of them on the pending list.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| Function, fast mode, 50 MHz (typical and every corner) | 0 errors | 0 errors in 105 checked reads | all five | met |
-| Function, economy mode, 25 MHz (typical and every corner) | 0 errors | 0 errors in 105 checked reads | all five | met |
-| Fast read access | at most 5 ns | 3.01 ns | ss | met |
-| Fast read access, stretch | at most 3.5 ns | 3.01 ns | ss | met |
-| Economy read access | at most 10 ns | 3.01 ns | ss | met |
-| Sense margin (split less offset) | at least 0 mV | 153.5 mV in the runs that finished | ff | open: 6 of 10 runs killed for memory |
-| Read SNM, mean minus 3 sigma, 30 samples | at least 60 mV | 328 mV | sf | met |
-| Write margin, mean minus 3 sigma, 30 samples | at least 100 mV | 197 mV | fs | met |
-| Wake from power-down | at most 15 ns | 5.01 ns | ss | met |
-| Active power, 50 MHz, fast mode | at most 300 uW | 200.8 uW | tt | met |
-| Power-down current, stretch | at most 50 nA | 28.1 nA | tt | met |
-| Model, logic bench, reset test, flow | | not built | | open |
+| Row | Limit | Worst figure | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| Function, fast mode, 50 MHz (typical and every corner) | 0 errors | 0 errors in 90 checked reads | all five | extracted core | met |
+| Function, economy mode, 25 MHz (typical and every corner) | 0 errors | 0 errors in 90 checked reads | all five | extracted core | met |
+| Fast read access | at most 5 ns | 3.114 ns | ss | extracted core | met |
+| Fast read access, stretch | at most 3.5 ns | 3.114 ns | ss | extracted core | met |
+| Economy read access | at most 10 ns | 3.133 ns | ss | extracted core | met |
+| Sense margin (split less offset), 2 mismatch samples | at least 0 mV | 207.8 mV | ss | extracted core | met |
+| Read SNM, mean minus 3 sigma, 30 samples | at least 60 mV | 328.3 mV | sf | bitcell schematic | met |
+| Write margin, mean minus 3 sigma, 30 samples | at least 100 mV | 197.0 mV | fs | bitcell schematic | met |
+| Wake from power-down | at most 15 ns | 5.133 ns | ss | extracted core | met |
+| Active power, 50 MHz, fast mode | at most 300 uW | 201.0 uW | tt | extracted core | met |
+| Power-down current, stretch | at most 50 nA | 28.4 nA | tt | extracted core | met |
+| Critical column alone, write and read of rows 0 and 15 (`signoff/core.toml`) | 0 errors | 0 errors | all five | extracted core | met |
+| Model, logic bench, reset test, flow | | not built | | | open |
 
-The sense margin at tt, missing from that run, was run alone afterwards with
-`signoff sim signoff/homram.toml sense_margin --corner tt --samples 2` on the same
-netlists: 192.7 and 231.8 mV (split 262.6 and 283.1 mV, offset sigma 16.9 and 12.6 mV).
+Fast access at each corner, in the same run: 2.105 ns (tt), 3.114 ns (ss),
+1.514 ns (ff), 2.783 ns (sf) and 2.562 ns (fs). The sense margin's smallest
+figure at the other corners: 292.1 mV (tt), 315.2 mV (ff), 294.3 mV (sf) and
+221.2 mV (fs). The drawn core passes DRC and LVS in the same run, and its planted
+layout fault fails LVS as it must.
 
-Run times of each bench in that run are in `doc/run_times.md`. Every run is one
-ngspice thread, and eight ran at a time on eight cores, so a run's time stands for its
-CPU time. The whole signoff run took 54 minutes.
+The critical column's own bench (`core_rw`, same run) also prints the data-line split
+at sense enable, 545 to 1832 mV over the corners, and the differential kick of the
+SAE edge on the floating data lines, at most 2.0 mV (fs), beside a common-mode drop
+of 190 to 300 mV, and floating data lines that rise up to 217 mV above VDD (ff).
+
+Run times of each bench in that run are in `doc/run_times.md`. It cost 206.4 CPU
+minutes of simulation and 33.5 minutes of wall time on eight cores, over the budget
+of 200 CPU minutes, and seven of the ten function runs took more than 15 CPU
+minutes; this stands as `ci-time` in the pending list.
+
+The corner crossings (slow and fast process each with the other's supply,
+temperature and wires) and the write under mismatch are recorded outside CI in
+`doc/crossings.md`.
 
 The rows still open, with their reasons, are listed in `signoff/pending`, which CI
 prints at the end of every run.
@@ -101,7 +119,9 @@ While you work on one bench, run it at one corner, for example
 | cells/ | xschem leaf cells |
 | netlist/ | SPICE levels above the leaves (column, core, slice, bank, homram) |
 | rtl/ | the sequencer in SystemVerilog |
-| scripts/ | synthesis script, netlist writer, delay chain generator |
+| layout/ | Magic script that draws the critical column |
+| crossings/ | configuration of the corner crossings, run outside CI by `make crossings` |
+| scripts/ | synthesis script, netlist writer, delay chain generator, crossings runner, plots, run-time table |
 | bench/ | ngspice testbenches (block benches in bench/block/) |
 | homram/ | measurement and pattern code (Python) |
 | tests/ | pytest suite |

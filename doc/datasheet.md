@@ -84,21 +84,23 @@ sky130_fd_sc_hd buffers.
 | sf | sf | 1.62 V | -20 C |
 | fs | fs | 1.62 V | 85 C |
 
-Figures from the first whole CI run (`signoff run signoff/homram.toml` from `.ci/run`
-on commit 85b09f2), schematic netlists with estimated wire loads.
+Figures from the whole CI run of commit f0c4c65 (`signoff run signoff/homram.toml`
+from `.ci/run` in a fresh clone), with the critical column extracted from its layout
+and every other cell from its schematic.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Fast read access (ns) | 2.10 | 3.01 | 1.53 | 2.75 | 2.52 | at most 5 |
-| Economy read access (ns) | 2.10 | 3.01 | 1.53 | 2.75 | 2.52 | at most 10 |
-| Wake, PD release to DOUT (ns) | 4.07 | 5.01 | 3.53 | 4.75 | 4.53 | at most 15 |
-| Read SNM, mean minus 3 sigma (mV) | 406 | 383 | 421 | 328 | 402 | at least 60 |
-| Write margin, mean minus 3 sigma (mV) | 466 | 294 | 634 | 552 | 197 | at least 100 |
-| Active power, 50 MHz fast mode (uW) | 200.8 | | | | | at most 300 |
-| Power-down current (nA) | 28.1 | | | | | at most 50 (stretch) |
+| Fast read access (ns) | 2.105 | 3.114 | 1.514 | 2.783 | 2.562 | at most 5 |
+| Economy read access (ns) | 2.106 | 3.133 | 1.501 | 2.778 | 2.567 | at most 10 |
+| Wake, PD release to DOUT (ns) | 4.10 | 5.13 | 3.50 | 4.77 | 4.57 | at most 15 |
+| Sense margin, worse of 2 samples (mV) | 292.1 | 207.8 | 315.2 | 294.3 | 221.2 | at least 0 |
+| Read SNM, mean minus 3 sigma (mV) | 406 | 406 | 421 | 328 | 402 | at least 60 |
+| Write margin, mean minus 3 sigma (mV) | 466 | 328 | 634 | 552 | 197 | at least 100 |
+| Active power, 50 MHz fast mode (uW) | 201.0 | | | | | at most 300 |
+| Power-down current (nA) | 28.4 | | | | | at most 50 (stretch) |
 | Function errors, fast and economy | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The sense margin is not yet characterised at every corner (see the pending list).
+The read SNM and write margin come from the bitcell's schematic alone.
 
 The fast access is the worst of four reads of word 0x3F (row 15, column 15 for bit 3),
 a 0 and a 1, each after a read of the inverse word, in steady fast mode and as the
@@ -118,9 +120,19 @@ worse of a 0 and a 1 read on row 15 of column 15 with the other 15 cells of that
 column holding the opposite data, less the sense amplifier offset (absolute mean plus
 4 sigma of 32 instances with mismatch, in the same run).
 
+Data lines at sense enable. The critical column's own bench (`core_rw` in
+`signoff run signoff/core.toml`, same CI run) drives the extracted column at the
+shortest wordline-to-sense delay that the delay chain gives over the five corners.
+There the data lines of a read are 545 to 1832 mV apart when SAE rises (ss and ff).
+The SAE edge kicks floating data lines by at most 2.0 mV differentially (fs) and
+pulls both down by 190 to 300 mV together. After an economy read the floating data
+lines rise up to 217 mV above VDD (ff) as PREB's edge and the sense-amplifier reset
+couple into them; this stays within the junctions' forward drop and moves no stored
+data.
+
 ![Read butterfly at tt](img/butterfly.png)
 
-Both plots are written by `scripts/plot_datasheet.py` from the first sample at tt of that run.
+Both plots are written by `scripts/plot_datasheet.py` from the first mismatch sample at tt of the CI run of commit f0c4c65.
 
 ![Write margin wordline sweep at tt](img/write_sweep.png)
 
