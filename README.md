@@ -92,12 +92,13 @@ prints at the end of every run.
 
 ## Setting up and running
 
-The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45, Yosys and
-the `signoff` command, which is the project's sign-off tool. Only a run whose last
+The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45, Yosys, Magic,
+Netgen and the `signoff` command, which is the project's sign-off tool. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
-Install the Python packages and build the netlists and stimulus:
+Install the Python packages and build the netlists, the stimulus and the drawn
+critical column (`build/layout/core.gds`):
 
 ```
 python3 -m pip install scipy pytest matplotlib && make all
@@ -110,7 +111,9 @@ make check
 ```
 
 While you work on one bench, run it at one corner, for example
-`signoff sim signoff/homram.toml access_fast --corner tt`.
+`signoff sim signoff/homram.toml access_fast --corner tt`. The corner crossings and
+the write under mismatch run outside CI with `make crossings` (about 45 minutes on
+three cores), which rewrites `doc/crossings.md`.
 
 ## Layout of the repository
 
