@@ -204,9 +204,14 @@ on a broken design or be lost at a corner) or *minor*.
      - At fs the write completes in 0.37 ns of a 0.49 ns wordline pulse on nominal
        devices, with no run under mismatch.
      - serious
-     - The write is simulated under mismatch; the pulse is widened if a sample fails.
-     - ``slice_rw`` and ``slice_write`` with 30 mismatch samples at fs and ss
-       (``make crossings``, record in ``doc/crossings.md``).
+     - The write is simulated under mismatch. The 0.49 ns pulse is that of
+       ``slice_rw``'s stand-in gates; the delay chain holds a write's wordline for
+       0.91 to 0.99 ns at fs, so the macro's pulse is not widened.
+     - ``slice_write`` (the chain's own pulse) with 30 mismatch samples at fs and
+       ss: every sample wrote, at least 0.552 ns of slack at fs.
+       ``slice_rw`` (stand-in pulse): 7 of 30 samples lost a write at fs, kept as
+       misses; all 30 wrote at ss. Record in ``doc/crossings.md`` (``make
+       crossings``).
    * - V6
      - At ss the wordline rises 0.65 ns after PREB and SAE fires with about 330 mV
        on the data lines; whether the extracted core keeps the 3.5 ns stretch was

@@ -566,7 +566,8 @@ def table(root, out_file):
                          if not isinstance(value, float) or value <= 0 or error != 0)
             rows = [row for row in judged_rows(folder) or [] if row.get("Row") in abouts]
             verdict = "; ".join(f"{abouts[row['Row']]} {row.get('Status', '').replace(' on the schematic', '')}"
-                                f" ({row.get('Worst')} at {row.get('Where')})" for row in rows) or "no row judged"
+                                + (f" ({row.get('Worst')} at {row.get('Where')})" if row.get("Worst") else "")
+                                for row in rows) or "no row judged"
             pulses = [figures.get(pulse_figures[bench]) for _, figures in records]
             pulses = [value for value in pulses if isinstance(value, float)]
             summary.append((bench, corner, [str(len(records)), str(failed), number(worst),
