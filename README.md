@@ -70,8 +70,10 @@ with only the model, logic and flow rows failing, all of them on the pending lis
 Fast access at each corner, in the same run: 2.105 ns (tt), 3.114 ns (ss),
 1.514 ns (ff), 2.783 ns (sf) and 2.562 ns (fs). The sense margin's smallest
 figure at the other corners: 292.1 mV (tt), 315.2 mV (ff), 294.3 mV (sf) and
-221.2 mV (fs). The drawn core passes DRC and LVS in the same run, and its planted
-layout fault fails LVS as it must.
+221.2 mV (fs). The drawn core passes DRC and LVS in the same run. The two planted faults
+(`tests/faults/`) fail their rows as they must: a missing precharge via in the
+drawn core fails LVS, and bitcell load pfets drawn at the pull-down width fail the
+write margin.
 
 The critical column's own bench (`core_rw`, same run) also prints the data-line split
 at sense enable, 545 to 1832 mV over the corners, and the differential kick of the
