@@ -1,13 +1,13 @@
 """Sense margin: data-line split at sense enable less the sense-amplifier offset"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from homram.deck import inline, subcircuits
 from homram.pattern import BITS, include_text, sequence_for
 from homram.table import InputError, crossings, env_float, interpolate, read_table, run_dir
 
@@ -159,38 +159,11 @@ def usage_line(root, label):
     return f"shell PYTHONPATH={root} python3 -m homram.usage {label}"
 
 
-INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-SUBCKT_LINE = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def macro_lines(root, defined, path="netlist/homram.spice", seen=None):
-    """Return the macro's levels with their includes inlined.
-
-    A level whose subcircuit the signoff netlist already defines is left out,
-    so the extracted core stands in for the schematic one, as in signoff's own
-    decks.
-    """
-    seen = set() if seen is None else seen
-    seen.add(path)
-    text = (Path(root) / path).read_text()
-    if set(SUBCKT_LINE.findall(text)) & defined:
-        return [f"* {path} left out: its subcircuit comes from the signoff netlist"]
-    lines = [f"* from {path}"]
-    for line in text.splitlines():
-        match = INCLUDE_LINE.match(line.strip())
-        if match and match.group(1).startswith("netlist/"):
-            if match.group(1) not in seen:
-                lines += macro_lines(root, defined, match.group(1), seen)
-            continue
-        lines.append(line)
-    return lines
-
-
 def split_deck(root, header, netlist, label, bench):
     """Return the deck of one short macro read."""
     nodes = " ".join(SPLIT_NODES)
-    defined = set(SUBCKT_LINE.findall(Path(netlist).read_text()))
-    macro = "\n".join(macro_lines(root, defined))
+    defined = subcircuits(Path(netlist).read_text())
+    macro = "\n".join(["* from netlist/homram.spice"] + inline("netlist/homram.spice", root, defined=defined))
     return f"""* homram sense split, {bench}
 .include {header}
 .include {netlist}

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from homram import pattern, sense
+from homram.deck import inline
 from records import VDD, evaluate, run_post, write_table
 
 
@@ -185,9 +186,9 @@ def test_macro_takes_the_extracted_core(tmp_path):
     (tmp_path / "netlist/slice.spice").write_text(".include netlist/core.spice\n.subckt slice A\nxcore A core\n.ends slice\n")
     (tmp_path / "netlist/core.spice").write_text(".subckt core A\nxr0 A bitcell\n.ends core\n")
 
-    extracted = sense.macro_lines(tmp_path, {"core", "bitcell"})
+    extracted = inline("netlist/homram.spice", tmp_path, defined={"core", "bitcell"})
     assert ".subckt slice A" in extracted
     assert ".subckt core A" not in extracted
 
-    schematic = sense.macro_lines(tmp_path, {"bitcell"})
+    schematic = inline("netlist/homram.spice", tmp_path, defined={"bitcell"})
     assert ".subckt core A" in schematic
