@@ -41,7 +41,7 @@ sky130_fd_sc_hd, and is simulated whole, on transistors, in ngspice 45.
 ## Results
 
 Every figure below comes from one whole CI run: `.ci/run` in a fresh clone of
-commit f0c4c65 with an empty HOME, which ran `signoff run signoff/core.toml` and
+commit e8fd2a4 with an empty HOME, which ran `signoff run signoff/core.toml` and
 `signoff run signoff/homram.toml` at all five corners, eight simulations at once.
 The critical column (core) is drawn in Magic and every whole-macro bench and
 `core_rw` simulate it extracted (transistors and capacitors, from
@@ -80,10 +80,12 @@ at sense enable, 545 to 1832 mV over the corners, and the differential kick of t
 SAE edge on the floating data lines, at most 2.0 mV (fs), beside a common-mode drop
 of 190 to 300 mV, and floating data lines that rise up to 217 mV above VDD (ff).
 
-Run times of each bench in that run are in `doc/run_times.md`. It cost 206.4 CPU
-minutes of simulation and 33.5 minutes of wall time on eight cores, over the budget
-of 200 CPU minutes, and seven of the ten function runs took more than 15 CPU
-minutes; this stands as `ci-time` in the pending list.
+Run times of each bench in that run are in `doc/run_times.md`. It cost 219.7 CPU
+minutes of simulation and 35.3 minutes of wall time on eight cores. That is over the
+budget of 200 CPU minutes, and nine of the ten function runs took more than 15 CPU
+minutes, so the budget stands as `ci-time` in the pending list. The CI run of commit
+f0c4c65 ran the same decks with the same figures in 206.4 CPU minutes, so the CPU
+time of a run varies by several percent on this machine.
 
 The corner crossings (slow and fast process each with the other's supply,
 temperature and wires) and the write under mismatch are recorded outside CI in

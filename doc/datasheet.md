@@ -84,7 +84,7 @@ sky130_fd_sc_hd buffers.
 | sf | sf | 1.62 V | -20 C |
 | fs | fs | 1.62 V | 85 C |
 
-Figures from the whole CI run of commit f0c4c65 (`signoff run signoff/homram.toml`
+Figures from the whole CI run of commit e8fd2a4 (`signoff run signoff/homram.toml`
 from `.ci/run` in a fresh clone), with the critical column extracted from its layout
 and every other cell from its schematic.
 
@@ -132,7 +132,7 @@ data.
 
 ![Read butterfly at tt](img/butterfly.png)
 
-Both plots are written by `scripts/plot_datasheet.py` from the first mismatch sample at tt of the CI run of commit f0c4c65.
+Both plots are written by `scripts/plot_datasheet.py` from the first mismatch sample at tt of the CI run of commit e8fd2a4.
 
 ![Write margin wordline sweep at tt](img/write_sweep.png)
 
