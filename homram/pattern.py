@@ -480,6 +480,21 @@ def sense_sequence(bit):
     return sequence
 
 
+def model_read_sequence():
+    """A steady fast read of word 63 after a read of word 59, for the model's agreement."""
+    build = Builder(FAST_PERIOD, 1)
+    build.reset(low=1)
+    build.read(14, 3)
+    build.read(15, 3, label="model_read")
+    sequence = Sequence("model_read", FAST_PERIOD, build.cycles, array=checkerboard_array())
+
+    # stop once the read's access is over
+    edge = len(build.cycles) - 1
+    sequence.stop = sequence.edge_time(edge) + ACCESS_WINDOW
+    sequence.fine = [sequence.access_span(edge)]
+    return sequence
+
+
 SEQUENCES = {
     "func_fast": lambda: function_sequence("func_fast", FAST_PERIOD, 1),
     "func_economy": lambda: function_sequence("func_economy", ECONOMY_PERIOD, 0),
@@ -490,6 +505,7 @@ SEQUENCES = {
     "pd_current": pd_current_sequence,
     "sense_read0": lambda: sense_sequence(0),
     "sense_read1": lambda: sense_sequence(1),
+    "model_read": model_read_sequence,
 }
 
 

@@ -1,6 +1,7 @@
 """Sense margin: data-line split at sense enable less the sense-amplifier offset"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,6 +36,29 @@ DECISION_SAMPLE = 8.9e-9
 GRID = 0.1e-9
 
 SIMULATOR = "ngspice"
+
+# an error line of ngspice or of a deck, not a figure such as "errors = 0"
+ERROR_LINE = re.compile(r"^\s*error(?!s\s*=)", re.IGNORECASE)
+
+# One sense amplifier on the data lines of a slice: the selected mux leg fed
+# from the bitline inputs, three unselected legs on precharged bitlines, the
+# data-line precharge and write driver switched off, and the wire.
+SENSE_SLICE = [
+    ".subckt offset_slice BL BLB SAE DOUT VDD VSS",
+    "xmux0 BL BLB DL DLB VDD VSS VDD VSS colmux",
+    "xmux1 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+    "xmux2 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+    "xmux3 VDD VDD DL DLB VSS VDD VDD VSS colmux",
+    "xdpre DL DLB VDD VDD precharge",
+    "xwd DL DLB VSS VSS VDD VSS wdriver",
+    "xsa DL DLB SAE DOUT VDD VSS senseamp",
+    "* data-line wire, as estimated in the slice",
+    "cdl DL VSS 6.5f",
+    "cdlb DLB VSS 6.5f",
+    "* DOUT wire and a flip-flop D input",
+    "cdout DOUT VSS 7f",
+    ".ends offset_slice",
+]
 
 
 def signed_split(table, sequence, label, vdd):
@@ -159,9 +183,9 @@ def usage_line(root, label):
     return f"shell PYTHONPATH={root} python3 -m homram.usage {label}"
 
 
-def split_deck(root, header, netlist, label, bench):
-    """Return the deck of one short macro read."""
-    nodes = " ".join(SPLIT_NODES)
+def split_deck(root, header, netlist, label, bench, nodes=SPLIT_NODES):
+    """Return the deck of one short macro read that records nodes."""
+    nodes = " ".join(nodes)
     defined = subcircuits(Path(netlist).read_text())
     macro = "\n".join(["* from netlist/homram.spice"] + inline("netlist/homram.spice", root, defined=defined))
     return f"""* homram sense split, {bench}
@@ -199,23 +223,7 @@ def offset_deck(root, header, netlist):
         f".include {header}",
         f".include {netlist}",
         "",
-        "* One instance on the data lines of a slice: the selected mux leg fed from",
-        "* the bitline inputs, three unselected legs on precharged bitlines, the",
-        "* data-line precharge and write driver switched off, and the wire.",
-        ".subckt offset_slice BL BLB SAE DOUT VDD VSS",
-        "xmux0 BL BLB DL DLB VDD VSS VDD VSS colmux",
-        "xmux1 VDD VDD DL DLB VSS VDD VDD VSS colmux",
-        "xmux2 VDD VDD DL DLB VSS VDD VDD VSS colmux",
-        "xmux3 VDD VDD DL DLB VSS VDD VDD VSS colmux",
-        "xdpre DL DLB VDD VDD precharge",
-        "xwd DL DLB VSS VSS VDD VSS wdriver",
-        "xsa DL DLB SAE DOUT VDD VSS senseamp",
-        "* data-line wire, as estimated in the slice",
-        "cdl DL VSS 6.5f",
-        "cdlb DLB VSS 6.5f",
-        "* DOUT wire and a flip-flop D input",
-        "cdout DOUT VSS 7f",
-        ".ends offset_slice",
+        *SENSE_SLICE,
         "",
         "* supplies, SAE pulses and the switch from preset to probe",
         "vsense vsense 0 {vdd}",
@@ -309,7 +317,7 @@ def simulate(folder, deck_name, text):
         result = subprocess.run([SIMULATOR, "-b", deck_name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text()
-    failed = [line for line in text.splitlines() if line.lower().startswith("error")]
+    failed = [line for line in text.splitlines() if ERROR_LINE.match(line)]
     if result.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit status {result.returncode}"
         raise InputError(f"{deck_name} failed ({reason}); see {log}")

@@ -166,6 +166,17 @@ let split1_mv = 1e3 * (dlb - dlbb)
 echo "split0_mv = $&split0_mv"
 echo "split1_mv = $&split1_mv"
 
+* bitline split and its growth at the same SAE, and the mux's share of it
+meas tran twl3 when v(wl15)=$&half rise=3
+meas tran bla find v(xa.bl) at=$&tsae3
+meas tran blba find v(xa.blb) at=$&tsae3
+let bl_split0_mv = 1e3 * (blba - bla)
+let bl_slew0_mv_ns = bl_split0_mv / (1e9 * (tsae3 - twl3))
+let mux_transfer0 = split0_mv / bl_split0_mv
+echo "bl_split0_mv = $&bl_split0_mv"
+echo "bl_slew0_mv_ns = $&bl_slew0_mv_ns"
+echo "mux_transfer0 = $&mux_transfer0"
+
 * split at the first read, against 15 cells of equal data
 meas tran dla1 find v(xa.dl) at=$&tsae1
 meas tran dlba1 find v(xa.dlb) at=$&tsae1
