@@ -4,7 +4,7 @@
 .include bench/common/harness.sp
 .include build/stim/wake.inc
 
-.save v(pd) v(dout3)
+.save v(clk) v(pd) v(dout3)
 .csparam vsupply={vdd}
 
 * The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
@@ -16,7 +16,13 @@
 .tran 0.02n {stim_stop} 0 2n uic
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
+
+* record CLK, PD and DOUT3
+wrdata wake.txt v(clk) v(pd) v(dout3)
+
 let vhalf = vsupply / 2
 
 * measure PD pin release to DOUT3 pin

@@ -1,11 +1,48 @@
 # homram datasheet
 
 homram is a 256-bit single-port 6T SRAM hard macro on SKY130 for the sensor hub of a
-wearable patch. The array has 16 rows and 16 columns of cells, read and written as 64
-words of 4 bits through a 4:1 column mux. Bit b of a word sits in columns 4b to 4b+3,
+wearable patch. You read and write it as 64 words of 4 bits. The array has 16 rows and
+16 columns of cells and a 4:1 column mux. Bit b of a word sits in columns 4b to 4b+3,
 so neighbouring cells of a row always belong to different words. Each access is
 launched by the rising edge of CLK and timed inside the cycle by a self-timed
 inverter-chain delay, so the clock's duty cycle does not matter.
+
+The macro is built from sky130_fd_pr 1.8 V transistors and a sequencer synthesised
+onto sky130_fd_sc_hd cells. Its figures come from ngspice simulations of the whole
+macro on transistors, except where the source column of the results table names
+another view.
+
+## Block diagram
+
+```
+             CLK CE WE MODE PD RSTB ADDR[5:0] DIN[3:0]
+                               |
+                 +-------------v--------------+
+                 | sequencer (sky130_fd_sc_hd)|  clock gate, input registers,
+                 |                            |  MODE/PD registers, reset synchroniser
+                 +--+-----------+---------+---+
+               RA[3:0]       CA[1:0]   ACLK WRITE IDLEPRE RST   D[3:0]
+                    |           |         |                      |
+   +----------------v---+  +----v------+  v                      |
+   | predecoders (2:4)  |  |predecoder |  delay_chain            |
+   | 16 wldrivers       |  |4 selects  |  PREB WLEN COLEN        |
+   +----------+---------+  +----+------+  WDEN SAE               |
+          WL[15:0]         SEL/SELB[3:0]    |                    |
+              |                 |           |                    |
+   +----------v-----------------v-----------v--------------------v----+
+   | slice 0 | slice 1 | slice 2 | slice 3 (columns 12-14 + core)      |
+   | 4 columns of 16 bitcells, precharge and mux leg each;              |
+   | data-line precharge, write driver, sense amplifier per slice       |
+   +--------------------------------------------------------------------+
+                               |
+                           DOUT[3:0]
+```
+
+The sequencer registers the inputs and gates the clock into ACLK. Each ACLK edge fires
+the delay chain once, which sequences precharge, wordline, column select, write enable
+and sense enable. Column 15 (bit 3, column address 3) is the critical column (core),
+which the access, wake and sense benches read. It is the one part of the macro drawn
+in layout so far.
 
 ## Pins
 
@@ -24,14 +61,16 @@ inverter-chain delay, so the clock's duty cycle does not matter.
 | VDDA | supply | Array cells and their n-well, equal to VDD |
 | VSS | ground | |
 
-Word address = 4 x row + column, so ADDR = 0x3F is row 15, column address 3.
+The word address is 4 x row + column, so ADDR = 0x3F is row 15, column address 3.
 
 ## Operation
 
+### Read and write cycle
+
 You start an access by holding CE high at a rising edge of CLK with PD low. The same
-edge loads ADDR, DIN and WE into the input registers, and loads MODE and PD into
-their own registers on every edge. Inputs must be stable around the rising edge (the
-benches change them at the falling edge).
+edge loads ADDR, DIN and WE into the input registers. MODE and PD are loaded into
+their own registers on every edge. Keep the inputs stable around the rising edge. The
+benches change them at the falling edge.
 
 Every access runs the same phases:
 
@@ -44,37 +83,46 @@ Every access runs the same phases:
    and their latches drive DOUT.
 4. Close. The wordline falls, then the column select, sense enable and write enable.
 
+DOUT holds the last read value through writes, idle cycles and power-down. It is not
+reset, so it is unknown until the first read after power-up.
+
+### Fast and economy modes
+
 Between accesses the bitlines are held precharged in fast mode (MODE = 1) and
 released in economy mode (MODE = 0). Because every access precharges during its own
 decode, economy mode costs no access time, and a change of mode, a wake from
 power-down or a reset needs no special first cycle.
 
-DOUT holds the last read value through writes, idle cycles and power-down. It is not
-reset.
-
-## Power-down
+### Power-down
 
 Hold PD high at a rising edge to park the macro. From that edge on no access starts,
 the wordlines stay low, and precharge, decoders and sense amplifiers are off. The
-array stays powered and keeps its data. You may stop CLK after the edge that
-registers PD. To wake, release PD at least 2 ns before the rising edge that starts
-the next access. That first access is an ordinary one.
+array stays powered and keeps its data. To wake, release PD ahead of the rising edge
+that starts the next access, as the section Clock and power-down gives. That first
+access is an ordinary one.
 
-## Reset
+### Reset
 
-RSTB must be low while the supplies ramp, because there is no power-on reset. RSTB
-low clears the delay chain and the MODE and PD registers at once and holds every
-wordline low. The address, data and WE registers clear at the next CLK edges, while
-the synchronised reset is active, so a reset never moves the address under an open
-wordline. Release is synchronised by two flip-flops: the third rising CLK edge after
-RSTB goes high is the first that can start an access. A reset during a write leaves
-the addressed word undefined. Every other word keeps its data.
+The macro has no power-on reset. RSTB low clears
+the delay chain and the MODE and PD registers at once and holds every wordline low.
+The address, data and WE registers clear at the next CLK edges, while the
+synchronised reset is active, so a reset never moves the address under an open
+wordline. Release is synchronised by two flip-flops, and the third rising CLK edge
+after RSTB goes high is the first that can start an access. A reset during a write
+leaves the addressed word undefined. Every other word keeps its data.
 
 ## Timing
 
-Times run from the CLK pin at 50 % to the DOUT pin at 50 %, with DOUT loaded by one
-sky130_fd_sc_hd__dfxtp_1 D input and 5 fF. The inputs reach the pins through
-sky130_fd_sc_hd buffers.
+![Cycle timing](img/timing.png)
+
+The timing diagram is a drawing made by `scripts/plot_timing.py`, not a simulation,
+and is not to scale. It shows a reset release and the three edges that follow it, a
+write and a read with the access time t_acc, and a power-down with CLK stopped and PD
+released ahead of the reading edge.
+
+Times run from the CLK pin at 50 % to the DOUT pin at 50 %, with the load of the
+section DOUT load. The inputs reach the pins through sky130_fd_sc_hd buffers. The
+macro is judged at five corners.
 
 | Corner | Process | VDD = VDDA | Temperature |
 |---|---|---|---|
@@ -84,24 +132,6 @@ sky130_fd_sc_hd buffers.
 | sf | sf | 1.62 V | -20 C |
 | fs | fs | 1.62 V | 85 C |
 
-Figures from the whole CI run of commit e8fd2a4 (`signoff run signoff/homram.toml`
-from `.ci/run` in a fresh clone), with the critical column extracted from its layout
-and every other cell from its schematic.
-
-| Figure | tt | ss | ff | sf | fs | Limit |
-|---|---|---|---|---|---|---|
-| Fast read access (ns) | 2.105 | 3.114 | 1.514 | 2.783 | 2.562 | at most 5 |
-| Economy read access (ns) | 2.106 | 3.133 | 1.501 | 2.778 | 2.567 | at most 10 |
-| Wake, PD release to DOUT (ns) | 4.10 | 5.13 | 3.50 | 4.77 | 4.57 | at most 15 |
-| Sense margin, worse of 2 samples (mV) | 292.1 | 207.8 | 315.2 | 294.3 | 221.2 | at least 0 |
-| Read SNM, mean minus 3 sigma (mV) | 406 | 406 | 421 | 328 | 402 | at least 60 |
-| Write margin, mean minus 3 sigma (mV) | 466 | 328 | 634 | 552 | 197 | at least 100 |
-| Active power, 50 MHz fast mode (uW) | 201.0 | | | | | at most 300 |
-| Power-down current (nA) | 28.4 | | | | | at most 50 (stretch) |
-| Function errors, fast and economy | 0 | 0 | 0 | 0 | 0 | 0 |
-
-The read SNM and write margin come from the bitcell's schematic alone.
-
 The fast access is the worst of four reads of word 0x3F (row 15, column 15 for bit 3),
 a 0 and a 1, each after a read of the inverse word, in steady fast mode and as the
 first fast read after an economy access. The economy access is the worse of a 0 and a
@@ -109,36 +139,157 @@ first fast read after an economy access. The economy access is the worse of a 0 
 reading edge, to DOUT3, after an economy write that left the bitline and data line of
 column 15 at 0 V.
 
-## Margins
+![Fast read access at each corner](img/access_fast.png)
+
+The fast access at each corner is drawn by `scripts/plot_datasheet.py` from the
+values of the CI run of commit f0c4c65.
+
+![Wake from power-down](img/wake.png)
+
+The wake waveform is drawn by `scripts/plot_datasheet.py` from `signoff sim
+signoff/homram.toml wake --corner ss`, run on the working tree at commit 258c5e1 once
+the wake bench recorded its pins. The CI run of commit f0c4c65 has no such record. It
+gave the same wake time, 5.133 ns at ss, its slowest corner.
+
+## Results
+
+<!-- results table: generated by scripts/results_table.py; do not edit -->
+From the CI run of commit f0c4c65, where `signoff run signoff/homram.toml` ended SIGNOFF OPEN (planted faults caught: 1 of 1) and `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC passed, LVS passed, planted faults caught: 1 of 1).
+
+| Row | Limit | Worst figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Checkerboard into all 64 words and back, then the transition cases, fast mode, 50 MHz, typical corner | at most 0 | 0 | tt | extracted core | met |
+| Checkerboard into all 64 words and back, then the transition cases, fast mode, 50 MHz | at most 0 | 0 | all 5 corners | extracted core | met |
+| Checkerboard into all 64 words and back, then the transition cases, economy mode, 25 MHz, typical corner | at most 0 | 0 | tt | extracted core | met |
+| Checkerboard into all 64 words and back, then the transition cases, economy mode, 25 MHz | at most 0 | 0 | all 5 corners | extracted core | met |
+| Fast-mode read access, CLK to DOUT driving a standard-cell input, steady and first after an economy access | at most 5 ns | 3.114 ns | ss | extracted core | met |
+| Fast-mode read access, stretch | at most 3.5 ns, stretch | 3.114 ns | ss | extracted core | met |
+| Signed bitline split at sense enable, worse of a 0 and a 1 read, less the sense-amplifier offset (mean plus 4 sigma of 32 instances in each sample) | at least 0 mV | 207.8 mV | ss sample 1 | extracted core | met |
+| Economy-mode read access including precharge | at most 10 ns | 3.133 ns | ss | extracted core | met |
+| Read static noise margin, mean minus 3 sigma, on schematic | at least 60 mV | 328.3 mV | sf, 3 sigma of 30 samples | bitcell schematic | met |
+| Write margin by wordline sweep, mean minus 3 sigma, on schematic | at least 100 mV | 197.0 mV | fs, 3 sigma of 30 samples | bitcell schematic | met |
+| First read after PD release, PD released 2 ns before the reading edge, from release to valid DOUT | at most 15 ns | 5.133 ns | ss | extracted core | met |
+| Alternating reads and writes, every read checked, 50 MHz, fast mode, VDD and VDDA together | at most 300 uW | 201.0 uW | tt | extracted core | met |
+| Power-down current, CLK stopped, VDD and VDDA together, stretch | at most 50 nA, stretch | 28.39 nA | tt | extracted core | met |
+| Model against transistors, fast-mode access, absolute error | at most 10 % |  |  | model and extracted core | not measured |
+| Full March test with checkerboard and inverse checkerboard, both modes, on the model under Icarus | at most 0 |  |  | model | not measured |
+| The same March test under Verilator | at most 0 |  |  | model | not measured |
+| Self-checking bench of the sequencer around the model | at most 0 |  |  | RTL | not measured |
+| Icarus reset test, unknown sequencer outputs after reset | at most 0 |  |  | RTL | not measured |
+| Sequencer through the stock OpenROAD flow, routing violations | at most 0 |  |  | OpenROAD flow | not measured |
+| Sequencer through the stock OpenROAD flow, antenna violations | at most 0 |  |  | OpenROAD flow | not measured |
+| Worst setup slack over the slow and fast corners, 5 % derate | at least 0 ns |  |  | OpenROAD flow | not measured |
+| Worst hold slack over the slow and fast corners, 5 % derate | at least 0 ns |  |  | OpenROAD flow | not measured |
+| Extracted critical column alone: 0 and 1 written into rows 0 and 15 and read back through its sense amplifier, the other rows holding the opposite data | at most 0 | 0 | all 5 corners | extracted core | met |
+
+<!-- end of results table -->
+
+Each row is one of the specification's rows, named by its own description, with its
+limit and the worst figure over every corner and sample that it is judged at. A row
+marked stretch is reported but gates nothing. The source says which view of the macro
+the row simulates. Extracted core means the whole macro on transistors with the
+critical column extracted from its layout (transistors and capacitors) and every
+other cell from its schematic. A row that the run did not measure reads not measured.
+
+### Margins
 
 The read static noise margin is the side of the largest square in the smaller lobe
 of the read butterfly (wordline and both bitlines at VDD). The write margin is VDD
 less the wordline voltage at which a cell flips with one bitline at 0 V, the worse of
 the two sides. Both are judged as mean minus 3 sigma over 30 fixed-seed mismatch
-samples at each corner. The sense margin is the data-line split at sense enable, the
-worse of a 0 and a 1 read on row 15 of column 15 with the other 15 cells of that
-column holding the opposite data, less the sense amplifier offset (absolute mean plus
-4 sigma of 32 instances with mismatch, in the same run).
+samples at each corner, on the bitcell's schematic alone.
 
-Data lines at sense enable. The critical column's own bench (`core_rw` in
-`signoff run signoff/core.toml`, same CI run) drives the extracted column at the
-shortest wordline-to-sense delay that the delay chain gives over the five corners.
-There the data lines of a read are 545 to 1832 mV apart when SAE rises (ss and ff).
-The SAE edge kicks floating data lines by at most 2.0 mV differentially (fs) and
-pulls both down by 190 to 300 mV together. After an economy read the floating data
-lines rise up to 217 mV above VDD (ff) as PREB's edge and the sense-amplifier reset
-couple into them; this stays within the junctions' forward drop and moves no stored
-data.
+![Read butterfly](img/butterfly.png)
 
-![Read butterfly at tt](img/butterfly.png)
+![Write margin wordline sweep](img/write_sweep.png)
 
-Both plots are written by `scripts/plot_datasheet.py` from the first mismatch sample at tt of the CI run of commit e8fd2a4.
+The butterfly and the wordline sweep are drawn by `scripts/plot_datasheet.py` from the
+CI run of commit f0c4c65, each at the corner with the least margin and there at the
+sample with the least margin.
 
-![Write margin wordline sweep at tt](img/write_sweep.png)
+The sense margin is the data-line split at sense enable, the worse of a 0 and a 1
+read on row 15 of column 15 with the other 15 cells of that column holding the
+opposite data, less the sense-amplifier offset. The offset is the absolute mean plus
+4 sigma of 32 instances with mismatch, each behind the data lines of a slice, in the
+same corner and sample.
+
+![Sense-amplifier offsets](img/offsets.png)
+
+The offsets are drawn by `scripts/plot_datasheet.py` from the CI run of commit
+f0c4c65, for the corner and sample with the least margin and, in grey, for all of its
+sense-margin runs.
+
+The critical column's own bench (`core_rw` in `signoff run signoff/core.toml`, CI run
+of commit f0c4c65) drives the extracted column at the shortest wordline-to-sense
+delay that the delay chain gives over the five corners. There the data lines of a
+read are 545 to 1832 mV apart when SAE rises (ss and ff). The SAE edge kicks floating
+data lines by at most 2.0 mV differentially (fs) and pulls both down by 190 to 300 mV
+together. After an economy read the floating data lines rise up to 217 mV above VDD
+(ff) as PREB's edge and the sense-amplifier reset couple into them. This stays within
+the junctions' forward drop and moves no stored data.
 
 ## Power
 
 Active power is the average drawn from VDD and VDDA together while the macro
-alternates writes and reads at 50 MHz in fast mode, and is reported only when every
+alternates writes and reads at 50 MHz in fast mode. It is reported only when every
 read of the run returned the right word. Power-down current is taken from a settled
-transient with CLK stopped low after the edge that registers PD.
+transient with CLK stopped low after the edge that registers PD, from VDD and VDDA
+together. Both are judged at the typical corner.
+
+## Integrating the macro
+
+### Views
+
+| View | Files | What it holds |
+|---|---|---|
+| SPICE netlist | `netlist/homram.spice` and the levels below it in `netlist/` | The macro as subcircuit `homram`, with the pins in the order CLK CE WE MODE PD RSTB ADDR0 to ADDR5 DIN0 to DIN3 DOUT0 to DOUT3 VDD VDDA VSS |
+| Leaf cells | `cells/*.sch`, netlisted to `build/cells/*.spice` by `make cells` | Bitcell, precharge, column mux, write driver, sense amplifier, predecoder, wordline driver and delay chain |
+| Sequencer | `rtl/sequencer.sv`, synthesised to `build/rtl/sequencer.spice` by `make rtl` | The sequencer's RTL and its netlist of sky130_fd_sc_hd cells |
+| Critical column | `layout/core.tcl`, drawn to `build/layout/core.gds` by `make layout` | Column 15 with its 16 cells, precharge and mux leg, and the write driver and sense amplifier of bit 3 |
+| Real-number model | `model/homram.sv` | The macro's timing and data in SystemVerilog, around the sequencer's own RTL |
+
+Only the critical column is extracted. The sign-off run extracts transistors and
+capacitors from its layout, and every whole-macro bench and `core_rw` simulate that
+extraction in place of the core's schematic. The other 15 columns and the periphery
+are simulated from their schematics with estimated wire loads. The macro has no
+layout of its own yet.
+
+The real-number model is the macro's timing view, since the macro has no Liberty
+file. It instantiates the sequencer RTL, the same RTL that is synthesised into the
+macro, so its cycle behaviour is that of the macro's logic. It includes a parameter
+file, `homram_params.svh`, that holds the block delays, the bitline slew, the mux
+transfer and the sense-amplifier offset of one corner. The `model` bench writes that
+file into its run folder at each corner from transistor simulations of the blocks,
+and compares the model's access time with the transistors'.
+Because Verilator is two-state, the model keeps a flag `dout_known` beside DOUT. A
+read whose split falls short of the offset, or an access on released bitlines whose
+precharge window is shorter than their restore, leaves DOUT unknown. The model rows
+of the results table say whether the run measured the model.
+
+![Drawn critical column](img/core_layout.png)
+
+The drawn critical column is rendered by `scripts/plot_layout.py`, called from
+`scripts/plot_datasheet.py`, from the layout that the CI run of commit f0c4c65
+checked (DRC, LVS and extraction in `signoff run signoff/core.toml`).
+
+### Supplies and reset
+
+Connect VDD and VDDA to the same supply, within the range of the pin table. VDDA
+feeds the array cells and their n-well, and every figure assumes it equal to VDD.
+Hold RSTB low while the supplies ramp, because the macro has no power-on reset. Then
+release it, and start the first access at the earliest edge that the section Reset
+gives.
+
+### Clock and power-down
+
+You may stop CLK after the edge that registers PD high. Release PD at least 2 ns
+before the rising edge of the first access after the wake, which is the release that
+the wake figure is measured with.
+
+### DOUT load
+
+Every timing and power figure assumes that each DOUT pin drives one
+sky130_fd_sc_hd__dfxtp_1 D input and 5 fF. Place the capturing flip-flop close to the
+macro, and buffer DOUT before any larger load. DOUT changes only after a read, so you
+can capture it at the rising edge after the read or at any later edge up to that of
+the next read.
