@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from homram import sense
+from homram import sense, usage
 from homram.deck import inline, subcircuits
 from homram.pattern import include_text, sequence_for
 from homram.table import InputError, crossings, env_float, read_table, run_dir
@@ -233,10 +233,17 @@ def run_model(root, folder, target, log_name):
     print(f"running the model: {target}", flush=True)
     log = folder / log_name
     with open(log, "w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT)
+        _, status, used = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+
+    # record the compile and the simulation beside the ngspice runs
+    with open(folder / usage.RECORD, "a") as record:
+        record.write(usage.record_line(target, used.ru_utime + used.ru_stime, used.ru_maxrss / 1024) + "\n")
+
     text = log.read_text()
-    if result.returncode != 0 or any(sense.ERROR_LINE.match(line) for line in text.splitlines()):
-        raise InputError(f"model target {target} failed (exit status {result.returncode}); see {log}")
+    if process.returncode != 0 or any(sense.ERROR_LINE.match(line) for line in text.splitlines()):
+        raise InputError(f"model target {target} failed (exit status {process.returncode}); see {log}")
     return figures_of(text)
 
 
