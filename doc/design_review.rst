@@ -44,8 +44,10 @@ on a broken design or be lost at a corner) or *minor*.
      - serious
      - RSTB asserts at once and is released through a two-flop synchroniser, whose
        output enables the clock gate.
-     - The RSTB pulse in the transition cases of ``func_fast``. The Icarus reset test
-       and the flow's recovery slack are not built yet (pending).
+     - The RSTB pulse in the transition cases of ``func_fast``, the Icarus reset test
+       (``reset_test``, on the RTL and on the synthesised netlist), reset in each
+       phase of the cycle in ``logic_bench``, and the recovery and removal checks
+       inside the flow's setup and hold slack (``flow``).
    * - R4
      - An economy write left column 0 at 0 V, one fast CE-low cycle set a
        bitlines-ready flag without precharge, and the next fast read opened a
@@ -68,7 +70,9 @@ on a broken design or be lost at a corner) or *minor*.
      - serious
      - Word (r, c) is 0101 for even r + c and 1010 for odd, read back in serpentine
        order, so every read toggles all four DOUT bits.
-     - ``func_fast``, ``func_economy``. The model's March test is not built yet.
+     - ``func_fast``, ``func_economy``, and the March C- test on the model with the
+       checkerboard and its inverse in both modes (``model``, under Icarus and
+       Verilator).
    * - R7
      - The CI budget counted 10 of the 37 whole-macro corner runs.
      - serious
@@ -162,8 +166,8 @@ on a broken design or be lost at a corner) or *minor*.
      - serious
      - The datasheet states that the third rising CLK edge after RSTB rises is the
        first that can start an access.
-     - The function benches start at that edge. The logic bench is not built yet
-       (pending).
+     - The function benches start at that edge, and ``logic_bench`` checks that the
+       first access comes at exactly that edge and none before it.
    * - V1
      - The sign-off cost 387 CPU-minutes and 54 minutes on eight cores; on a
        two-core machine it would not finish inside CI's 120 minutes.

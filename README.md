@@ -112,7 +112,8 @@ prints at the end of every run.
 ## Setting up and running
 
 The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45, Yosys, Magic,
-Netgen and the `signoff` command, which is the project's sign-off tool. Only a run whose last
+Netgen, Icarus Verilog, Verilator, OpenROAD-flow-scripts under `FLOW_HOME` and the
+`signoff` command, which is the project's sign-off tool. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -141,6 +142,9 @@ three cores), which rewrites `doc/crossings.md`.
 | cells/ | xschem leaf cells |
 | netlist/ | SPICE levels above the leaves (column, core, slice, bank, homram) |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | real-number SystemVerilog model of the macro, its March and read benches |
+| logic/ | logic bench and reset test of the sequencer (Icarus) |
+| flow/ | OpenROAD flow configuration, constraints and runner for the sequencer |
 | layout/ | Magic script that draws the critical column |
 | crossings/ | configuration of the corner crossings, run outside CI by `make crossings` |
 | scripts/ | synthesis script, netlist writer, delay chain generator, crossings runner, plots, run-time table |
