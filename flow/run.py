@@ -10,6 +10,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from homram import usage  # noqa: E402
 CONFIG = ROOT / "flow" / "config.mk"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
@@ -150,6 +152,9 @@ def main():
                             f"{theirs:.4f} ns in 6_report.json")
     print("setup_slack_ns, hold_slack_ns: 6_slack.rpt (every check at each corner on the final "
           "extraction), equal to 6_report.json finish__timing__setup__ws and __hold__ws")
+
+    # record the flow's CPU time beside the simulations'
+    usage.record_children("flow", folder)
 
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna_nets}")

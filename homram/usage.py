@@ -1,6 +1,7 @@
 """Run time and peak memory of a simulation"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -44,6 +45,15 @@ def measure(pid, proc=Path("/proc")):
 
 def record_line(label, cpu, peak):
     return f"{label} cpu_s={cpu:.2f} peak_mb={peak:.1f}"
+
+
+def record_children(label, folder="."):
+    """Append the CPU time and peak memory of this process's finished children to the record."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    line = record_line(label, used.ru_utime + used.ru_stime, used.ru_maxrss / 1024)
+    with open(Path(folder) / RECORD, "a") as record:
+        record.write(line + "\n")
+    print(f"usage: {line}")
 
 
 def parse_line(line):

@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from homram import usage  # noqa: E402
 LOGIC = ROOT / "logic"
 RTL = ROOT / "rtl" / "sequencer.sv"
 SYNTHESIS = ROOT / "build" / "rtl" / "sequencer.json"
@@ -137,6 +139,7 @@ def main():
         logic_bench(folder)
     else:
         reset_test(folder)
+    usage.record_children({"bench": "logic_bench", "reset": "reset_test"}[arguments.bench], folder)
 
 
 if __name__ == "__main__":
