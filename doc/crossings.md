@@ -42,7 +42,7 @@ You make the record with `make crossings`, which runs these commands and then th
 - `signoff sim crossings/crossings.toml access_fast --corner ff -j 1 --out /work/runs/crossings2/access_ff` (exit 0)
 - `signoff sim signoff/homram.toml slice_rw access_fast --corner ss -j 2 --out /work/runs/crossings2/macro_ss` (exit 0)
 
-Each run records a digest of the configurations, decks, netlists, benches and stimulus that it read. The present inputs give 7e7ea664855a2967, and a run recorded with another digest is listed as a miss and is redone by the next `make crossings`.
+Each run records a digest of the configurations, decks, netlists, benches and stimulus that it read. The present inputs give b609d5953aa39965, and a run recorded with another digest is listed as a miss and is redone by the next `make crossings`.
 
 ## Block benches
 
