@@ -86,14 +86,19 @@ def mismatch_header(header):
     return MISMATCH_OFF.sub(".param MC_MM_SWITCH=1", text)
 
 
-def sense_path_deck(header, netlist, root, slew_mv_ns, open_ns):
+def sense_path_deck(header, netlist, root, slew_mv_ns, open_ns, vdd):
     """Return the deck of one sense amplifier behind its mux, on bitlines that split at the bitline slew."""
-    drop = slew_mv_ns * 1e-3 * 1e9 * (open_ns * 1e-9 + SENSE_HOLD)
+    empty = vdd / (slew_mv_ns * 1e6)
 
+    # A bitline falls at the slew until it is empty and stays at 0 V, as a
+    # discharged bitline does, until the wordline closes.
     def ramp(start):
         end = start + open_ns * 1e-9 + SENSE_HOLD
-        return (f"{start:.4e} {{vdd}} {end:.4e} {{vdd - {drop:.4f}}} "
-                f"{end + 0.2e-9:.4e} {{vdd}}")
+        if start + empty < end:
+            points = f"{start:.4e} {{vdd}} {start + empty:.4e} 0 {end:.4e} 0"
+        else:
+            points = f"{start:.4e} {{vdd}} {end:.4e} {{vdd - {slew_mv_ns * 1e-3 * 1e9 * (end - start):.4f}}}"
+        return f"{points} {end + 0.2e-9:.4e} {{vdd}}"
 
     def pulse(start):
         rise = start + open_ns * 1e-9
@@ -287,7 +292,7 @@ def run(folder, root):
     # sense path at the chain's wordline time
     open_ns = need(figures, "chain", "t_sense_ns_read_fast") - need(figures, "decode", "wlen_wl_ns")
     slew = need(figures, "slice", "bl_slew0_mv_ns")
-    sense.simulate(folder, "sense_path.sp", sense_path_deck(header, netlist, root, slew, open_ns))
+    sense.simulate(folder, "sense_path.sp", sense_path_deck(header, netlist, root, slew, open_ns, vdd))
     resolve_ns, output_ns = sense_path_times(folder, vdd, open_ns)
 
     values = parameters(figures, offset_mv, resolve_ns, output_ns)
@@ -308,9 +313,10 @@ def run(folder, root):
     verilator = march_failures(run_model(root, folder, "march-verilator", "march_verilator.log"), "march-verilator")
 
     model_ns = read["tacc_ns"]
+    table = {name: value for name, value, _ in values}
     printed = [(name.lower(), value, 4) for name, value, _ in values]
     printed += [
-        ("split_model_mv", values[4][1] * open_ns * values[5][1], 1),
+        ("split_model_mv", table["SLEW_BL_MV_NS"] * open_ns * table["MUX_TRANSFER"], 1),
         ("tacc_equation_ns", model_equation(values), 4),
         ("tacc_model_ns", model_ns, 4),
         ("tacc_transistor_ns", transistor_ns, 4),
