@@ -188,8 +188,8 @@ on a broken design or be lost at a corner) or *minor*.
        word 63 and a deck of the 32 offset instances, each bisected in ten steps,
        through the header of one corner and sample (about 2 minutes, 2.19 GB).
      - ``sense_margin`` at every corner, two samples each: all ten runs met, the
-       smallest margin 207.8 mV at ss, at most 1.60 CPU minutes and 2.19 GB a
-       run (CI run of commit 2638dfb).
+       smallest margin 207.8 mV at ss, at most 1.74 CPU minutes and 2.19 GB a
+       run (CI run of commit 568a4cd).
    * - V3
      - The offset instances took ideal sources straight at their gates, so the
        StrongARM's kick into a real data line never entered the offset.
@@ -223,14 +223,14 @@ on a broken design or be lost at a corner) or *minor*.
      - minor
      - Every whole-macro bench runs with the core extracted.
      - ``access_fast`` at every corner: 3.114 ns at ss, the slowest, in the CI run
-       of commit 2638dfb, inside the 3.5 ns stretch.
+       of commit 568a4cd, inside the 3.5 ns stretch.
    * - V7
      - RSTB during a read was not simulated.
      - serious
      - Both function benches pulse RSTB during a read of row 15 and then read row
        15 and row 0 back.
      - ``func_fast``, ``func_economy``: 0 errors in 90 reads at every corner in
-       the CI run of commit 2638dfb.
+       the CI run of commit 568a4cd.
    * - V8
      - ``access_fast`` counted a correct read wrong at ss: DOUT's low level of
        -6e-8 V merged with the value before it in a ``compose`` list, so no access
@@ -239,4 +239,4 @@ on a broken design or be lost at a corner) or *minor*.
      - Each level is compared with its bit on a line of its own, and the access
        times fill their vector one element at a time.
      - ``access_fast`` at ss: 0 wrong reads and 3.114 ns in the CI run of commit
-       2638dfb.
+       568a4cd.

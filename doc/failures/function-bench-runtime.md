@@ -22,3 +22,5 @@ The sequence was then cut to 192 cycles that keep every case: the checkerboard i
 Two more solver options were run by hand on the first 85 cycles of func_fast at tt (`rusage all`, 379 s of analysis, 6989 accepted and 1325 rejected time points, 44723 Newton iterations): `.option newtrunc` and `.option rshunt=1e12` left the iterations and time points the same within 0.2 %. The macro holds about 3,000 transistors (2,000 in the bank, 609 in the synthesised sequencer, 170 in the bench's buffers and load flip-flops), and every one is evaluated at each of about 5.4 Newton iterations of each of about 98 time points an access cycle.
 
 In the CI run of commit 2638dfb the same function decks took 11.1 to 14.8 CPU minutes a run (func_fast at fs to func_economy at ff), 129.3 minutes for the ten, where the CI runs of commits e8fd2a4 and f0c4c65 had taken 174.1 and 160.3 minutes with the same figures and the same eight simulations at once. The whole sign-off then came to 198.8 CPU minutes with the model, logic, flow and fault runs. The decks did not change between those runs, so the difference is the machine's own spread of CPU time, and the budget, met by 1.2 minutes in that run, is not yet held.
+
+In the final CI run, of commit 568a4cd, the same decks took 11.7 to 15.7 CPU minutes a run, 136.6 minutes for the ten, and the whole sign-off 210.1 minutes, with four function runs over the cap. The budget is missed again, by less than the machine's spread between runs.
