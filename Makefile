@@ -11,9 +11,9 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl stimulus layout test check crossings clean
+.PHONY: all cells rtl stimulus layout model test check crossings clean
 
-all: cells rtl stimulus layout
+all: cells rtl stimulus layout model
 
 # netlist the xschem leaves
 cells: $(CELL_NETLISTS)
@@ -53,6 +53,10 @@ build/layout/core.gds: layout/core.tcl
 	@for file in core.spice colmux.gds precharge.gds; do \
 	  test -s $(@D)/$$file || { echo "magic wrote no $(@D)/$$file (see $(@D)/magic.log)"; rm -f $@; exit 1; }; \
 	done
+
+# model binaries for Icarus and Verilator, which read their parameters at run time
+model:
+	$(MAKE) -C model all OUT=$(abspath build/model)
 
 # bench stimulus
 stimulus: build/stim/.done

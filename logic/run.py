@@ -14,6 +14,7 @@ from homram import usage  # noqa: E402
 LOGIC = ROOT / "logic"
 RTL = ROOT / "rtl" / "sequencer.sv"
 SYNTHESIS = ROOT / "build" / "rtl" / "sequencer.json"
+MODEL_PARAMETERS = LOGIC / "homram_params.txt"
 SYNTHESIS_INPUTS = [RTL, ROOT / "scripts" / "synth.tcl"]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
@@ -67,20 +68,21 @@ def figures(lines, names, source):
     return found
 
 
-def simulate(name, sources, folder, defines=(), includes=(), prefix=""):
+def simulate(name, sources, folder, defines=(), plusargs=(), prefix=""):
     binary = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary)]
-    command += [f"-D{define}" for define in defines] + [f"-I{path}" for path in includes]
+    command += [f"-D{define}" for define in defines]
     run(command + [str(path) for path in sources], folder / f"{name}_compile.log")
-    return run(["vvp", "-n", str(binary)], folder / f"{name}.log", prefix=prefix)
+    return run(["vvp", "-n", str(binary)] + [f"+{plusarg}" for plusarg in plusargs], folder / f"{name}.log",
+               prefix=prefix)
 
 
 def logic_bench(folder):
     need("iverilog", "vvp")
     sources = [LOGIC / "sequencer_tb.sv", ROOT / "model" / "homram.sv", RTL]
-    need_files(LOGIC / "homram_params.svh", *sources)
+    need_files(MODEL_PARAMETERS, *sources)
 
-    lines = simulate("logic_bench", sources, folder, includes=[LOGIC])
+    lines = simulate("logic_bench", sources, folder, plusargs=[f"homram_params={MODEL_PARAMETERS}"])
     found = figures(lines, ["failures", "checks"], "the logic bench")
     for name, value in found.items():
         print(f"{name} = {value}")

@@ -54,7 +54,24 @@ caclk aclk 0 10f
 
 .save v(vdd) v(clk) v(rstb) v(aclk) v(rst) v(ra0) v(ca0) v(d0) v(write) v(idlepre)
 
-.tran 10p 180n
+* force fine steps at the measured edges and over the max and min windows
+* Each source has a corner every 20 ps from 0.2 ns before a measured edge to
+* 2 ns after it, or every 50 ps across the max and min windows, on a node of
+* its own. A corner is a breakpoint, so the step stays fine there and grows
+* to the 1 ns ceiling elsewhere. The corners are ten times closer than in the
+* access benches because the clock-to-Q figures are only about 0.2 ns.
+* Truncation-error control alone lets the step pass over much of a narrow
+* glitch and read its peak low, so the windows keep fine steps of their own.
+vfine50 fine50 0 pulse(0 1 49.8n 20p 20p 20p 60p 37)
+vfine70 fine70 0 pulse(0 1 69.8n 20p 20p 20p 60p 37)
+vfine80 fine80 0 pulse(0 1 79.8n 20p 20p 20p 60p 37)
+vfine90 fine90 0 pulse(0 1 89.8n 20p 20p 20p 60p 37)
+vfine150 fine150 0 pulse(0 1 149.8n 20p 20p 20p 60p 37)
+vfine155 fine155 0 pulse(0 1 154.8n 20p 20p 20p 60p 37)
+vfineidle fineidle 0 pulse(0 1 99.8n 50p 50p 50p 150p 323)
+vfinereset finereset 0 pulse(0 1 161.8n 50p 50p 50p 150p 122)
+
+.tran 10p 180n 0 1n
 
 .control
 run

@@ -254,24 +254,29 @@ layout of its own yet.
 
 The real-number model is the macro's timing view, since the macro has no Liberty
 file. It instantiates the sequencer RTL, the same RTL that is synthesised into the
-macro, so its cycle behaviour is that of the macro's logic. It includes a parameter
-file, `homram_params.svh`, that holds the block delays, the bitline slew, the mux
-transfer and the sense-amplifier offset of one corner. The `model` bench writes that
-file into its run folder at each corner from transistor simulations of the blocks,
-and compares the model's access time with the transistors'. In the CI run of
+macro, so its cycle behaviour is that of the macro's logic. It reads a parameter
+file at the start of simulation, named by the plusarg `+homram_params=FILE`, that
+holds the block delays, the bitline slew, the mux transfer and the sense-amplifier
+offset of one corner as name and value lines. The
+`model` bench writes that file, `homram_params.txt`, into its run folder at each
+corner from transistor simulations of the blocks, and compares the model's access
+time with the transistors'. In the CI run of
 commit 568a4cd the two agreed within 0.75 % (fs) to 4.01 % (sf) on a steady fast read
 of word 0x3F, for example 2.077 ns in the model against 2.059 ns on the transistors
 at tt.
 To simulate your design with the model, take the parameter file of the corner you
 need from a `model` run, for example from
 `signoff sim signoff/homram.toml model --corner ss`, which leaves it in
-`build/signoff/homram.sim.model/spec/model/ss/`, and compile the model with the
-sequencer RTL and that folder on the include path:
+`build/signoff/homram.sim.model/spec/model/ss/`, compile the model with the
+sequencer RTL, and name the file when you run:
 
 ```
-iverilog -g2012 -I build/signoff/homram.sim.model/spec/model/ss \
-  model/homram.sv rtl/sequencer.sv your_bench.sv
+iverilog -g2012 -o bench.vvp model/homram.sv rtl/sequencer.sv your_bench.sv
+vvp -n bench.vvp +homram_params=build/signoff/homram.sim.model/spec/model/ss/homram_params.txt
 ```
+
+The model stops with an error when the file is missing, or when a name is missing,
+unknown or repeated, or a value is not a number.
 
 Under Verilator, add `--timing --timescale 1ns/1ps`, as `model/Makefile` does.
 Because Verilator is two-state, the model keeps a flag `dout_known` beside DOUT. A
