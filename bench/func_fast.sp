@@ -9,7 +9,9 @@
 * DOUT is judged by level 0.5 ns before the edge after each read, so the
 * step is left to the truncation-error control with a 2 ns ceiling. A 0.5 ns
 * ceiling cost 1.7 times the CPU time for the same errors and reads.
-.tran 0.1n {stim_stop} 0 2n
+* Start from the inverse checkerboard by .ic with uic, so that every
+* checkerboard write must flip its cells and no operating point is solved.
+.tran 0.1n {stim_stop} 0 2n uic
 
 .control
 set wr_singlescale

@@ -15,6 +15,8 @@ EDGE = 100e-12
 SAMPLE_LEAD = 0.5e-9
 ACCESS_WINDOW = 6e-9
 FINE_LEAD = 0.2e-9
+# the measured DOUT edge comes at most 3.3 ns after the CLK edge (ss)
+FINE_TAIL = 4e-9
 FINE_SPACING = 0.2e-9
 FAST_PERIOD = 20e-9
 ECONOMY_PERIOD = 40e-9
@@ -174,9 +176,9 @@ class Sequence:
         """Return the reads that carry a label, by label."""
         return {read.label: read for read in self.reads() if read.label}
 
-    def access_span(self, edge, lead=FINE_LEAD):
-        """Return the span from just before an edge to the end of its access."""
-        return (self.edge_time(edge) - lead, self.edge_time(edge) + ACCESS_WINDOW)
+    def access_span(self, edge, lead=FINE_LEAD, tail=FINE_TAIL):
+        """Return the span from just before an edge to past its DOUT edge."""
+        return (self.edge_time(edge) - lead, self.edge_time(edge) + tail)
 
 
 class Builder:
@@ -302,73 +304,114 @@ def cut_short(sequence, edge):
 
 # bench sequences
 
-def function_sequence(name, period, mode):
-    """Checkerboard with its transition cases, then the aliasing, mode and power-down cases, in one mode.
+def inverse_checkerboard_array():
+    """Return the cell state of the inverse checkerboard, which every checkerboard write must flip."""
+    return [[1 - bit for bit in row] for row in checkerboard_array()]
 
-    No checkerboard can see two rows or two column addresses an even distance
-    apart answer as one, so row numbers are written down column address 0 and
-    column numbers across row 0 afterwards.
+
+def write_checkerboard(build, powerdowns=False):
+    """Write the checkerboard down each column address, cut the last write with a reset and write it again.
+
+    Back-to-back writes to a column carry opposite data, and the order ends in
+    column address 0. With powerdowns, the macro is parked right after a
+    write in its own mode and after one in the other mode, changing mode at
+    consecutive edges, and each power-down is left with a read of a word
+    already written and then the next write.
     """
-    other = 1 - mode
-    build = Builder(period, mode)
-    build.reset()
-
-    # write the checkerboard down each column address, so that back-to-back
-    # writes to a column carry opposite data, ending in column address 0
+    other = 1 - build.mode
     order = [(row, select) for select in reversed(range(SELECTS)) for row in range(ROWS)]
-    for row, select in order[:-1]:
-        build.write(row, select, checkerboard(row, select))
+    parked_own = order.index((3, 2))
+    parked_other = order.index((8, 1))
+    for index, (row, select) in enumerate(order[:-1]):
+        mode = other if powerdowns and index in (parked_other, parked_other + 1) else build.mode
+        build.write(row, select, checkerboard(row, select), mode=mode)
+        if powerdowns and index == parked_own:
+            build.powerdown(2)
+            build.read(1, 3)
+        if powerdowns and index == parked_other:
+            build.powerdown(2, mode=other)
+            build.read(5, 2, mode=other)
 
-    # cut the last write with a reset, then write it again
+    # the cut write tries to flip its word as well
     row, select = order[-1]
-    build.reset_during_write(row, select, inverse(checkerboard(row, select)))
+    build.reset_during_write(row, select, checkerboard(row, select))
     build.write(row, select, checkerboard(row, select))
 
-    # read back in serpentine order, starting with another row of the column just written
+
+def read_serpentine(build, mode_change=False):
+    """Read the checkerboard back in serpentine order, so that every read toggles all four DOUT bits.
+
+    The first read is another row of the column written last. With
+    mode_change, rows 4 to 7 are read in the other mode, with an idle cycle
+    before and after them.
+    """
+    other = 1 - build.mode
     for row in range(ROWS):
+        if mode_change and row == 4:
+            build.idle(mode=other)
+        if mode_change and row == 8:
+            build.idle()
+        mode = other if mode_change and 4 <= row < 8 else build.mode
         selects = range(SELECTS) if row % 2 == 0 else reversed(range(SELECTS))
         for select in selects:
-            build.read(row, select)
+            build.read(row, select, mode=mode)
 
-    # write row numbers down column address 0, changing mode at consecutive
-    # edges and entering power-down after a write in each mode, left with a
-    # read and then a write
-    for row in range(6):
+
+def fast_function_sequence():
+    """Checkerboard in fast mode with the power-down and mode cases, then the even rows' aliasing.
+
+    No checkerboard can see two rows or two column addresses an even distance
+    apart answer as one. The two function benches share that case out, this
+    one writing row numbers into the even rows of column address 0.
+    """
+    build = Builder(FAST_PERIOD, 1)
+    build.reset(low=1)
+    write_checkerboard(build, powerdowns=True)
+    read_serpentine(build, mode_change=True)
+
+    # write and read row numbers in the even rows
+    rows = range(0, ROWS, 2)
+    for row in rows:
         build.write(row, 0, row)
-    build.powerdown(2)
-    build.read(2, 0)
-    for row in range(6, 12):
-        build.write(row, 0, row, mode=mode if row < 8 else other)
-    build.powerdown(2, mode=other)
-    build.read(9, 0, mode=other)
-    build.write(12, 0, 12, mode=other)
-    for row in range(13, ROWS):
-        build.write(row, 0, row)
-
-    # write column numbers across row 0
-    for select in range(1, SELECTS):
-        build.write(0, select, select)
-
-    # read them all back, changing mode across idle cycles
-    for select in range(1, SELECTS):
-        build.read(0, select)
-    build.idle(mode=other)
-    for row in range(8):
-        build.read(row, 0, mode=other)
-    build.idle()
-    for row in range(8, ROWS):
+    for row in rows:
         build.read(row, 0)
-
-    # cut a read of row 15 with a reset, then read row 0, which neither read
-    # left on DOUT, and row 15
-    build.reset_during_read(15, 3)
-    build.read(0, 0)
-    for select in reversed(range(SELECTS)):
-        build.read(15, select)
 
     # hold the last read until its sample
     build.idle()
-    return Sequence(name, period, build.cycles)
+    return Sequence("func_fast", FAST_PERIOD, build.cycles, array=inverse_checkerboard_array())
+
+
+def economy_function_sequence():
+    """Checkerboard in economy mode, then the odd rows' and the columns' aliasing and a read cut by reset.
+
+    Row numbers go into the odd rows of column address 0 and column numbers
+    across row 0. A reset then cuts the read of row 15, and the next read is
+    of a word that neither the cut read nor the read before it left on DOUT.
+    """
+    build = Builder(ECONOMY_PERIOD, 0)
+    build.reset(low=1)
+    write_checkerboard(build)
+    read_serpentine(build)
+
+    # write row numbers in the odd rows and column numbers across row 0
+    rows = range(1, ROWS, 2)
+    for row in rows:
+        build.write(row, 0, row)
+    for select in range(SELECTS):
+        build.write(0, select, select)
+
+    # read them back, cutting the last with a reset
+    for select in range(SELECTS):
+        build.read(0, select)
+    for row in rows[:-1]:
+        build.read(row, 0)
+    build.reset_during_read(rows[-1], 0)
+    build.read(0, 1)
+    build.read(rows[-1], 0)
+
+    # hold the last read until its sample
+    build.idle()
+    return Sequence("func_economy", ECONOMY_PERIOD, build.cycles, array=inverse_checkerboard_array())
 
 
 def read_zero_then_one(build, zero_label, one_label):
@@ -442,7 +485,7 @@ def power_sequence(pairs=8):
 
     sequence = Sequence("power", FAST_PERIOD, build.cycles, array=checkerboard_array())
     sequence.window = (start * FAST_PERIOD, end * FAST_PERIOD)
-    sequence.fine = [sequence.access_span(edge) for edge in range(start, end)]
+    sequence.fine = [sequence.access_span(edge, tail=ACCESS_WINDOW) for edge in range(start, end)]
     return sequence
 
 
@@ -496,8 +539,8 @@ def model_read_sequence():
 
 
 SEQUENCES = {
-    "func_fast": lambda: function_sequence("func_fast", FAST_PERIOD, 1),
-    "func_economy": lambda: function_sequence("func_economy", ECONOMY_PERIOD, 0),
+    "func_fast": fast_function_sequence,
+    "func_economy": economy_function_sequence,
     "access_fast": access_fast_sequence,
     "access_economy": access_economy_sequence,
     "wake": wake_sequence,

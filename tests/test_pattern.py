@@ -52,44 +52,75 @@ def test_checkerboard_array_holds_the_words():
 
 # Function sequences
 
-@pytest.mark.parametrize("name, period, mode", [("func_fast", 20e-9, 1), ("func_economy", 40e-9, 0)])
-def test_function_sequence_shape(name, period, mode):
+@pytest.mark.parametrize("name, period, mode, cycles, reads", [
+    ("func_fast", 20e-9, 1, 160, 64 + 2 + 8),
+    ("func_economy", 40e-9, 0, 165, 64 + 4 + 7 + 2),
+])
+def test_function_sequence_shape(name, period, mode, cycles, reads):
     sequence = pattern.sequence_for(name)
     assert sequence.period == period
-    assert len(sequence.cycles) == 192
+    assert len(sequence.cycles) == cycles
     assert sequence.cycles[0].mode == mode
-    assert sequence.array is None
-    assert len(sequence.reads()) == 64 + 2 + 19 + 5
+    assert len(sequence.reads()) == reads
 
 
-def test_first_access_on_third_edge_after_release():
-    sequence = pattern.sequence_for("func_fast")
-    rstb = [cycle.rstb for cycle in sequence.cycles[:5]]
-    assert rstb == [0, 0, 1, 1, 1]
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_every_first_write_flips_its_word(name):
+    sequence = pattern.sequence_for(name)
+    start = pattern.words_of(sequence.array)
+    assert start == [pattern.inverse(checkerboard(*split_address(address))) for address in range(64)]
+    first = {}
+    for cycle in sequence.cycles:
+        if cycle.ce and cycle.we:
+            first.setdefault(cycle.address, cycle.data)
+    assert sorted(first) == list(range(64))
+    assert all(first[address] == pattern.inverse(start[address]) for address in range(64))
+
+
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_first_access_on_third_edge_after_release(name):
+    sequence = pattern.sequence_for(name)
+    rstb = [cycle.rstb for cycle in sequence.cycles[:4]]
+    assert rstb == [0, 1, 1, 1]
     release = changes(sequence, "rstb")[0]
-    assert sequence.edge_time(1) < release < sequence.edge_time(2)
+    assert sequence.edge_time(0) < release < sequence.edge_time(1)
     first = next(edge for edge, cycle in enumerate(sequence.cycles) if cycle.ce)
     edges_after = [edge for edge in range(len(sequence.cycles)) if sequence.edge_time(edge) > release]
     assert first == edges_after[2]
 
 
-def test_checkerboard_reads_toggle_every_bit():
-    reads = pattern.sequence_for("func_fast").reads()[:64]
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_checkerboard_reads_toggle_every_bit(name):
+    sequence = pattern.sequence_for(name)
+    pulse = next(edge for edge in range(4, len(sequence.cycles)) if not sequence.cycles[edge].rstb)
+    reads = [read for read in sequence.reads() if read.edge > pulse][:64]
     order = [split_address(read.address) for read in reads]
     assert order[:8] == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 3), (1, 2), (1, 1), (1, 0)]
+    assert sorted(read.address for read in reads) == list(range(64))
     for before, after in zip(reads, reads[1:]):
         assert before.value ^ after.value == 0b1111
 
 
-def test_aliasing_reads():
-    reads = pattern.sequence_for("func_fast").reads()[66:85]
-    assert [read.value for read in reads] == [1, 2, 3] + list(range(16))
-    assert [read.address for read in reads] == [1, 2, 3] + [4 * row for row in range(16)]
+def test_aliasing_is_shared_by_the_two_benches():
+    fast = pattern.sequence_for("func_fast").reads()[-8:]
+    assert [read.address for read in fast] == [4 * row for row in range(0, 16, 2)]
+    assert [read.value for read in fast] == list(range(0, 16, 2))
+    economy = pattern.sequence_for("func_economy").reads()[64:]
+    assert [read.address for read in economy[:4]] == [0, 1, 2, 3]
+    assert [read.value for read in economy[:4]] == [0, 1, 2, 3]
+    odd = {read.address: read.value for read in economy[4:]}
+    assert odd == {4 * row: row for row in range(1, 16, 2)} | {1: 1}
+
+    # every row of column address 0 holds its own number in one of the two benches
+    rows = [read.value for read in fast] + [value for address, value in odd.items() if address % 4 == 0]
+    assert sorted(rows) == list(range(16))
 
 
-def test_checkerboard_writes_go_down_each_column():
-    cycles = pattern.sequence_for("func_fast").cycles
-    writes = [cycle for cycle in cycles[:80] if cycle.ce and cycle.we][:63]
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_checkerboard_writes_go_down_each_column(name):
+    cycles = pattern.sequence_for(name).cycles
+    writes = [cycle for cycle in cycles[:90] if cycle.ce and cycle.we][:63]
+    assert [split_address(cycle.address) for cycle in writes[:3]] == [(0, 3), (1, 3), (2, 3)]
 
     # back-to-back writes of opposite data to one column
     pairs = [(a, b) for a, b in zip(writes, writes[1:]) if split_address(a.address)[1] == split_address(b.address)[1]]
@@ -97,21 +128,27 @@ def test_checkerboard_writes_go_down_each_column():
     assert all(a.data ^ b.data == 0b1111 for a, b in pairs)
 
     # the last write is followed by a read of another row in the same column
-    edge = max(edge for edge, cycle in enumerate(cycles[:80]) if cycle.ce and cycle.we)
+    edge = max(edge for edge, cycle in enumerate(cycles[:90]) if cycle.ce and cycle.we)
     written, read = cycles[edge], cycles[edge + 1]
     assert read.ce and not read.we
     assert split_address(read.address)[1] == split_address(written.address)[1]
     assert split_address(read.address)[0] != split_address(written.address)[0]
 
 
-def test_every_word_is_read_after_the_reset_during_a_write():
-    sequence = pattern.sequence_for("func_fast")
-    pulse = next(edge for edge in range(5, len(sequence.cycles)) if not sequence.cycles[edge].rstb)
+@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
+def test_every_word_is_read_after_the_reset_during_a_write(name):
+    sequence = pattern.sequence_for(name)
+    cycles = sequence.cycles
+    pulse = next(edge for edge in range(4, len(cycles)) if not cycles[edge].rstb)
+    cut = cycles[pulse - 1]
+    assert cut.ce and cut.we and cut.data == checkerboard(*split_address(cut.address))
+    fall = changes(sequence, "rstb")[1]
+    assert fall == pytest.approx(sequence.edge_time(pulse - 1) + 1e-9 + pattern.EDGE / 2)
     after = {read.address for read in sequence.reads() if read.edge > pulse}
     assert after == set(range(64))
 
 
-def test_transition_cases_are_present():
+def test_transition_cases_in_the_fast_bench():
     sequence = pattern.sequence_for("func_fast")
     cycles = sequence.cycles
     accesses = [(edge, cycle) for edge, cycle in enumerate(cycles) if cycle.ce]
@@ -120,26 +157,43 @@ def test_transition_cases_are_present():
     direct = [(a.mode, b.mode) for (ea, a), (eb, b) in zip(accesses, accesses[1:]) if eb == ea + 1 and a.mode != b.mode]
     assert (1, 0) in direct and (0, 1) in direct
     gapped = [(a.mode, b.mode) for (ea, a), (eb, b) in zip(accesses, accesses[1:]) if eb > ea + 1 and a.mode != b.mode]
-    assert gapped
+    assert (1, 0) in gapped and (0, 1) in gapped
 
-    # power-down right after a write in each mode, left with a read
-    entries = [(cycles[edge - 1], cycles[edge]) for edge in range(1, len(cycles)) if cycles[edge].pd and not cycles[edge - 1].pd]
-    assert sorted(before.mode for before, _ in entries) == [0, 1]
-    assert all(before.ce and before.we for before, _ in entries)
-    exits = [cycles[edge] for edge in range(1, len(cycles)) if cycles[edge - 1].pd and not cycles[edge].pd]
-    assert all(cycle.ce and not cycle.we for cycle in exits)
+    # power-down right after a write in each mode, left with a read and then a write
+    entries = [edge for edge in range(1, len(cycles)) if cycles[edge].pd and not cycles[edge - 1].pd]
+    assert sorted(cycles[edge - 1].mode for edge in entries) == [0, 1]
+    assert all(cycles[edge - 1].ce and cycles[edge - 1].we for edge in entries)
+    for edge in entries:
+        assert cycles[edge + 1].pd and not cycles[edge + 2].pd
+        leave, then = cycles[edge + 2], cycles[edge + 3]
+        assert leave.ce and not leave.we and leave.mode == cycles[edge - 1].mode
+        assert then.ce and then.we
 
-    # reset pulses one nanosecond after a write's edge and 1.5 ns after a read's edge
-    pulses = [edge for edge in range(5, len(cycles)) if not cycles[edge].rstb]
-    assert len(pulses) == 2
-    write_pulse, read_pulse = pulses
-    assert cycles[write_pulse - 1].we and cycles[write_pulse - 1].ce
-    fall = changes(sequence, "rstb")[1]
-    assert fall == pytest.approx(sequence.edge_time(write_pulse - 1) + 1e-9 + pattern.EDGE / 2)
+
+def test_read_cut_by_reset_in_the_economy_bench():
+    sequence = pattern.sequence_for("func_economy")
+    cycles = sequence.cycles
+    read_pulse = [edge for edge in range(4, len(cycles)) if not cycles[edge].rstb][-1]
     cut = cycles[read_pulse - 1]
-    assert cut.ce and not cut.we and split_address(cut.address)[0] == 15
+    assert cut.ce and not cut.we and split_address(cut.address) == (15, 0)
     fall = changes(sequence, "rstb")[3]
     assert fall == pytest.approx(sequence.edge_time(read_pulse - 1) + 1.5e-9 + pattern.EDGE / 2)
+
+    # the cut read is not counted, the read before it and the reads after it are
+    reads = sequence.reads()
+    edges = [read.edge for read in reads]
+    assert read_pulse - 1 not in edges and read_pulse - 2 in edges
+    after = [read for read in reads if read.edge > read_pulse]
+    assert [split_address(read.address) for read in after] == [(0, 1), (15, 0)]
+    before = reads[edges.index(read_pulse - 2)]
+    assert after[0].value not in (before.value, 15)
+    assert after[1].value == 15
+
+
+def test_fast_bench_has_no_read_cut_by_reset():
+    cycles = pattern.sequence_for("func_fast").cycles
+    pulses = [edge for edge in range(4, len(cycles)) if not cycles[edge].rstb]
+    assert len(pulses) == 1 and cycles[pulses[0] - 1].we
 
 
 def test_reset_during_write_leaves_word_undefined():
@@ -152,22 +206,6 @@ def test_reset_during_write_leaves_word_undefined():
     sequence = Sequence("trial", 20e-9, build.cycles, array=pattern.checkerboard_array())
     with pytest.raises(ValueError, match="undefined"):
         sequence.reads()
-
-
-@pytest.mark.parametrize("name", ["func_fast", "func_economy"])
-def test_read_cut_by_reset_is_not_counted(name):
-    sequence = pattern.sequence_for(name)
-    cycles = sequence.cycles
-    read_pulse = [edge for edge in range(5, len(cycles)) if not cycles[edge].rstb][-1]
-    reads = sequence.reads()
-    edges = [read.edge for read in reads]
-    assert read_pulse - 1 not in edges
-
-    # the read before the cut one and the reads after it are counted, row 15 again among them
-    assert read_pulse - 2 in edges
-    after = [read for read in reads if read.edge > read_pulse]
-    assert [split_address(read.address) for read in after] == [(0, 0), (15, 3), (15, 2), (15, 1), (15, 0)]
-    assert after[0].value not in (reads[edges.index(read_pulse - 2)].value, checkerboard(15, 3))
 
 
 def cut_read_trial(delay):
@@ -285,13 +323,15 @@ def test_fine_spans_cover_the_measured_reads():
         assert len(spans) == len(sequence.labelled())
         for read in sequence.labelled().values():
             edge = sequence.edge_time(read.edge)
-            assert any(start < edge and edge + 5e-9 < end for start, end in spans)
+            # the slowest DOUT edge comes 3.3 ns after CLK (ss)
+            assert any(start < edge and edge + 3.5e-9 < end < edge + 4.5e-9 for start, end in spans)
     wake = pattern.sequence_for("wake")
     (start, end), = wake.fine
-    release = wake.edge_time(wake.labelled()["wake"].edge) - 2e-9
-    assert start < release < end
+    edge = wake.edge_time(wake.labelled()["wake"].edge)
+    assert start < edge - 2e-9 and edge + 3.5e-9 < end
     power = pattern.sequence_for("power")
     assert len(power.fine) == 16
+    assert all(end - start == pytest.approx(pattern.FINE_LEAD + pattern.ACCESS_WINDOW) for start, end in power.fine)
 
 
 def test_fine_points_step_inside_spans_only():
@@ -322,11 +362,8 @@ def test_include_files(tmp_path):
         sources = len(pattern.PINS) + (1 if pattern.sequence_for(name).fine else 0)
         assert len(re.findall(r"^vs_\w+ s_\w+ 0 pwl\(", text, flags=re.M)) == sources
         initial = " ".join(line for line in lines if line.startswith(".ic"))
-        if name.startswith("func"):
-            assert not initial
-        else:
-            assert initial.count("v(xdut.xbank.") == 512
-            assert set(re.findall(r"=(\S+)", initial)) == {"0", "{vdda}"}
+        assert initial.count("v(xdut.xbank.") == 512
+        assert set(re.findall(r"=(\S+)", initial)) == {"0", "{vdda}"}
 
 
 def test_pwl_times_rise(tmp_path):
