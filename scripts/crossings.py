@@ -625,6 +625,14 @@ def table(root, out_file):
     return 0
 
 
+def project_relative(root):
+    """Return a run root relative to the project, or None when it lies outside it."""
+    try:
+        return root.resolve().relative_to(ROOT)
+    except ValueError:
+        return None
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the corner crossings, or write their record.")
     parser.add_argument("step", choices=["decks", "run", "table"])
@@ -632,7 +640,11 @@ def main():
     parser.add_argument("--force", action="store_true", help="rerun commands that already ended with exit 0")
     parser.add_argument("--doc", default="doc/crossings.md")
     arguments = parser.parse_args()
-    root = Path(arguments.root)
+    root = project_relative(Path(arguments.root))
+    if root is None:
+        print(f"error: {arguments.root} lies outside the project; the record names its run folders"
+              " relative to the project, so keep them inside it (the default is build/crossings)", file=sys.stderr)
+        return 2
     if arguments.step == "decks":
         write_decks()
         return 0
