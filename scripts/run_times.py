@@ -14,6 +14,9 @@ RUN_MARKS = ("run.log.cmd", "command.log.cmd")
 RUN_LIMIT_MIN = 15
 MEMORY_LIMIT_MB = 2.8 * 1024
 TOTAL_LIMIT_MIN = 200
+# CPU time spreads by about a fifth between runs, so a run aims this far inside the budget
+AIM_RUN_MIN = 12
+AIM_TOTAL_MIN = 170
 
 
 def run_folders(bench):
@@ -27,6 +30,21 @@ def bench_usage(bench):
     if not runs:
         raise UsageError(f"{bench}: no runs")
     return [(run, *totals(run)) for run in runs]
+
+
+def aim_line(runs, total):
+    """Return the sentence that holds the run against the aim inside the budget."""
+    long = [f"{name}/{run} ({cpu / 60:.2f})" for name, run, cpu in runs if cpu / 60 > AIM_RUN_MIN]
+    head = (f"The sign-off aims at {AIM_TOTAL_MIN} CPU minutes in all and {AIM_RUN_MIN} a run, so that a run"
+            " that costs a fifth more still fits the budget.")
+    if total / 60 <= AIM_TOTAL_MIN and not long:
+        return f"{head} This run met the aim."
+    missed = []
+    if total / 60 > AIM_TOTAL_MIN:
+        missed.append(f"{total / 60:.2f} CPU minutes in all")
+    if long:
+        missed.append(f"{len(long)} runs over {AIM_RUN_MIN} CPU minutes: {', '.join(long)}")
+    return f"{head} This run missed it with {' and '.join(missed)}."
 
 
 def table(specs, label, wall_min=None):
@@ -52,8 +70,10 @@ def table(specs, label, wall_min=None):
     over = []
     total = 0.0
     peak = 0.0
+    benches_usage = []
     for name, bench in benches:
         usage = bench_usage(bench)
+        benches_usage += [(name, run.relative_to(bench), cpu) for run, cpu, _ in usage]
         seconds = [cpu for _, cpu, _ in usage]
         memory = [megabytes for _, _, megabytes in usage]
         total += sum(seconds)
@@ -67,6 +87,7 @@ def table(specs, label, wall_min=None):
     lines.append(f"| all | | | {total / 60:.2f} | {peak:.0f} |")
     if total / 60 > TOTAL_LIMIT_MIN:
         over.append(f"all runs: {total / 60:.2f} CPU min")
+    lines += ["", aim_line(benches_usage, total)]
     if wall_min is not None:
         lines += ["", f"Wall time of the whole run: {wall_min:.1f} min."]
     return lines, over
