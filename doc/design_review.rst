@@ -6,8 +6,8 @@ specification, the plan and the locked limits. Each finding below was worked as 
 concrete case through the plan, and the plan was changed before the first cut was
 built. A second reading of the plan added the cases S1 to S3, and a review of the
 first cut (waveforms of ``access_fast`` at ss, the run times, the pending list and
-the read SNM recomputed from the runs' own butterfly files) added V1 to V8. No limit
-was eased.
+the read SNM recomputed from the runs' own butterfly files) added V1 to V8, and a
+reading of the run records added V9 and V10. No limit was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
 on a broken design or be lost at a corner) or *minor*.
@@ -55,8 +55,9 @@ on a broken design or be lost at a corner) or *minor*.
      - serious
      - The interlock state is removed. Every access precharges during its own
        decode, and PREB's idle level follows IDLEPRE.
-     - MODE and PD transition cases of both function benches, and ``wake``, which
-       starts from 0 V bitlines and data lines.
+     - MODE and PD transition cases of ``func_fast`` (power-down after a write in
+       each mode, mode changes both ways), and ``wake``, which starts from 0 V
+       bitlines and data lines.
    * - R5
      - With precharge in series with decode, the first fast read after an economy
        access took 5.0 ns at ss, and only the steady read was measured.
@@ -117,7 +118,7 @@ on a broken design or be lost at a corner) or *minor*.
      - Input registers toggled in power-down on a running clock.
      - minor
      - They load only when CE is high and PD is low.
-     - PD cases of the function benches, ``pd_current``.
+     - PD cases of ``func_fast``, ``pd_current``.
    * - M6
      - A measured read after the same data leaves DOUT still.
      - minor
@@ -149,9 +150,10 @@ on a broken design or be lost at a corner) or *minor*.
        distance apart, which the checkerboard gives equal data, so only 32 words
        exist and every bench passes.
      - serious
-     - ``func_fast`` and ``func_economy`` write the row number into all 16 rows at
-       column address 0 and the column number into row 0's four words, and read
-       the 19 words back.
+     - Row numbers are written into the 16 rows of column address 0 and column
+       numbers into row 0's four words, and read back. ``func_fast`` takes the
+       even rows and ``func_economy`` the odd rows and the columns, because the
+       checkerboard already tells rows an odd distance apart.
      - ``func_fast``, ``func_economy``.
    * - S2
      - RSTB during a read of row 15 cleared the address registers while the wordline
@@ -172,11 +174,14 @@ on a broken design or be lost at a corner) or *minor*.
      - The sign-off cost 387 CPU-minutes and 54 minutes on eight cores; on a
        two-core machine it would not finish inside CI's 120 minutes.
      - serious
-     - Function sequences of 192 cycles that keep every case (213 in the first cut) with a
-       2 ns step ceiling; access, economy and wake benches with fine steps only
-       around the measured reads; the sense margin split into short decks (V2);
-       ``.ci/run`` runs as many simulations at once as the cores and memory allow,
-       one for each 2.8 GB.
+     - Function sequences of 160 and 165 cycles that keep every case (213 in the
+       first cut), started from the inverse checkerboard by ``.ic``, with cases
+       that the two modes run alike run in one bench only, and a 2 ns step
+       ceiling; access, economy and wake benches with fine steps only around the
+       measured reads; the sense margin split into short decks (V2); the model's
+       binaries built once by ``make model`` and its block decks stepped finely
+       only around their measured edges; ``.ci/run`` runs as many simulations at
+       once as the cores and memory allow, one for each 2.8 GB.
      - ``doc/run_times.md`` from the final CI run; what is still over the budget
        stands under ``ci-time`` in ``signoff/pending``.
    * - V2
@@ -227,10 +232,10 @@ on a broken design or be lost at a corner) or *minor*.
    * - V7
      - RSTB during a read was not simulated.
      - serious
-     - Both function benches pulse RSTB during a read of row 15 and then read row
-       15 and row 0 back.
-     - ``func_fast``, ``func_economy``: 0 errors in 90 reads at every corner in
-       the CI run of commit 568a4cd.
+     - ``func_economy`` pulses RSTB during a read of row 15, then reads a word that
+       neither that read nor the one before it left on DOUT, and row 15 again. A
+       reset clears the MODE register, so the case ends alike in both modes.
+     - ``func_economy``.
    * - V8
      - ``access_fast`` counted a correct read wrong at ss: DOUT's low level of
        -6e-8 V merged with the value before it in a ``compose`` list, so no access
@@ -240,3 +245,23 @@ on a broken design or be lost at a corner) or *minor*.
        times fill their vector one element at a time.
      - ``access_fast`` at ss: 0 wrong reads and 3.114 ns in the CI run of commit
        568a4cd.
+   * - V9
+     - ``doc/crossings.md`` named the absolute folder of the run that made it.
+     - minor
+     - ``scripts/crossings.py`` names the run folders relative to the project and
+       refuses a root outside it.
+     - ``make crossings`` (folder ``build/crossings``).
+   * - V10
+     - With ``reltol=2e-3`` a 21-cycle cut of ``func_fast`` read other words in 4
+       of 8 reads while ``access_fast`` read right, so a read seemed to hang on the
+       solver's tolerance.
+     - serious
+     - Not a race. Node by node, the first decision to differ was a sense
+       amplifier's latch, which the looser run crossed in single steps of about
+       0.3 ns spanning the wordline's rise, SAE and the regeneration. With fine
+       steps there it read right, and a run at ``reltol=1e-4`` read as the
+       default does. No looser tolerance is used (record in
+       ``doc/failures/function-bench-runtime.md``).
+     - The cut rerun at tt with the default, ``reltol=2e-3``, fine steps and a
+       ``reltol=1e-4`` reference; ``access_fast`` and ``access_economy`` with the
+       looser ``chgtol`` that was tried.

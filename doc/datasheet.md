@@ -189,6 +189,28 @@ the row simulates. Extracted core means the whole macro on transistors with the
 critical column extracted from its layout (transistors and capacitors) and every
 other cell from its schematic. A row that the run did not measure reads not measured.
 
+### Function tests
+
+Each function row runs the whole macro through one sequence, started from the inverse
+checkerboard so that every checkerboard write must flip all four cells of its word.
+Both benches write the checkerboard (word (r, c) is 0101 when r + c is even and 1010
+when it is odd) down each column address, with a reset cutting the last write, and
+read it back in serpentine order, so that every read toggles all four DOUT bits. DOUT
+is judged 0.5 ns before the edge after each read.
+
+| Case | func_fast (50 MHz) | func_economy (25 MHz) |
+|---|---|---|
+| Power-down right after a write in each mode, left with a read and a write | yes | |
+| Mode changes both ways, at consecutive edges and across idle cycles | yes | |
+| Row numbers in column address 0, read back | even rows | odd rows |
+| Column numbers across row 0, read back | | yes |
+| Reset during a read of row 15, then a read of a word not on DOUT | | yes |
+| Reads checked | 74 | 77 |
+
+A checkerboard cannot tell rows or column addresses an even distance apart, so the
+row and column numbers cover those. Cases that run alike in both modes run in one
+bench only.
+
 ### Margins
 
 The read static noise margin is the side of the largest square in the smaller lobe

@@ -24,3 +24,45 @@ Two more solver options were run by hand on the first 85 cycles of func_fast at 
 In the CI run of commit 2638dfb the same function decks took 11.1 to 14.8 CPU minutes a run (func_fast at fs to func_economy at ff), 129.3 minutes for the ten, where the CI runs of commits e8fd2a4 and f0c4c65 had taken 174.1 and 160.3 minutes with the same figures and the same eight simulations at once. The whole sign-off then came to 198.8 CPU minutes with the model, logic, flow and fault runs. The decks did not change between those runs, so the difference is the machine's own spread of CPU time, and the budget, met by 1.2 minutes in that run, is not yet held.
 
 In the final CI run, of commit 568a4cd, the same decks took 11.7 to 15.7 CPU minutes a run, 136.6 minutes for the ten, and the whole sign-off 210.1 minutes, with four function runs over the cap. The budget is missed again, by less than the machine's spread between runs.
+
+## Reads that depend on the solver tolerance
+
+The record above has `reltol=2e-3` return other words in 4 of 8 reads of a 21-cycle cut. That cut (reset, writes of words 0 to 7 in address order, serpentine reads of rows 0 and 1, from the sequence of commit 80fa451) was rebuilt and run by hand at tt on the present macro, from an operating point as then. The default tolerances read all 8 words right, and `reltol=2e-3` read 18 bits wrong in 5 of the 8 reads, so the record still stands.
+
+Both runs saved every node and were compared node by node. The operating points differ from the start, because the cells and latches are bistable and each run resolves them its own way, so the comparison started after the reset. Sampled 1 ns before each edge and 8 ns after it, the first nodes to differ by more than 0.9 V are stack nodes isolated between two off transistors (`xchain.set_1`, `wlen_1`, `colenb_1` and `wdenb_2` at 118 ns, and internal nodes of the sequencer's and the load flip-flops' standard cells, which carry no junction area). Only the integration error moves such a node, and none of them decides anything. The first logic decision to differ is the sense amplifier of slice 0 in the read of word 1 at 270 ns. With the default tolerances its latch resolves OR low at 272.03 ns, the right way. With `reltol=2e-3` it resolves OL low at 271.77 ns.
+
+The cause is the time step, not a race in the circuit. With `reltol=2e-3` the solver stepped from 271.31 to 271.57, 271.87 and 272.17 ns, so the wordline's rise, SAE's rise and the latch's regeneration fell within one or two trapezoidal steps of about 0.3 ns, and the latch resolved on the integration error rather than on the data-line split. The default took 0.07 to 0.12 ns steps there. The same cut with a corner of a source on a node of its own every 0.2 ns from 0.8 to 3.6 ns after each edge read every word right with `reltol=2e-3` too. A reference run with `reltol=1e-4` and corners every 0.2 ns from 0.5 to 4 ns after each edge read the same words as the default. The split at sense enable at tt is 292 mV or more after the offset (the sense-margin row), so no circuit change was made.
+
+The reference run also dates the DOUT edges of the cut 92 to 211 ps earlier than the default (136 ps on average over 28 edges). The access benches, which force a corner every 0.2 ns across each measured read, lie 81 to 97 ps later than the reference on the same cut. The access figures therefore err on the slow side by about 4 % at tt.
+
+## Solver options tried for this budget
+
+Each option was run by hand at tt on a 21-cycle cut of the present function sequence (reset, writes of rows 0 to 7 of column address 3, their reads) started from the inverse checkerboard by `.ic` with `uic`, and its DOUT edges were compared with a reference run at `reltol=1e-4` with fine steps across every access. The runs went in batches of three to seven at a time on eight cores, and CPU seconds compare only within a batch. Batches 1 and 4 ran the default beside the options.
+
+| Batch | Option | CPU (s) | Reads | DOUT edges against the reference, mean |
+|---|---|---|---|---|
+| 1 | default | 101 | right | 134 ps late |
+| 1 | `trtol=15` | 77 | 4 bits wrong in 2 reads | |
+| 1 | `chgtol=1e-13` | 63 | 12 bits wrong in 4 reads | |
+| 1 | `abstol=1e-10` | 100 | right | 134 ps late |
+| 1 | `vntol=1e-5` | 97 | right | 134 ps late |
+| 2 | `gmin=1e-10`, `rshunt=1e9`, `itl4=10` | 99 to 101 | right | |
+| 3 | `trtol=10` | 91 | right | 155 ps late |
+| 3 | `chgtol=3e-14` | 82 | right | 254 ps late |
+| 4 | default | 123 | right | 134 ps late |
+| 4 | `chgtol=1e-13` with a corner every 0.275 ns from 1 to 3.2 ns after each access edge | 104 | right | 172 ps late |
+| 4 | `chgtol=1e-13` with a corner every 0.55 ns over the same span | 90 | right | 217 ps late |
+
+The combination of `chgtol=1e-13` with fine steps across every sense window saved 16 to 26 % and read every word of both cuts right, so it was put to the acceptance test: access_fast and access_economy at tt with the same option. access_economy read 2.165 ns against 2.106 ns with the default (2.8 %), and in access_fast the economy read of word 58, which has no fine steps of its own, returned the wrong bit 3, so the first fast read after it saw no DOUT edge. The option failed the test and is not used. `abstol` and `vntol` save less than the spread between runs, and the rest lose reads or move DOUT by more. The function benches keep the default tolerances.
+
+Three stimulus changes were tried on the same cut: the inputs changing 1, 2, 18 or 19 ns after the edge in place of at the clock's fall (113, 111, 231 and 232 s against 101 s and 215 s in their batches), CLK high for 3 ns (95 s against 101 s), and a clock without breakpoints from a smooth source (47 s, but the solver stepped over clock edges, CLK rose up to 1 ns late in the record and the reads were wrong). None was kept.
+
+## 160 and 165 cycles from the inverse checkerboard
+
+Two changes of the sequences cut the function benches without a coarser check.
+
+Both benches now start from the inverse checkerboard by `.ic` with `uic`, so every checkerboard write must flip all four cells of its word, and no operating point is solved. The write that a reset cuts now tries to flip its word too.
+
+Cases that both benches ran alike now run in one of them. Mode changes and power-down act on the sequencer and the precharge the same way whichever mode a bench starts in, and each bench already switched to the other mode for them, so they run only in func_fast, at the shorter cycle: power-down right after a write in each mode, left with a read and then a write, and mode changes both ways at consecutive edges and across idle cycles, all inside its checkerboard phase. A reset clears the MODE register, so a read cut by a reset ends alike in both modes, and it runs only in func_economy. The aliasing case is shared out. Row numbers go into the even rows of column address 0 in func_fast and into the odd rows in func_economy, which needs no pair of rows an odd distance apart because the checkerboard already tells those apart, and column numbers go across row 0 in func_economy. Both benches keep the checkerboard in all 64 words, its serpentine read-back and the reset during a write.
+
+func_fast went from 192 to 160 cycles (74 reads) and func_economy from 192 to 165 (77 reads). Run by hand at tt, two at a time on eight cores against a clean copy of commit 13d53af, func_fast took 828 s of CPU against 977 s (13210 time points against 15702), with 0 errors in 74 reads.
