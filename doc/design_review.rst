@@ -7,7 +7,7 @@ concrete case through the plan, and the plan was changed before the first cut wa
 built. A second reading of the plan added the cases S1 to S3, and a review of the
 first cut (waveforms of ``access_fast`` at ss, the run times, the pending list and
 the read SNM recomputed from the runs' own butterfly files) added V1 to V8, and a
-reading of the run records added V9 and V10. No limit was eased.
+reading of the run records added V9 to V11. No limit was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
 on a broken design or be lost at a corner) or *minor*.
@@ -265,3 +265,16 @@ on a broken design or be lost at a corner) or *minor*.
      - The cut rerun at tt with the default, ``reltol=2e-3``, fine steps and a
        ``reltol=1e-4`` reference; ``access_fast`` and ``access_economy`` with the
        looser ``chgtol`` that was tried.
+   * - V11
+     - The sense-amplifier offset, mean plus 4 sigma of 32 instances, read
+       53.9 to 68.6 mV at tt as the offset deck's step ceiling went from 0.1
+       to 0.005 ns, against 58.9 mV at ``reltol=1e-5``: each decision near the
+       offset turns on less than the 1.7 mV that the default tolerance lets a
+       data line err by.
+     - serious
+     - The offset deck sets ``reltol=1e-4`` and agrees with the reference
+       within 0.7 mV an instance at tt and ss. The old figure erred on the
+       safe side by about 10 mV at both (record in
+       ``doc/failures/sense-offset-tolerance.md``).
+     - ``sense_margin`` and ``model`` at every corner; the deck at tt and ss
+       against ``reltol=1e-5``.

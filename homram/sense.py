@@ -34,6 +34,8 @@ SAE_WIDTH = 2.4e-9
 PRESET_SAMPLE = 4.7e-9
 DECISION_SAMPLE = 8.9e-9
 GRID = 0.1e-9
+# relative tolerance of the offset deck, a tenth of the default
+RELTOL = 1e-4
 
 SIMULATOR = "ngspice"
 
@@ -250,6 +252,13 @@ def offset_deck(root, header, netlist):
     outputs = " ".join(f"v(sa_out{index})" for index in range(INSTANCES))
     lines += [
         "",
+        "* Each decision near the offset turns on a fraction of a mV between the data",
+        "* lines, and the default relative tolerance lets a node err by about 1.7 mV.",
+        "* With it, an instance's offset moved by up to 7 mV against a run at",
+        "* reltol=1e-5, and mean plus 4 sigma read 68.6 mV against 58.9 mV at tt.",
+        "* reltol=1e-4 agrees with that run within 0.7 mV an instance.",
+        f".option reltol={RELTOL}",
+        "",
         ".csparam vhalf={vdd / 2}",
         f".save {outputs}",
         "",
@@ -265,7 +274,7 @@ def offset_deck(root, header, netlist):
     preset_index = round(PRESET_SAMPLE / GRID)
     decision_index = round(DECISION_SAMPLE / GRID)
     lines += [
-        f"tran {GRID:.4e} {DECISION_SAMPLE:.4e} 0 0.05n",
+        f"tran {GRID:.4e} {DECISION_SAMPLE:.4e} 0 {GRID:.4e}",
         f"linearize {outputs}",
         "",
         "* read the preset and the decision on a uniform grid",

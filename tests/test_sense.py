@@ -180,6 +180,15 @@ def test_offset_deck_feeds_each_instance_through_a_data_line():
     assert f"repeat {sense.STEPS}" in deck
 
 
+def test_offset_deck_tightens_the_tolerance_below_the_default():
+    # the default reltol of 1e-3 lets a data line err by about 1.7 mV, more
+    # than the bisection's resolution
+    deck = sense.offset_deck("/root", "/header.spice", "/cells.spice")
+    assert sense.RELTOL <= 1e-4
+    assert f".option reltol={sense.RELTOL}" in deck.splitlines()
+    assert 2 * sense.LIMIT / 2 ** sense.STEPS < 1e-3
+
+
 def test_macro_takes_the_extracted_core(tmp_path):
     (tmp_path / "netlist").mkdir()
     (tmp_path / "netlist/homram.spice").write_text(".include netlist/slice.spice\n.subckt homram A\n.ends homram\n")

@@ -30,7 +30,11 @@ csae sae 0 50f
 
 .save v(vdd) i(vdd) v(aclk) v(rst) v(preb) v(wlen) v(colen) v(wden) v(sae) v(xdc.tc)
 
-.tran 5p 142n
+* Every figure here is an edge time, a pulse count or an energy over a
+* 20 ns access, and the edges lie all along the run, so the step ceiling is
+* 20 ps throughout. Against a 5 ps ceiling it moves every edge time by less
+* than 1 % at tt and ss, and the levels held in reset by a fraction of a mV.
+.tran 5p 142n 0 20p
 
 .control
 run

@@ -66,3 +66,20 @@ Both benches now start from the inverse checkerboard by `.ic` with `uic`, so eve
 Cases that both benches ran alike now run in one of them. Mode changes and power-down act on the sequencer and the precharge the same way whichever mode a bench starts in, and each bench already switched to the other mode for them, so they run only in func_fast, at the shorter cycle: power-down right after a write in each mode, left with a read and then a write, and mode changes both ways at consecutive edges and across idle cycles, all inside its checkerboard phase. A reset clears the MODE register, so a read cut by a reset ends alike in both modes, and it runs only in func_economy. The aliasing case is shared out. Row numbers go into the even rows of column address 0 in func_fast and into the odd rows in func_economy, which needs no pair of rows an odd distance apart because the checkerboard already tells those apart, and column numbers go across row 0 in func_economy. Both benches keep the checkerboard in all 64 words, its serpentine read-back and the reset during a write.
 
 func_fast went from 192 to 160 cycles (74 reads) and func_economy from 192 to 165 (77 reads). Run by hand at tt, two at a time on eight cores against a clean copy of commit 13d53af, func_fast took 828 s of CPU against 977 s (13210 time points against 15702), with 0 errors in 74 reads.
+With `signoff sim signoff/homram.toml BENCH --corner C`, func_fast at tt (800 s of CPU, 13210 time points) and at ss, and func_economy at tt and at ss (916 s), each read every word right (0 errors in 74 and 77 reads).
+
+## Where the time points go
+
+In that func_fast run at tt, the time points fall at about 52 a cycle over the 4.5 ns from CLK's rise to the end of the access (decode, wordline, sense, DOUT, precharge), 19 over CLK's fall with the inputs changing, and 10 over the quiet rest of the 20 ns cycle. Only the quiet rest depends on the step ceiling. The first 40 cycles of func_fast at tt and of func_economy at ss were run with ceilings of 2, 5 and 10 ns, three at a time among six on eight cores: func_fast took 222, 219 and 223 s, func_economy 242, 233 and 228 s. The 2 ns ceiling stays.
+
+## A deck shared by the short benches
+
+A whole-macro deck set up in 8.5 s of CPU before its first time point (func_fast at tt stopped at 0.1 ns, with the simulator settings of the sign-off). The rows read each figure under its own bench's name (access_fast.tacc_ns, access_economy.tacc_ns, wake.twake_ns), so a shared deck would still run once for each of them, and the setup it could save is about 1.4 CPU minutes over the five corners. The benches stay apart.
+
+## The model bench's block decks
+
+The model bench runs four block decks at each corner, and the precharge_width fault runs it again at each corner. With the sequencer's deck stepped finely only around its measured edges, one model run at tt spent 54 s on the sequencer, 59 s on the slice, 7 s on the chain (21 s at the old 5 ps ceiling), 7 s on the decoder, 80 s on the offset deck and 29 s on the macro read (seven runs at once on eight cores).
+
+- chain_timing: a 20 ps ceiling in place of 5 ps moved every edge time by less than 1 % at tt and ss (largest 0.86 %, COLEN's fall after WLEN's at tt) and took 9.2 s in place of 40.9 s run side by side. The model's agreement went from 0.86 to 1.15 % at tt and from 2.99 to 3.08 % at ss, with its access time 2.077 against 2.083 ns and 3.172 against 3.175 ns. Kept.
+- slice_rw: ceilings of 10, 20 and 40 ps moved the write slack by 2.8, 9.0 and 45 %. A 20 ps ceiling with a corner every 20 ps over the restore and the first three accesses took 54 s against 77 s at tt, but at ss it moved the data-line split by 1.5 % and the DOUT glitch from 33.1 to 37.2 mV. Not kept: the slice keeps its 5 ps ceiling.
+- The offset deck was found to hang on the solver's tolerance (doc/failures/sense-offset-tolerance.md). Its fix costs about 45 % more on that deck, about 8 CPU minutes over the 20 offset runs of a sign-off (model, its fault and the sense margin).
