@@ -125,35 +125,39 @@ module homram (
         return character >= "0" && character <= "9";
     endfunction
 
+    // the position after an optional sign
+    function automatic int after_sign(input string text, input int position);
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            return position + 1;
+        return position;
+    endfunction
+
+    // the position after a run of digits, which may be empty
+    function automatic int after_digits(input string text, input int position);
+        while (position < text.len() && is_digit(text[position]))
+            position++;
+        return position;
+    endfunction
+
     // accept a decimal number, with an optional exponent, and nothing else
     function automatic bit is_number(input string text);
-        int position = 0;
-        int digits = 0;
-        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-            position++;
-        while (position < text.len() && is_digit(text[position])) begin
-            position++;
-            digits++;
-        end
+        int start;
+        int position;
+        int digits;
+        start = after_sign(text, 0);
+        position = after_digits(text, start);
+        digits = position - start;
         if (position < text.len() && text[position] == ".") begin
-            position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
+            start = position + 1;
+            position = after_digits(text, start);
+            digits += position - start;
         end
         if (digits == 0)
             return 1'b0;
         if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-            position++;
-            digits = 0;
-            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-                position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
-            if (digits == 0)
+            start = after_sign(text, position + 1);
+            position = after_digits(text, start);
+            if (position == start)
                 return 1'b0;
         end
         return position == text.len();
