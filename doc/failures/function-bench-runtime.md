@@ -83,3 +83,7 @@ The model bench runs four block decks at each corner, and the precharge_width fa
 - chain_timing: a 20 ps ceiling in place of 5 ps moved every edge time by less than 1 % at tt and ss (largest 0.86 %, COLEN's fall after WLEN's at tt) and took 9.2 s in place of 40.9 s run side by side. The model's agreement went from 0.86 to 1.15 % at tt and from 2.99 to 3.08 % at ss, with its access time 2.077 against 2.083 ns and 3.172 against 3.175 ns. Kept.
 - slice_rw: ceilings of 10, 20 and 40 ps moved the write slack by 2.8, 9.0 and 45 %. A 20 ps ceiling with a corner every 20 ps over the restore and the first three accesses took 54 s against 77 s at tt, but at ss it moved the data-line split by 1.5 % and the DOUT glitch from 33.1 to 37.2 mV. Not kept: the slice keeps its 5 ps ceiling.
 - The offset deck was found to hang on the solver's tolerance (doc/failures/sense-offset-tolerance.md). Its fix costs about 45 % more on that deck, about 8 CPU minutes over the 20 offset runs of a sign-off (model, its fault and the sense margin).
+
+## The CI run of commit 500352e
+
+In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change between the two runs took 19 to 56 % more CPU in the later one (power 2.96 against 2.35 minutes, pd_current 0.56 against 0.47, core_rw 5.07 against 3.25), so the machine ran slower, and the savings above, each timed side by side, are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
