@@ -30,10 +30,9 @@ SENSE_NODES = ["v(sae)", "v(xpath.xsa.ol)", "v(xpath.xsa.or)", "v(dout)"]
 PARAMETER_FILE = "homram_params.txt"
 MARCH_REQUIRED = 2560
 
-# model binaries that make model builds, and the sources that its stamp hashes
+# model binaries that make model builds, with the hash of each of their sources in its stamp
 MODEL_BUILD = "build/model"
 MODEL_STAMP = "sources.sha256"
-MODEL_SOURCES = ["model/homram.sv", "model/march_tb.sv", "model/read_tb.sv", "rtl/sequencer.sv"]
 MODEL_RUNS = {
     "read-icarus": (["vvp", "-n"], "read.vvp"),
     "march-icarus": (["vvp", "-n"], "march.vvp"),
@@ -249,16 +248,17 @@ def check_model_build(root):
     stamp = build / MODEL_STAMP
     if not stamp.is_file():
         raise InputError(f"no {stamp}: run make model")
-    hashes = {}
-    for number, line in enumerate(stamp.read_text().splitlines(), 1):
+    lines = stamp.read_text().splitlines()
+    if not lines:
+        raise InputError(f"{stamp} is empty: run make model")
+    for number, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) != 2:
             raise InputError(f"{stamp} line {number} is not a hash and a path")
-        hashes[fields[1]] = fields[0]
-    for source in MODEL_SOURCES:
-        if source not in hashes:
-            raise InputError(f"{stamp} has no hash of {source}: run make model")
-        if hashlib.sha256((root / source).read_bytes()).hexdigest() != hashes[source]:
+        digest, source = fields
+        if not (root / source).is_file():
+            raise InputError(f"{stamp} line {number} names {source}, which is missing")
+        if hashlib.sha256((root / source).read_bytes()).hexdigest() != digest:
             raise InputError(f"{build} was built from another {source}: run make model")
     for target, (runner, binary) in MODEL_RUNS.items():
         if not (build / binary).is_file():

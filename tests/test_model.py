@@ -155,8 +155,12 @@ def test_unknown_or_repeated_parameter_fails(tmp_path, build):
     fails("read-icarus", folder, build, "T_SETTLE_NS", "T_CLOCK_NS")
 
 
+# the sources that model/Makefile hashes into its stamp
+STAMPED = ["model/homram.sv", "model/march_tb.sv", "model/read_tb.sv", "rtl/sequencer.sv"]
+
+
 def test_binaries_of_other_sources_are_refused(tmp_path):
-    for source in model.MODEL_SOURCES:
+    for source in STAMPED:
         (tmp_path / source).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / source).write_text(f"// {source}\n")
     build = tmp_path / model.MODEL_BUILD
@@ -166,7 +170,7 @@ def test_binaries_of_other_sources_are_refused(tmp_path):
 
     # hash the sources as make model does
     lines = [f"{hashlib.sha256((tmp_path / source).read_bytes()).hexdigest()}  {source}"
-             for source in model.MODEL_SOURCES]
+             for source in STAMPED]
     (build / model.MODEL_STAMP).write_text("\n".join(lines) + "\n")
     for _, binary in model.MODEL_RUNS.values():
         (build / binary).parent.mkdir(parents=True, exist_ok=True)
@@ -176,4 +180,12 @@ def test_binaries_of_other_sources_are_refused(tmp_path):
 
     (tmp_path / "rtl/sequencer.sv").write_text("// changed\n")
     with pytest.raises(InputError, match="rtl/sequencer.sv"):
+        model.check_model_build(tmp_path)
+
+    (tmp_path / "model/read_tb.sv").unlink()
+    with pytest.raises(InputError, match="model/read_tb.sv"):
+        model.check_model_build(tmp_path)
+
+    (build / model.MODEL_STAMP).write_text("")
+    with pytest.raises(InputError, match="empty"):
         model.check_model_build(tmp_path)
