@@ -68,6 +68,10 @@ Cases that both benches ran alike now run in one of them. Mode changes and power
 func_fast went from 192 to 160 cycles (74 reads) and func_economy from 192 to 165 (77 reads). Run by hand at tt, two at a time on eight cores against a clean copy of commit 13d53af, func_fast took 828 s of CPU against 977 s (13210 time points against 15702), with 0 errors in 74 reads.
 With `signoff sim signoff/homram.toml BENCH --corner C`, func_fast at tt (800 s of CPU, 13210 time points) and at ss, and func_economy at tt and at ss (916 s), each read every word right (0 errors in 74 and 77 reads).
 
+## Fine steps of the access benches
+
+The access, economy and wake benches force a corner every 0.2 ns from 0.2 ns before each measured edge. The span now ends 4 ns after the edge, past the latest DOUT edge (3.3 ns after it at ss), in place of 6 ns; the power bench keeps 6 ns, because it integrates the supply current over the whole access. Run by hand with `signoff sim`, access_fast, access_economy and wake read 2.105, 2.106 and 4.101 ns at tt, as before. At ss access_fast read 3.131 ns against 3.114 ns, all of it in the first fast read after an economy access (3.113 to 3.131 ns), whose corners now fall at other times around its DOUT edge; access_economy read 3.133 ns and wake 5.133 ns, as before. The move, 0.55 %, is within the 136 ps by which the default tolerances date DOUT late on the reference run of the cut above.
+
 ## Where the time points go
 
 In that func_fast run at tt, the time points fall at about 52 a cycle over the 4.5 ns from CLK's rise to the end of the access (decode, wordline, sense, DOUT, precharge), 19 over CLK's fall with the inputs changing, and 10 over the quiet rest of the 20 ns cycle. Only the quiet rest depends on the step ceiling. The first 40 cycles of func_fast at tt and of func_economy at ss were run with ceilings of 2, 5 and 10 ns, three at a time among six on eight cores: func_fast took 222, 219 and 223 s, func_economy 242, 233 and 228 s. The 2 ns ceiling stays.
@@ -84,6 +88,6 @@ The model bench runs four block decks at each corner, and the precharge_width fa
 - slice_rw: ceilings of 10, 20 and 40 ps moved the write slack by 2.8, 9.0 and 45 %. A 20 ps ceiling with a corner every 20 ps over the restore and the first three accesses took 54 s against 77 s at tt, but at ss it moved the data-line split by 1.5 % and the DOUT glitch from 33.1 to 37.2 mV. Not kept: the slice keeps its 5 ps ceiling.
 - The offset deck was found to hang on the solver's tolerance (doc/failures/sense-offset-tolerance.md). Its fix costs about 45 % more on that deck, about 8 CPU minutes over the 20 offset runs of a sign-off (model, its fault and the sense margin).
 
-## The CI run of commit 500352e
+## The final CI runs of this work
 
-In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change between the two runs took 19 to 56 % more CPU in the later one (power 2.96 against 2.35 minutes, pd_current 0.56 against 0.47, core_rw 5.07 against 3.25), so the machine ran slower, and the savings above, each timed side by side, are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
+In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5. In the CI run of commit 32a3ab0, which changed no deck, they took 13.1 to 17.2 minutes, 152.3 in all, and the whole sign-off 240.3 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change since 568a4cd took 23 to 29 % more CPU in the run of 32a3ab0 (power 3.04 against 2.35 minutes, pd_current 0.59 against 0.47, core_rw 3.99 against 3.25), so the machine ran slower, and the savings above, each timed side by side, are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
