@@ -20,6 +20,8 @@ FINE_TAIL = 4e-9
 FINE_SPACING = 0.2e-9
 FAST_PERIOD = 20e-9
 ECONOMY_PERIOD = 40e-9
+# RSTB this long after a fast read's edge opened the wordline for 0.34 ns at ff
+FAST_READ_CUT = 0.8e-9
 
 PINS = (
     ["clk", "ce", "we", "mode", "pd", "rstb"]
@@ -309,32 +311,34 @@ def inverse_checkerboard_array():
     return [[1 - bit for bit in row] for row in checkerboard_array()]
 
 
-def write_checkerboard(build, powerdowns=False):
+def write_checkerboard(build, park_other=False):
     """Write the checkerboard down each column address, cut the last write with a reset and write it again.
 
     Back-to-back writes to a column carry opposite data, and the order ends in
-    column address 0. With powerdowns, the macro is parked right after a
-    write in its own mode and after one in the other mode, changing mode at
-    consecutive edges, and each power-down is left with a read of a word
+    column address 0. Two writes in the middle run in the other mode, so the
+    mode changes both ways at consecutive edges. The macro is parked right
+    after a write in its own mode, and with park_other after the first write
+    in the other mode too. Each power-down is left with a read of a word
     already written and then the next write.
     """
     other = 1 - build.mode
     order = [(row, select) for select in reversed(range(SELECTS)) for row in range(ROWS)]
     parked_own = order.index((3, 2))
-    parked_other = order.index((8, 1))
+    switched = order.index((8, 1))
     for index, (row, select) in enumerate(order[:-1]):
-        mode = other if powerdowns and index in (parked_other, parked_other + 1) else build.mode
+        mode = other if index in (switched, switched + 1) else build.mode
         build.write(row, select, checkerboard(row, select), mode=mode)
-        if powerdowns and index == parked_own:
+        if index == parked_own:
             build.powerdown(2)
             build.read(1, 3)
-        if powerdowns and index == parked_other:
+        if park_other and index == switched:
             build.powerdown(2, mode=other)
             build.read(5, 2, mode=other)
 
-    # the cut write tries to flip its word as well
+    # cut a write of the word's starting value, so that the rewrite must flip
+    # its cells whether the cut write completed or not
     row, select = order[-1]
-    build.reset_during_write(row, select, checkerboard(row, select))
+    build.reset_during_write(row, select, inverse(checkerboard(row, select)))
     build.write(row, select, checkerboard(row, select))
 
 
@@ -358,7 +362,7 @@ def read_serpentine(build, mode_change=False):
 
 
 def fast_function_sequence():
-    """Checkerboard in fast mode with the power-down and mode cases, then the even rows' aliasing.
+    """Checkerboard in fast mode with the power-down and mode cases, the even rows' aliasing and a read cut by reset.
 
     No checkerboard can see two rows or two column addresses an even distance
     apart answer as one. The two function benches share that case out, this
@@ -366,7 +370,7 @@ def fast_function_sequence():
     """
     build = Builder(FAST_PERIOD, 1)
     build.reset(low=1)
-    write_checkerboard(build, powerdowns=True)
+    write_checkerboard(build, park_other=True)
     read_serpentine(build, mode_change=True)
 
     # write and read row numbers in the even rows
@@ -376,13 +380,21 @@ def fast_function_sequence():
     for row in rows:
         build.read(row, 0)
 
+    # Cut a fast read of row 15 where the chain's clear races the MODE
+    # register's clear and the wordline opens briefly. The first access after
+    # the reset is a fast read of row 14 on the bitlines that the cut read
+    # left, then row 15 is read again.
+    build.reset_during_read(15, 3, delay=FAST_READ_CUT)
+    build.read(14, 3)
+    build.read(15, 3)
+
     # hold the last read until its sample
     build.idle()
     return Sequence("func_fast", FAST_PERIOD, build.cycles, array=inverse_checkerboard_array())
 
 
 def economy_function_sequence():
-    """Checkerboard in economy mode, then the odd rows' and the columns' aliasing and a read cut by reset.
+    """Checkerboard in economy mode with the power-down and mode cases, the odd rows' and the columns' aliasing and a read cut by reset.
 
     Row numbers go into the odd rows of column address 0 and column numbers
     across row 0. A reset then cuts the read of row 15, and the next read is
@@ -391,7 +403,7 @@ def economy_function_sequence():
     build = Builder(ECONOMY_PERIOD, 0)
     build.reset(low=1)
     write_checkerboard(build)
-    read_serpentine(build)
+    read_serpentine(build, mode_change=True)
 
     # write row numbers in the odd rows and column numbers across row 0
     rows = range(1, ROWS, 2)

@@ -53,8 +53,8 @@ def test_checkerboard_array_holds_the_words():
 # Function sequences
 
 @pytest.mark.parametrize("name, period, mode, cycles, reads", [
-    ("func_fast", 20e-9, 1, 160, 64 + 2 + 8),
-    ("func_economy", 40e-9, 0, 165, 64 + 4 + 7 + 2),
+    ("func_fast", 20e-9, 1, 166, 2 + 64 + 8 + 2),
+    ("func_economy", 40e-9, 0, 170, 1 + 64 + 4 + 7 + 2),
 ])
 def test_function_sequence_shape(name, period, mode, cycles, reads):
     sequence = pattern.sequence_for(name)
@@ -64,17 +64,34 @@ def test_function_sequence_shape(name, period, mode, cycles, reads):
     assert len(sequence.reads()) == reads
 
 
+def cut_write_edge(sequence):
+    """Return the edge of the write that the first reset after start-up cuts."""
+    pulse = next(edge for edge in range(4, len(sequence.cycles)) if not sequence.cycles[edge].rstb)
+    return pulse - 1
+
+
 @pytest.mark.parametrize("name", ["func_fast", "func_economy"])
-def test_every_first_write_flips_its_word(name):
+@pytest.mark.parametrize("completed", [False, True])
+def test_every_checkerboard_write_flips_its_word(name, completed):
     sequence = pattern.sequence_for(name)
-    start = pattern.words_of(sequence.array)
-    assert start == [pattern.inverse(checkerboard(*split_address(address))) for address in range(64)]
-    first = {}
-    for cycle in sequence.cycles:
-        if cycle.ce and cycle.we:
-            first.setdefault(cycle.address, cycle.data)
-    assert sorted(first) == list(range(64))
-    assert all(first[address] == pattern.inverse(start[address]) for address in range(64))
+    memory = pattern.words_of(sequence.array)
+    assert memory == [pattern.inverse(checkerboard(*split_address(address))) for address in range(64)]
+    cut = cut_write_edge(sequence)
+
+    # the cut write stores the word's starting value, so it flips nothing
+    assert sequence.cycles[cut].data == memory[sequence.cycles[cut].address]
+
+    # every other checkerboard write flips all four cells, whether the cut write completed or not
+    flipped = set()
+    for edge, cycle in enumerate(sequence.cycles):
+        if not (cycle.ce and cycle.we):
+            continue
+        if edge != cut and cycle.data == checkerboard(*split_address(cycle.address)):
+            assert memory[cycle.address] ^ cycle.data == 0b1111, (edge, completed)
+            flipped.add(cycle.address)
+        if edge != cut or completed:
+            memory[cycle.address] = cycle.data
+    assert sorted(flipped) == list(range(64))
 
 
 @pytest.mark.parametrize("name", ["func_fast", "func_economy"])
@@ -92,7 +109,7 @@ def test_first_access_on_third_edge_after_release(name):
 @pytest.mark.parametrize("name", ["func_fast", "func_economy"])
 def test_checkerboard_reads_toggle_every_bit(name):
     sequence = pattern.sequence_for(name)
-    pulse = next(edge for edge in range(4, len(sequence.cycles)) if not sequence.cycles[edge].rstb)
+    pulse = cut_write_edge(sequence) + 1
     reads = [read for read in sequence.reads() if read.edge > pulse][:64]
     order = [split_address(read.address) for read in reads]
     assert order[:8] == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 3), (1, 2), (1, 1), (1, 0)]
@@ -101,18 +118,30 @@ def test_checkerboard_reads_toggle_every_bit(name):
         assert before.value ^ after.value == 0b1111
 
 
+def aliasing_reads(name):
+    """Return the reads after the checkerboard's read-back, up to the read cut by reset."""
+    sequence = pattern.sequence_for(name)
+    pulse = cut_write_edge(sequence) + 1
+    reads = [read for read in sequence.reads() if read.edge > pulse][64:]
+    cut = [edge for edge in range(pulse + 1, len(sequence.cycles)) if not sequence.cycles[edge].rstb][0] - 1
+    return [read for read in reads if read.edge < cut]
+
+
 def test_aliasing_is_shared_by_the_two_benches():
-    fast = pattern.sequence_for("func_fast").reads()[-8:]
+    fast = aliasing_reads("func_fast")
     assert [read.address for read in fast] == [4 * row for row in range(0, 16, 2)]
     assert [read.value for read in fast] == list(range(0, 16, 2))
-    economy = pattern.sequence_for("func_economy").reads()[64:]
+    economy = aliasing_reads("func_economy")
     assert [read.address for read in economy[:4]] == [0, 1, 2, 3]
     assert [read.value for read in economy[:4]] == [0, 1, 2, 3]
     odd = {read.address: read.value for read in economy[4:]}
-    assert odd == {4 * row: row for row in range(1, 16, 2)} | {1: 1}
+    assert odd == {4 * row: row for row in range(1, 15, 2)}
 
-    # every row of column address 0 holds its own number in one of the two benches
-    rows = [read.value for read in fast] + [value for address, value in odd.items() if address % 4 == 0]
+    # every row of column address 0 holds its own number in one of the two benches, row 15 in
+    # economy mode's read cut by reset and the read after it
+    after = [read for read in pattern.sequence_for("func_economy").reads() if read.edge > economy[-1].edge]
+    assert [(read.address, read.value) for read in after] == [(1, 1), (60, 15)]
+    rows = [read.value for read in fast] + list(odd.values()) + [15]
     assert sorted(rows) == list(range(16))
 
 
@@ -138,19 +167,21 @@ def test_checkerboard_writes_go_down_each_column(name):
 @pytest.mark.parametrize("name", ["func_fast", "func_economy"])
 def test_every_word_is_read_after_the_reset_during_a_write(name):
     sequence = pattern.sequence_for(name)
-    cycles = sequence.cycles
-    pulse = next(edge for edge in range(4, len(cycles)) if not cycles[edge].rstb)
-    cut = cycles[pulse - 1]
-    assert cut.ce and cut.we and cut.data == checkerboard(*split_address(cut.address))
+    cut = cut_write_edge(sequence)
+    written = sequence.cycles[cut]
+    assert written.ce and written.we
+    assert written.data == pattern.inverse(checkerboard(*split_address(written.address)))
     fall = changes(sequence, "rstb")[1]
-    assert fall == pytest.approx(sequence.edge_time(pulse - 1) + 1e-9 + pattern.EDGE / 2)
-    after = {read.address for read in sequence.reads() if read.edge > pulse}
+    assert fall == pytest.approx(sequence.edge_time(cut) + 1e-9 + pattern.EDGE / 2)
+    after = {read.address for read in sequence.reads() if read.edge > cut + 1}
     assert after == set(range(64))
 
 
-def test_transition_cases_in_the_fast_bench():
-    sequence = pattern.sequence_for("func_fast")
+@pytest.mark.parametrize("name, parked", [("func_fast", [0, 1]), ("func_economy", [0])])
+def test_mode_and_power_down_cases(name, parked):
+    sequence = pattern.sequence_for(name)
     cycles = sequence.cycles
+    own = cycles[0].mode
     accesses = [(edge, cycle) for edge, cycle in enumerate(cycles) if cycle.ce]
 
     # mode changes both ways between consecutive accesses and across idle cycles
@@ -159,9 +190,11 @@ def test_transition_cases_in_the_fast_bench():
     gapped = [(a.mode, b.mode) for (ea, a), (eb, b) in zip(accesses, accesses[1:]) if eb > ea + 1 and a.mode != b.mode]
     assert (1, 0) in gapped and (0, 1) in gapped
 
-    # power-down right after a write in each mode, left with a read and then a write
+    # power-down right after a write in the bench's own mode (and in the other, where listed),
+    # left with a read in that mode and then a write
     entries = [edge for edge in range(1, len(cycles)) if cycles[edge].pd and not cycles[edge - 1].pd]
-    assert sorted(cycles[edge - 1].mode for edge in entries) == [0, 1]
+    assert sorted(cycles[edge - 1].mode for edge in entries) == parked
+    assert own in parked
     assert all(cycles[edge - 1].ce and cycles[edge - 1].we for edge in entries)
     for edge in entries:
         assert cycles[edge + 1].pd and not cycles[edge + 2].pd
@@ -170,30 +203,35 @@ def test_transition_cases_in_the_fast_bench():
         assert then.ce and then.we
 
 
-def test_read_cut_by_reset_in_the_economy_bench():
-    sequence = pattern.sequence_for("func_economy")
+@pytest.mark.parametrize("name, mode, delay, cut_word, before, first, again", [
+    ("func_fast", 1, 0.8e-9, (15, 3), (14, 0), (14, 3), (15, 3)),
+    ("func_economy", 0, 1.5e-9, (15, 0), (13, 0), (0, 1), (15, 0)),
+])
+def test_read_cut_by_reset(name, mode, delay, cut_word, before, first, again):
+    sequence = pattern.sequence_for(name)
     cycles = sequence.cycles
     read_pulse = [edge for edge in range(4, len(cycles)) if not cycles[edge].rstb][-1]
     cut = cycles[read_pulse - 1]
-    assert cut.ce and not cut.we and split_address(cut.address) == (15, 0)
+    assert cut.ce and not cut.we and cut.mode == mode and split_address(cut.address) == cut_word
     fall = changes(sequence, "rstb")[3]
-    assert fall == pytest.approx(sequence.edge_time(read_pulse - 1) + 1.5e-9 + pattern.EDGE / 2)
+    assert fall == pytest.approx(sequence.edge_time(read_pulse - 1) + delay + pattern.EDGE / 2)
 
     # the cut read is not counted, the read before it and the reads after it are
     reads = sequence.reads()
     edges = [read.edge for read in reads]
     assert read_pulse - 1 not in edges and read_pulse - 2 in edges
+    previous = reads[edges.index(read_pulse - 2)]
+    assert split_address(previous.address) == before
     after = [read for read in reads if read.edge > read_pulse]
-    assert [split_address(read.address) for read in after] == [(0, 1), (15, 0)]
-    before = reads[edges.index(read_pulse - 2)]
-    assert after[0].value not in (before.value, 15)
-    assert after[1].value == 15
+    assert [split_address(read.address) for read in after] == [first, again]
+    assert after[0].value not in (previous.value, after[1].value)
+    assert after[1].address == cut.address
 
-
-def test_fast_bench_has_no_read_cut_by_reset():
-    cycles = pattern.sequence_for("func_fast").cycles
-    pulses = [edge for edge in range(4, len(cycles)) if not cycles[edge].rstb]
-    assert len(pulses) == 1 and cycles[pulses[0] - 1].we
+    # the first access after the reset comes at the third edge after release, in the bench's mode
+    release = changes(sequence, "rstb")[4]
+    edges_after = [edge for edge in range(len(cycles)) if sequence.edge_time(edge) > release]
+    assert after[0].edge == edges_after[2]
+    assert all(cycles[read.edge].mode == mode for read in after)
 
 
 def test_reset_during_write_leaves_word_undefined():
