@@ -6,11 +6,14 @@ specification, the plan and the locked limits. Each finding below was worked as 
 concrete case through the plan, and the plan was changed before the first cut was
 built. A second reading of the plan added the cases S1 to S3, and a review of the
 first cut (waveforms of ``access_fast`` at ss, the run times, the pending list and
-the read SNM recomputed from the runs' own butterfly files) added V1 to V8, and a
-reading of the run records added V9 to V11. No limit was eased.
+the read SNM recomputed from the runs' own butterfly files) added V1 to V8, a
+reading of the run records added V9 to V11, and a cycle-by-cycle reading of the
+function sequences before and after their cut to 160 and 165 cycles added V12 to
+V16. No limit was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
-on a broken design or be lost at a corner) or *minor*.
+on a broken design or be lost at a corner), *moderate* (a case checks less than it
+claims) or *minor*.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +58,10 @@ on a broken design or be lost at a corner) or *minor*.
      - serious
      - The interlock state is removed. Every access precharges during its own
        decode, and PREB's idle level follows IDLEPRE.
-     - MODE and PD transition cases of ``func_fast`` (power-down after a write in
-       each mode, mode changes both ways), and ``wake``, which starts from 0 V
+     - Power-down after a write in each mode and mode changes both ways in
+       ``func_fast`` (20 ns cycle); power-down after an economy write and mode
+       changes both ways, at consecutive edges and across an idle cycle, in
+       ``func_economy`` (40 ns cycle, V13); and ``wake``, which starts from 0 V
        bitlines and data lines.
    * - R5
      - With precharge in series with decode, the first fast read after an economy
@@ -118,7 +123,8 @@ on a broken design or be lost at a corner) or *minor*.
      - Input registers toggled in power-down on a running clock.
      - minor
      - They load only when CE is high and PD is low.
-     - PD cases of ``func_fast``, ``pd_current``.
+     - Power-down cases of ``func_fast`` (after a write in each mode) and
+       ``func_economy`` (after an economy write), ``pd_current``.
    * - M6
      - A measured read after the same data leaves DOUT still.
      - minor
@@ -174,14 +180,18 @@ on a broken design or be lost at a corner) or *minor*.
      - The sign-off cost 387 CPU-minutes and 54 minutes on eight cores; on a
        two-core machine it would not finish inside CI's 120 minutes.
      - serious
-     - Function sequences of 160 and 165 cycles that keep every case (213 in the
-       first cut), started from the inverse checkerboard by ``.ic``, with cases
-       that the two modes run alike run in one bench only, and a 2 ns step
-       ceiling; access, economy and wake benches with fine steps only around the
-       measured reads; the sense margin split into short decks (V2); the model's
-       binaries built once by ``make model`` and its block decks stepped finely
-       only around their measured edges; ``.ci/run`` runs as many simulations at
-       once as the cores and memory allow, one for each 2.8 GB.
+     - Function sequences started from the inverse checkerboard by ``.ic``, with
+       the aliasing cases shared out between the two benches, and a 2 ns step
+       ceiling. The cut from 192 to 160 and 165 cycles (commit 8d44c62) did not
+       keep every case, as this row then said: it lost the fast read cut by
+       RSTB and the economy power-down and mode changes, and made the rewrite
+       after the cut write flip nothing (V12 to V14). With those back the
+       sequences hold 166 and 170 cycles (213 in the first cut). The access,
+       economy and wake benches step finely only around the measured reads,
+       the sense margin runs as short decks (V2), the model's binaries are
+       built once by ``make model`` and its block decks step finely only
+       around their measured edges, and ``.ci/run`` runs as many simulations
+       at once as the cores and memory allow, one for each 2.8 GB.
      - ``doc/run_times.md`` from the final CI run; what is still over the budget
        stands under ``ci-time`` in ``signoff/pending``.
    * - V2
@@ -232,10 +242,14 @@ on a broken design or be lost at a corner) or *minor*.
    * - V7
      - RSTB during a read was not simulated.
      - serious
-     - ``func_economy`` pulses RSTB during a read of row 15, then reads a word that
-       neither that read nor the one before it left on DOUT, and row 15 again. A
-       reset clears the MODE register, so the case ends alike in both modes.
-     - ``func_economy``.
+     - Each function bench pulses RSTB during a read of row 15, then reads a word
+       that neither that read nor the one before it left on DOUT, and row 15
+       again: ``func_economy`` 1.5 ns after the edge, ``func_fast`` 0.8 ns after
+       it (V12). At commit 8d44c62 this row said that the case ended alike in
+       both modes, because a reset clears the MODE register, and ran it in
+       ``func_economy`` only. That was wrong: in fast mode the clear drops
+       IDLEPRE in the middle of the access.
+     - ``func_economy`` and ``func_fast`` at every corner.
    * - V8
      - ``access_fast`` counted a correct read wrong at ss: DOUT's low level of
        -6e-8 V merged with the value before it in a ``compose`` list, so no access
@@ -278,3 +292,78 @@ on a broken design or be lost at a corner) or *minor*.
        ``doc/failures/sense-offset-tolerance.md``).
      - ``sense_margin`` and ``model`` at every corner; the deck at tt and ss
        against ``reltol=1e-5``.
+   * - V12
+     - ``func_fast`` at commit 8d44c62 held no read cut by RSTB. The sequencer
+       drives IDLEPRE from the MODE and PD registers, and RSTB clears the MODE
+       register at once, so a reset during a fast read drops IDLEPRE in the
+       middle of the access. In economy mode IDLEPRE is already low, so the cut
+       read of ``func_economy`` does not stand for it. The first access after
+       such a reset, a fast read on the bitlines that the cut read left, was not
+       run either. A bench outside the project found WL15 open for 0.34 ns and
+       PREB dipping to 1.51 V at ff with RSTB 0.8 ns after the edge.
+     - serious
+     - ``func_fast`` pulls RSTB 0.8 ns after the edge of a fast read of word 63
+       (row 15, column address 3, whose bit 3 sits in the drawn column), then
+       reads row 14 of the same column address as the first access after the
+       reset, and row 15 again, both in fast mode.
+     - ``func_fast`` at every corner. At ff, run with the inner nodes saved
+       (``signoff sim signoff/homram.toml func_fast --corner ff`` on a copy of
+       commit 546d542 whose deck also saved them): RSTB crosses half VDD
+       0.91 ns after the edge, RST 1.13 ns and IDLEPRE falls at 1.24 ns. WLEN,
+       up at 1.01 ns, is cleared at 1.29 ns, and WL15 stays above half VDD from
+       1.24 to 1.56 ns (0.32 ns). PREB had already risen and stays between 1.96
+       and 1.98 V while WL15 is open, so the dip seen outside the project did
+       not occur at this timing. SAE still fires, and column 15 is left with BL
+       at 0.155 V and BLB at 1.87 V, floating for two cycles. The low node of
+       cell (15, 15) rises to 0.098 V and no cell flips. The read of row 14
+       restores BL to 1.97 V within 0.25 ns of PREB's fall, 0.6 ns before WL14
+       opens, and it and the read of row 15 after it return the right words
+       (0 errors in 76 reads).
+   * - V13
+     - ``func_economy`` at commit 8d44c62 held no power-down and no mode change:
+       every cycle was economy mode with PD low. In economy mode the bitlines
+       float for the rest of each cycle and through a power-down, which the same
+       cases at the 20 ns cycle of ``func_fast`` do not show.
+     - serious
+     - At its 40 ns cycle ``func_economy`` parks the macro for two cycles right
+       after an economy write and leaves with a read and then a write, writes
+       two words in fast mode between economy writes (mode changes both ways at
+       consecutive edges), and reads rows 4 to 7 of the checkerboard in fast
+       mode with an idle cycle before and after them.
+     - ``func_economy`` at every corner (at tt: 0 errors in 78 reads,
+       ``signoff sim`` on commit 546d542); ``test_mode_and_power_down_cases``
+       in ``tests/test_pattern.py`` checks the cases in each bench at its mode
+       and period.
+   * - V14
+     - The write that the reset cut stored the same word as the rewrite after
+       it, so when the cut write completed the rewrite flipped nothing.
+     - moderate
+     - The cut write stores the word's starting value (its ``.ic`` word), so
+       the rewrite must flip the cells whether the cut write completed or not.
+     - ``test_every_checkerboard_write_flips_its_word`` (both outcomes of the
+       cut write, both benches); ``func_fast`` and ``func_economy``.
+   * - V15
+     - The records claimed more than was run. Row V1 and ``signoff/pending``
+       said that the 160- and 165-cycle sequences kept every case. The README
+       said that the changes were each timed side by side, but only
+       ``func_fast``'s cut was (828 against 977 s at tt), and no record names a run
+       behind the model bench's "about 24 % less". The run-time record gave
+       ``func_economy`` 916 s without its corner or commit. Rows R4, M5 and V7
+       named a function bench for cases that ran in one mode or at one period
+       only.
+     - serious
+     - Each record now says what was run, on which commit and at which corner,
+       or that it was not run (``doc/failures/function-bench-runtime.md``,
+       section on the 160- and 165-cycle sequences). Rows R4, M5, V1 and V7 name
+       the bench that runs each case.
+     - This table, ``doc/failures/function-bench-runtime.md``, README.md and
+       ``signoff/pending``, written from the final CI run.
+   * - V16
+     - ``scripts/crossings.py`` read and wrote every path relative to the
+       current folder, so a run started from a subfolder read and wrote the
+       wrong folders.
+     - minor
+     - Paths given on the command line are taken from the current folder and
+       the defaults lie in the project. The script then works from the
+       project's root, and the record names its run folders relative to it.
+     - ``tests/test_crossings.py``.

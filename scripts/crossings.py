@@ -4,6 +4,7 @@
 import argparse
 import csv
 import hashlib
+import os
 import re
 import subprocess
 import sys
@@ -625,32 +626,48 @@ def table(root, out_file):
     return 0
 
 
-def project_relative(root):
-    """Return a run root relative to the project, or None when it lies outside it."""
+def project_relative(path):
+    """Return a path given from the current folder relative to the project, or None when it lies outside it."""
     try:
-        return root.resolve().relative_to(ROOT)
+        return path.resolve().relative_to(ROOT)
     except ValueError:
         return None
 
 
-def main():
+def locate(arguments):
+    """Return (run root relative to the project, record file) for the command line's paths.
+
+    Paths on the command line are taken from the current folder, and the
+    defaults lie in the project, so that a run started from a subfolder finds
+    the same folders as one started at the top.
+    """
+    root = project_relative(Path(arguments.root)) if arguments.root else Path("build/crossings")
+    doc = Path(arguments.doc).resolve() if arguments.doc else ROOT / "doc" / "crossings.md"
+    return root, doc
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the corner crossings, or write their record.")
     parser.add_argument("step", choices=["decks", "run", "table"])
-    parser.add_argument("--root", default="build/crossings", help="folder of the run folders")
+    parser.add_argument("--root", help="folder of the run folders (default: build/crossings in the project)")
     parser.add_argument("--force", action="store_true", help="rerun commands that already ended with exit 0")
-    parser.add_argument("--doc", default="doc/crossings.md")
-    arguments = parser.parse_args()
-    root = project_relative(Path(arguments.root))
+    parser.add_argument("--doc", help="record to write (default: doc/crossings.md in the project)")
+    arguments = parser.parse_args(argv)
+    root, doc = locate(arguments)
     if root is None:
         print(f"error: {arguments.root} lies outside the project; the record names its run folders"
               " relative to the project, so keep them inside it (the default is build/crossings)", file=sys.stderr)
         return 2
+
+    # Work from the project's root. signoff runs from there, and every path
+    # that this script reads, writes or prints is relative to it.
+    os.chdir(ROOT)
     if arguments.step == "decks":
         write_decks()
         return 0
     if arguments.step == "run":
         return run_all(root, arguments.force)
-    return table(root, arguments.doc)
+    return table(root, doc)
 
 
 if __name__ == "__main__":

@@ -194,22 +194,27 @@ other cell from its schematic. A row that the run did not measure reads not meas
 Each function row runs the whole macro through one sequence, started from the inverse
 checkerboard so that every checkerboard write must flip all four cells of its word.
 Both benches write the checkerboard (word (r, c) is 0101 when r + c is even and 1010
-when it is odd) down each column address, with a reset cutting the last write, and
-read it back in serpentine order, so that every read toggles all four DOUT bits. DOUT
-is judged 0.5 ns before the edge after each read.
+when it is odd) down each column address and read it back in serpentine order, so
+that every read toggles all four DOUT bits. A reset cuts a write of the last word's
+starting value, so the rewrite after it must flip the cells whether the cut write
+completed or not. DOUT is judged 0.5 ns before the edge after each read.
 
 | Case | func_fast (50 MHz) | func_economy (25 MHz) |
 |---|---|---|
-| Power-down right after a write in each mode, left with a read and a write | yes | |
-| Mode changes both ways, at consecutive edges and across idle cycles | yes | |
+| Power-down right after a write in the bench's own mode, left with a read and a write | yes | yes |
+| Power-down right after a write in the other mode, left with a read and a write | yes | |
+| Mode changes both ways at consecutive edges, and across an idle cycle | yes | yes |
 | Row numbers in column address 0, read back | even rows | odd rows |
 | Column numbers across row 0, read back | | yes |
-| Reset during a read of row 15, then a read of a word not on DOUT | | yes |
-| Reads checked | 74 | 77 |
+| Reset during a read of row 15, then a read of a word not on DOUT and row 15 again | 0.8 ns after the edge | 1.5 ns after the edge |
+| Reads checked | 76 | 78 |
 
 A checkerboard cannot tell rows or column addresses an even distance apart, so the
-row and column numbers cover those. Cases that run alike in both modes run in one
-bench only.
+row and column numbers cover those, shared out between the two benches. A reset in
+fast mode clears the MODE register in the middle of the access and drops the
+bitlines' idle precharge there, so each mode has its own cut read. The first access
+after that reset is a fast read of row 14 in func_fast, on the bitlines that the cut
+read left.
 
 ### Margins
 
