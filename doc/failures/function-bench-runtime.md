@@ -57,16 +57,26 @@ The combination of `chgtol=1e-13` with fine steps across every sense window save
 
 Three stimulus changes were tried on the same cut: the inputs changing 1, 2, 18 or 19 ns after the edge in place of at the clock's fall (113, 111, 231 and 232 s against 101 s and 215 s in their batches), CLK high for 3 ns (95 s against 101 s), and a clock without breakpoints from a smooth source (47 s, but the solver stepped over clock edges, CLK rose up to 1 ns late in the record and the reads were wrong). None was kept.
 
-## 160 and 165 cycles from the inverse checkerboard
+## 160 and 165 cycles from the inverse checkerboard, and the cases put back
 
-Two changes of the sequences cut the function benches without a coarser check.
+At commit 8d44c62 both benches started from the inverse checkerboard by `.ic` with `uic`, so every checkerboard write must flip all four cells of its word and no operating point is solved. The aliasing case was shared out, row numbers going into the even rows of column address 0 in func_fast and into the odd rows in func_economy, with column numbers across row 0 in func_economy. Transition cases were also run in one bench only, and that did not keep every case, although this record, the review's row V1 and the budget row said so. The read cut by a reset, the economy power-down and mode changes, and a rewrite that flips its cells after the cut write were lost (doc/failures/function-cases-lost.md). They are back: func_fast holds 166 cycles (76 reads) and func_economy 170 (77 reads before, 78 now).
 
-Both benches now start from the inverse checkerboard by `.ic` with `uic`, so every checkerboard write must flip all four cells of its word, and no operating point is solved. The write that a reset cuts now tries to flip its word too.
+What was timed, and what was not:
 
-Cases that both benches ran alike now run in one of them. Mode changes and power-down act on the sequencer and the precharge the same way whichever mode a bench starts in, and each bench already switched to the other mode for them, so they run only in func_fast, at the shorter cycle: power-down right after a write in each mode, left with a read and then a write, and mode changes both ways at consecutive edges and across idle cycles, all inside its checkerboard phase. A reset clears the MODE register, so a read cut by a reset ends alike in both modes, and it runs only in func_economy. The aliasing case is shared out. Row numbers go into the even rows of column address 0 in func_fast and into the odd rows in func_economy, which needs no pair of rows an odd distance apart because the checkerboard already tells those apart, and column numbers go across row 0 in func_economy. Both benches keep the checkerboard in all 64 words, its serpentine read-back and the reset during a write.
+- func_fast's cut to 160 cycles was run by hand at tt, two at a time on eight cores beside a clean copy of commit 13d53af: 828 s of CPU against 977 s (13210 time points against 15702), with 0 errors in 74 reads.
+- func_economy's cut to 165 cycles was not timed side by side with the 192-cycle sequence. The earlier version of this record gave it 916 s "at tt and at ss" without the corner or the commit of that figure, and no run folder of it is kept, so the figure is withdrawn. In the CI runs its five runs took 69.00 CPU minutes on 192 cycles (commit 568a4cd) and 77.85 on 165 (commit 32a3ab0), while decks that did not change took 23 to 29 % more in the second, so no saving of func_economy is shown.
+- The model bench's "about 24 % less" in the README and the budget row named no run. Of its parts, only the chain deck was timed side by side (below). Its five CI runs took 18.53 CPU minutes (commit 568a4cd), 18.79 (commit 500352e) and 18.76 (commit 32a3ab0), the offset deck's tighter tolerance included.
 
-func_fast went from 192 to 160 cycles (74 reads) and func_economy from 192 to 165 (77 reads). Run by hand at tt, two at a time on eight cores against a clean copy of commit 13d53af, func_fast took 828 s of CPU against 977 s (13210 time points against 15702), with 0 errors in 74 reads.
-With `signoff sim signoff/homram.toml BENCH --corner C`, func_fast at tt (800 s of CPU, 13210 time points) and at ss, and func_economy at tt and at ss (916 s), each read every word right (0 errors in 74 and 77 reads).
+The cases put back were timed side by side with the sequences of commit 8d44c62: `signoff sim signoff/homram.toml func_fast func_economy --corner tt -j 2` on commit 546d542 and on a clone of 8d44c62, four runs at once on eight cores.
+
+| Bench | Cycles | Reads | Time points | CPU (s) | Errors |
+|---|---|---|---|---|---|
+| func_fast, 8d44c62 | 160 | 74 | 13210 | 962 | 0 |
+| func_fast, 546d542 | 166 | 76 | 13607 | 1016 | 0 |
+| func_economy, 8d44c62 | 165 | 77 | 15282 | 1039 | 0 |
+| func_economy, 546d542 | 170 | 78 | 15575 | 1121 | 0 |
+
+The cases cost 5.6 % more CPU in func_fast and 7.8 % more in func_economy, against 3.0 and 1.9 % more time points. func_fast also read every word right at ff (1248 s, two runs at once, with inner nodes saved for row V12 of the review) and func_economy at tt in a run of its own beside it (1118 s).
 
 ## Fine steps of the access benches
 
@@ -74,7 +84,11 @@ The access, economy and wake benches force a corner every 0.2 ns from 0.2 ns bef
 
 ## Where the time points go
 
-In that func_fast run at tt, the time points fall at about 52 a cycle over the 4.5 ns from CLK's rise to the end of the access (decode, wordline, sense, DOUT, precharge), 19 over CLK's fall with the inputs changing, and 10 over the quiet rest of the 20 ns cycle. Only the quiet rest depends on the step ceiling. The first 40 cycles of func_fast at tt and of func_economy at ss were run with ceilings of 2, 5 and 10 ns, three at a time among six on eight cores: func_fast took 222, 219 and 223 s, func_economy 242, 233 and 228 s. The 2 ns ceiling stays.
+In a `signoff sim` run of the 160-cycle func_fast at tt (800 s of CPU, 13210 time points; the record does not name its commit), the time points fall at about 52 a cycle over the 4.5 ns from CLK's rise to the end of the access (decode, wordline, sense, DOUT, precharge), 19 over CLK's fall with the inputs changing, and 10 over the quiet rest of the 20 ns cycle. Only the quiet rest depends on the step ceiling. The first 40 cycles of func_fast at tt and of func_economy at ss were run with ceilings of 2, 5 and 10 ns, three at a time among six on eight cores: func_fast took 222, 219 and 223 s, func_economy 242, 233 and 228 s. The 2 ns ceiling stays.
+
+## The precharge_width fault
+
+The precharge_width fault reruns the whole model bench at every corner, 17.39 CPU minutes in the CI run of commit 32a3ab0, and a short transistor row would cost far less. The patched copy of commit 8d44c62 (the three precharge pfets at 0.42 um) was run once with `signoff sim signoff/homram.toml access_economy wake --corner ss -j 2`. Both rows were met: access_economy read 3.001 ns with both reads right (3.133 ns unpatched in the CI run of commit 32a3ab0), and wake read 4.959 ns (5.133 ns). Both benches judge DOUT3 alone, which is read through the drawn column, and the patch does not touch its bitline precharge; only that slice's data-line precharge narrows. No short transistor row fails, so the fault keeps the model's March as its target.
 
 ## A deck shared by the short benches
 
@@ -90,4 +104,4 @@ The model bench runs four block decks at each corner, and the precharge_width fa
 
 ## The final CI runs of this work
 
-In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5. In the CI run of commit 32a3ab0, which changed no deck, they took 13.1 to 17.2 minutes, 152.3 in all, and the whole sign-off 240.3 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change since 568a4cd took 23 to 29 % more CPU in the run of 32a3ab0 (power 3.04 against 2.35 minutes, pd_current 0.59 against 0.47, core_rw 3.99 against 3.25), so the machine ran slower, and the savings above, each timed side by side, are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
+In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5. In the CI run of commit 32a3ab0, which changed no deck, they took 13.1 to 17.2 minutes, 152.3 in all, and the whole sign-off 240.3 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change since 568a4cd took 23 to 29 % more CPU in the run of 32a3ab0 (power 3.04 against 2.35 minutes, pd_current 0.59 against 0.47, core_rw 3.99 against 3.25), so the machine ran slower, and the savings that were timed side by side above (func_fast's cut and the chain deck) are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
