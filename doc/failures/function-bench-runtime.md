@@ -105,3 +105,5 @@ The model bench runs four block decks at each corner, and the precharge_width fa
 ## The final CI runs of this work
 
 In the CI run of commit 500352e (.ci/run in a fresh clone with an empty HOME, eight simulations at once on eight cores) the ten function runs took 13.4 to 18.1 CPU minutes, 159.7 in all, and the whole sign-off 249.5. In the CI run of commit 32a3ab0, which changed no deck, they took 13.1 to 17.2 minutes, 152.3 in all, and the whole sign-off 240.3 (doc/run_times.md), against 136.6 and 210.1 in the CI run of commit 568a4cd. Decks that did not change since 568a4cd took 23 to 29 % more CPU in the run of 32a3ab0 (power 3.04 against 2.35 minutes, pd_current 0.59 against 0.47, core_rw 3.99 against 3.25), so the machine ran slower, and the savings that were timed side by side above (func_fast's cut and the chain deck) are hidden by that spread. The budget is missed, and it stays under ci-time in signoff/pending.
+
+In the CI run of commit f1646e4, with the cases put back (166 and 170 cycles), the ten function runs took 16.8 to 24.0 CPU minutes, 200.4 in all, and the whole sign-off 331.5 minutes and 58.2 minutes of wall time on eight cores. Decks that did not change since the run of 32a3ab0 took 22 to 58 % more CPU in it (access_fast 9.12 against 7.45 minutes, power 3.75 against 3.04, core_rw 5.97 against 3.99, the model 29.61 against 18.76), and the side-by-side runs above put the cost of the cases at 5.6 and 7.8 %, so most of the rise is the machine's spread. Every figure of the results was the same as in the run of 32a3ab0.
