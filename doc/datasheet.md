@@ -210,11 +210,11 @@ completed or not. DOUT is judged 0.5 ns before the edge after each read.
 | Reads checked | 76 | 78 |
 
 A checkerboard cannot tell rows or column addresses an even distance apart, so the
-row and column numbers cover those, shared out between the two benches. A reset in
-fast mode clears the MODE register in the middle of the access and drops the
-bitlines' idle precharge there, so each mode has its own cut read. The first access
-after that reset is a fast read of row 14 in func_fast, on the bitlines that the cut
-read left.
+row and column numbers cover those, shared out between the two benches. A reset
+clears the MODE register at once, so in fast mode it also ends the bitlines' idle
+precharge in the middle of the cut read. Each mode therefore has its own cut read.
+In func_fast the first access after the reset is a fast read of row 14 on the
+bitlines that the cut read left.
 
 ### Margins
 
