@@ -249,7 +249,8 @@ claims) or *minor*.
        both modes, because a reset clears the MODE register, and ran it in
        ``func_economy`` only. That was wrong: in fast mode the clear drops
        IDLEPRE in the middle of the access.
-     - ``func_economy`` and ``func_fast`` at every corner.
+     - ``func_economy`` and ``func_fast`` at every corner (CI run of commit
+       f1646e4).
    * - V8
      - ``access_fast`` counted a correct read wrong at ss: DOUT's low level of
        -6e-8 V merged with the value before it in a ``compose`` list, so no access
@@ -306,7 +307,8 @@ claims) or *minor*.
        (row 15, column address 3, whose bit 3 sits in the drawn column), then
        reads row 14 of the same column address as the first access after the
        reset, and row 15 again, both in fast mode.
-     - ``func_fast`` at every corner. At ff, run with the inner nodes saved
+     - ``func_fast`` at every corner, 0 errors in 76 reads at each (CI run of
+       commit f1646e4). At ff, run with the inner nodes saved
        (``signoff sim signoff/homram.toml func_fast --corner ff`` on a copy of
        commit 546d542 whose deck also saved them): RSTB crosses half VDD
        0.91 ns after the edge, RST 1.13 ns and IDLEPRE falls at 1.24 ns. WLEN,
@@ -330,8 +332,8 @@ claims) or *minor*.
        two words in fast mode between economy writes (mode changes both ways at
        consecutive edges), and reads rows 4 to 7 of the checkerboard in fast
        mode with an idle cycle before and after them.
-     - ``func_economy`` at every corner (at tt: 0 errors in 78 reads,
-       ``signoff sim`` on commit 546d542); ``test_mode_and_power_down_cases``
+     - ``func_economy`` at every corner, 0 errors in 78 reads at each (CI run
+       of commit f1646e4); ``test_mode_and_power_down_cases``
        in ``tests/test_pattern.py`` checks the cases in each bench at its mode
        and period.
    * - V14
@@ -341,7 +343,8 @@ claims) or *minor*.
      - The cut write stores the word's starting value (its ``.ic`` word), so
        the rewrite must flip the cells whether the cut write completed or not.
      - ``test_every_checkerboard_write_flips_its_word`` (both outcomes of the
-       cut write, both benches); ``func_fast`` and ``func_economy``.
+       cut write, both benches); ``func_fast`` and ``func_economy`` at every
+       corner (CI run of commit f1646e4).
    * - V15
      - The records claimed more than was run. Row V1 and ``signoff/pending``
        said that the 160- and 165-cycle sequences kept every case. The README
@@ -357,7 +360,7 @@ claims) or *minor*.
        section on the 160- and 165-cycle sequences). Rows R4, M5, V1 and V7 name
        the bench that runs each case.
      - This table, ``doc/failures/function-bench-runtime.md``, README.md and
-       ``signoff/pending``, written from the final CI run.
+       ``signoff/pending``, with the figures of the CI run of commit f1646e4.
    * - V16
      - ``scripts/crossings.py`` read and wrote every path relative to the
        current folder, so a run started from a subfolder read and wrote the
