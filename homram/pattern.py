@@ -20,7 +20,7 @@ FINE_TAIL = 4e-9
 FINE_SPACING = 0.2e-9
 FAST_PERIOD = 20e-9
 ECONOMY_PERIOD = 40e-9
-# RSTB this long after a fast read's edge opened the wordline for 0.34 ns at ff
+# RSTB this long after a fast read's edge cuts the wordline 0.32 ns after it opens at ff
 FAST_READ_CUT = 0.8e-9
 
 PINS = (
@@ -380,10 +380,10 @@ def fast_function_sequence():
     for row in rows:
         build.read(row, 0)
 
-    # Cut a fast read of row 15 where the chain's clear races the MODE
-    # register's clear and the wordline opens briefly. The first access after
-    # the reset is a fast read of row 14 on the bitlines that the cut read
-    # left, then row 15 is read again.
+    # Cut a fast read of row 15 just as its wordline opens, where the chain's
+    # clear and the MODE register's clear race. The first access after the
+    # reset is a fast read of row 14 on the bitlines that the cut read left,
+    # then row 15 is read again.
     build.reset_during_read(15, 3, delay=FAST_READ_CUT)
     build.read(14, 3)
     build.read(15, 3)
@@ -394,7 +394,7 @@ def fast_function_sequence():
 
 
 def economy_function_sequence():
-    """Checkerboard in economy mode with the power-down and mode cases, the odd rows' and the columns' aliasing and a read cut by reset.
+    """Checkerboard in economy mode with its transition cases, the odd rows' and columns' aliasing and a read cut by reset.
 
     Row numbers go into the odd rows of column address 0 and column numbers
     across row 0. A reset then cuts the read of row 15, and the next read is
