@@ -59,7 +59,7 @@ Three stimulus changes were tried on the same cut: the inputs changing 1, 2, 18 
 
 ## 160 and 165 cycles from the inverse checkerboard, and the cases put back
 
-At commit 8d44c62 both benches started from the inverse checkerboard by `.ic` with `uic`, so every checkerboard write must flip all four cells of its word and no operating point is solved. The aliasing case was shared out, row numbers going into the even rows of column address 0 in func_fast and into the odd rows in func_economy, with column numbers across row 0 in func_economy. Transition cases were also run in one bench only, and that did not keep every case, although this record, the review's row V1 and the budget row said so. The read cut by a reset, the economy power-down and mode changes, and a rewrite that flips its cells after the cut write were lost (doc/failures/function-cases-lost.md). They are back: func_fast holds 166 cycles (76 reads) and func_economy 170 (77 reads before, 78 now).
+At commit 8d44c62 both benches started from the inverse checkerboard by `.ic` with `uic`, so every checkerboard write must flip all four cells of its word and no operating point is solved. The aliasing case was shared out, row numbers going into the even rows of column address 0 in func_fast and into the odd rows in func_economy, with column numbers across row 0 in func_economy. Transition cases were also run in one bench only, and that did not keep every case, although this record, the review's row V1 and the budget row said so. The read cut by a reset, the economy power-down and mode changes, and a rewrite that flips its cells after the cut write were lost (doc/failures/function-cases-lost.md). They are back: func_fast holds 166 cycles (76 reads, 74 before) and func_economy 170 (78 reads, 77 before).
 
 What was timed, and what was not:
 
@@ -76,7 +76,7 @@ The cases put back were timed side by side with the sequences of commit 8d44c62:
 | func_economy, 8d44c62 | 165 | 77 | 15282 | 1039 | 0 |
 | func_economy, 546d542 | 170 | 78 | 15575 | 1121 | 0 |
 
-The cases cost 5.6 % more CPU in func_fast and 7.8 % more in func_economy, against 3.0 and 1.9 % more time points. func_fast also read every word right at ff (1248 s, two runs at once, with inner nodes saved for row V12 of the review) and func_economy at tt in a run of its own beside it (1118 s).
+The cases cost 5.6 % more CPU in func_fast and 7.8 % more in func_economy, against 3.0 and 1.9 % more time points. On commit 546d542 func_fast also read every word right at ff (1248 s, two runs at once, with inner nodes saved for row V12 of the review), and func_economy at tt in a run of its own beside it (1118 s).
 
 ## Fine steps of the access benches
 
