@@ -6,12 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 JOBS ?= 1
 
-CELLS := bitcell precharge colmux wdriver senseamp predecoder wldriver delay_chain
+CELLS := bitcell precharge colmux wdriver senseamp predecoder wldriver delay_chain arrswitch pswitch rclamp
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells rtl stimulus layout model test check crossings clean
+.PHONY: all cells rtl stimulus layout model test check crossings retention-plot clean
 
 all: cells rtl stimulus layout model
 
@@ -28,8 +28,8 @@ build/cells/%.spice: cells/%.sch
 # sequencer: synthesis onto sky130_fd_sc_hd and its SPICE netlist
 HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 HD_LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SEQUENCER_PORTS := CLK CE WE MODE PD RSTB ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 \
-  DIN0 DIN1 DIN2 DIN3 RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST VDD VSS
+SEQUENCER_PORTS := CLK CE WE MODE PD RSTB RET ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 \
+  DIN0 DIN1 DIN2 DIN3 RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST RETON RETCL VDD VSS
 
 rtl: build/rtl/sequencer.spice
 
@@ -84,6 +84,12 @@ crossings: all
 	$(PYTHON) scripts/crossings.py decks
 	status=0; $(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT) || status=$$?; \
 	$(PYTHON) scripts/crossings.py table --root $(CROSSINGS_ROOT) && exit $$status
+
+# power-down and retention current against temperature, outside CI
+RETENTION_RUNS ?= build/retention_current
+
+retention-plot: all
+	$(PYTHON) scripts/retention_current.py --runs $(RETENTION_RUNS) -j 4
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ ECONOMY_PERIOD = 40e-9
 FAST_READ_CUT = 0.8e-9
 
 PINS = (
-    ["clk", "ce", "we", "mode", "pd", "rstb"]
+    ["clk", "ce", "we", "mode", "pd", "rstb", "ret"]
     + [f"addr{index}" for index in range(6)]
     + [f"din{index}" for index in range(BITS)]
 )
@@ -115,6 +115,7 @@ class Cycle:
     mode: int = 1
     pd: int = 0
     rstb: int = 1
+    ret: int = 0
     address: int = 0
     data: int = 0
     clock: bool = True
@@ -155,6 +156,8 @@ class Sequence:
     window: tuple = None
     # (start, end) spans in which the deck forces fine time steps
     fine: list = None
+    # starts in retention, with PD registered and the checkerboard held
+    retained: bool = False
 
     def edge_time(self, edge):
         """Return the time of rising edge number edge."""
@@ -238,14 +241,21 @@ def expected_reads(sequence):
     """Run the sequence through the macro's specified behaviour.
 
     Raises ValueError for a sequence that asks for an access where the macro
-    cannot start one, or reads a word whose content is undefined.
+    cannot start one, or reads a word whose content is undefined. A sequence
+    marked retained starts in retention with PD registered, as its deck sets
+    the registers by .ic.
     """
     memory = words_of(sequence.array) if sequence.array else [None] * WORDS
-    ready = 0
+    released = 2 if sequence.retained else 0
+    awake = 0 if sequence.retained else 2
+    registered_pd = int(sequence.retained)
     last_write = None
     last_read = None
     reads = []
     for edge, cycle in enumerate(sequence.cycles):
+        # hold the exit synchroniser clear in retention
+        if cycle.ret and registered_pd:
+            awake = 0
         if not cycle.clock:
             if cycle.ce:
                 raise ValueError(f"edge {edge}: access requested with the clock stopped")
@@ -258,7 +268,9 @@ def expected_reads(sequence):
                 memory[last_write] = None
             if last_read is not None and cut_short(sequence, edge):
                 reads.pop()
-            ready = 0
+            released = 0
+            awake = 0
+            registered_pd = 0
             last_write = None
             last_read = None
             if cycle.ce:
@@ -267,11 +279,16 @@ def expected_reads(sequence):
         last_write = None
         last_read = None
 
-        # count the synchroniser edges after release
-        if ready < 2:
-            ready += 1
+        # count the synchroniser edges after reset release and retention exit
+        ready = released >= 2 and awake >= 2
+        registered_pd = cycle.pd if released >= 2 else 0
+        released = min(released + 1, 2)
+        awake = min(awake + 1, 2)
+        if cycle.ret and registered_pd:
+            awake = 0
+        if not ready:
             if cycle.ce:
-                raise ValueError(f"edge {edge}: access requested before the third edge after reset")
+                raise ValueError(f"edge {edge}: access requested before the third edge after reset or retention")
             continue
 
         # skip edges that register PD
@@ -513,6 +530,42 @@ def pd_current_sequence(settle=2e-6, average=0.5e-6):
     return sequence
 
 
+def retention_sequence(window=10e-6, stopped=2):
+    """Settled retention, left by RET and then by PD, with reads, a write and RET raised while PD is low.
+
+    The macro starts in retention with the clock stopped, from the solved
+    retention state. RET falls with the clock still stopped, so the rails
+    come back alone, and the first read is at the third edge after it. RET
+    then rises while PD is low, with a write and a read, and stays high while
+    PD enters and leaves retention with the clock running.
+    """
+    build = Builder(FAST_PERIOD, 1)
+    build.idle(round(window / FAST_PERIOD), pd=1, ret=1, clock=False)
+
+    # leave by RET, with the clock stopped and then two edges
+    exit_edge = len(build.cycles)
+    build.idle(stopped, pd=1, clock=False)
+    build.idle(2, pd=1)
+    build.read(15, 3, label="exit_read")
+    build.read(0, 1)
+
+    # raise RET while PD is low
+    row, select = 7, 2
+    build.add(ce=1, we=1, address=word_address(row, select), data=inverse(checkerboard(row, select)), ret=1)
+    build.add(ce=1, we=0, address=word_address(row, select), ret=1)
+
+    # enter with the clock running and leave by PD
+    build.idle(2, pd=1, ret=1)
+    build.idle(3, ret=1)
+    build.add(ce=1, we=0, address=word_address(row, select), ret=1)
+    build.read(15, 2)
+    build.idle()
+
+    sequence = Sequence("retention", FAST_PERIOD, build.cycles, array=checkerboard_array(), retained=True)
+    sequence.window = (window / 5, sequence.edge_time(exit_edge) - FAST_PERIOD / 2)
+    return sequence
+
+
 def sense_array(bit):
     """Return the checkerboard with bit 3 of word 63 set to bit and the rest of column 15 opposite."""
     state = checkerboard_array()
@@ -558,6 +611,7 @@ SEQUENCES = {
     "wake": wake_sequence,
     "power": power_sequence,
     "pd_current": pd_current_sequence,
+    "retention": retention_sequence,
     "sense_read0": lambda: sense_sequence(0),
     "sense_read1": lambda: sense_sequence(1),
     "model_read": model_read_sequence,
@@ -640,20 +694,20 @@ def fine_points(spans, spacing=FINE_SPACING):
     return points
 
 
-def initial_condition_lines(state, per_line=4):
+def initial_condition_lines(state, per_line=4, level_high="{vdda}", low="0"):
     """Return .ic lines that set both storage nodes of every cell."""
     entries = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             q, qb = storage_nodes(row, column)
             high = state[row][column]
-            entries.append(f"v({q})={'{vdda}' if high else '0'}")
-            entries.append(f"v({qb})={'0' if high else '{vdda}'}")
+            entries.append(f"v({q})={level_high if high else low}")
+            entries.append(f"v({qb})={low if high else level_high}")
     return [".ic " + " ".join(entries[start:start + per_line]) for start in range(0, len(entries), per_line)]
 
 
-def include_text(sequence):
-    """Return the include file of one bench."""
+def include_text(sequence, level_high="{vdda}", low="0"):
+    """Return the include file of one bench, with the stored levels of its .ic state."""
     reads = sequence.reads()
     stop = sequence.stop_time()
     lines = [
@@ -686,7 +740,7 @@ def include_text(sequence):
 
     # set the array state
     if sequence.array:
-        lines += initial_condition_lines(sequence.array)
+        lines += initial_condition_lines(sequence.array, level_high=level_high, low=low)
     return "\n".join(lines) + "\n"
 
 

@@ -1,16 +1,33 @@
-"""Read static noise margin from butterfly curves"""
+"""Static noise margins from butterfly curves"""
 
 import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from homram.table import InputError, crossings, env_float, read_table, run_dir
 
 COLUMNS = ["v-sweep", "v(x1.q)", "v(x1.qb)"]
+SUPPLY_COLUMN = "v(vddar)"
 SWEEP_FILES = {"q": "rsnm_q.txt", "qb": "rsnm_qb.txt"}
+HOLD_FILES = {"q": "ret_hold_q.txt", "qb": "ret_hold_qb.txt"}
 MIN_POINTS = 100
 GRID_POINTS = 4001
+SUPPLY_TOLERANCE = 1e-3
+
+
+@dataclass(frozen=True)
+class Bench:
+    files: dict
+    figure: str
+    state: str
+
+
+BENCHES = {
+    "rsnm": Bench(SWEEP_FILES, "rsnm_mv", "while read"),
+    "ret_hold": Bench(HOLD_FILES, "hold_mv", "in retention"),
+}
 
 
 def rotate(q, qb):
@@ -72,38 +89,89 @@ def lobe_squares(curve_a, curve_b):
     return sides[0], sides[1]
 
 
-def read_half(path, forced, vdd):
-    """Read one sweep and check that the forced node spans both rails."""
-    table = read_table(path, COLUMNS, min_rows=MIN_POINTS)
-    node = table[f"v(x1.{forced})"]
-    if not np.all(np.diff(table["v-sweep"]) > 0):
-        raise InputError(f"{path}: sweep does not rise")
+def check_span(path, node, vdd, rail="vdd"):
+    """Check that the forced node runs past both rails."""
     margin = 0.02 * vdd
     if node[0] > -margin or node[-1] < vdd + margin:
         raise InputError(
             f"{path}: forced node spans {node[0]:.3f}..{node[-1]:.3f} V, "
-            f"short of both rails at vdd = {vdd} V"
+            f"short of both rails at {rail} = {vdd} V"
         )
+
+
+def read_half(path, forced, vdd):
+    """Read one sweep and check that the forced node spans both rails."""
+    table = read_table(path, COLUMNS, min_rows=MIN_POINTS)
+    if not np.all(np.diff(table["v-sweep"]) > 0):
+        raise InputError(f"{path}: sweep does not rise")
+    check_span(path, table[f"v(x1.{forced})"], vdd)
     return table["v(x1.q)"], table["v(x1.qb)"]
 
 
-def main():
-    try:
-        folder = run_dir()
+def read_hold_half(path, forced):
+    """Read one hold sweep and return its half curve and the cell supply it records.
+
+    The supply comes from the sweep itself because the deck sets the
+    retention level, which signoff does not know.
+    """
+    table = read_table(path, COLUMNS + [SUPPLY_COLUMN], min_rows=MIN_POINTS)
+    if not np.all(np.diff(table["v-sweep"]) > 0):
+        raise InputError(f"{path}: sweep does not rise")
+
+    # check the supply is one positive level
+    supply = table[SUPPLY_COLUMN]
+    level = float(np.median(supply))
+    if not level > 0:
+        raise InputError(f"{path}: cell supply is {level} V")
+    if np.max(np.abs(supply - level)) > SUPPLY_TOLERANCE:
+        raise InputError(f"{path}: cell supply moves over {supply.min():.4f}..{supply.max():.4f} V")
+
+    check_span(path, table[f"v(x1.{forced})"], level, rail="cell supply")
+    return (table["v(x1.q)"], table["v(x1.qb)"]), level
+
+
+def read_butterfly(folder, name):
+    """Return both half curves of a bench, and the cell supply of a hold bench or None."""
+    files = BENCHES[name].files
+    if name == "rsnm":
         vdd = env_float("SIGNOFF_VDD")
         print(f"reading butterfly from {folder}")
-        curve_q = read_half(folder / SWEEP_FILES["q"], "q", vdd)
-        curve_qb = read_half(folder / SWEEP_FILES["qb"], "qb", vdd)
+        curve_q = read_half(folder / files["q"], "q", vdd)
+        curve_qb = read_half(folder / files["qb"], "qb", vdd)
+        return curve_q, curve_qb, None
+
+    # take the cell supply from both sweeps
+    print(f"reading butterfly from {folder}")
+    curve_q, supply_q = read_hold_half(folder / files["q"], "q")
+    curve_qb, supply_qb = read_hold_half(folder / files["qb"], "qb")
+    if abs(supply_q - supply_qb) > SUPPLY_TOLERANCE:
+        raise InputError(f"the two sweeps hold the cell at {supply_q:.4f} and {supply_qb:.4f} V")
+    return curve_q, curve_qb, supply_q
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m homram.snm {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    bench = BENCHES[name]
+
+    try:
+        folder = run_dir()
+        curve_q, curve_qb, supply = read_butterfly(folder, name)
         first, second = lobe_squares(curve_q, curve_qb)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if supply is not None:
+        print(f"supply_mv = {1000 * supply:.1f}")
     if first == 0.0 and second == 0.0:
-        print("butterfly crosses once: the cell keeps only one state while read")
+        print(f"butterfly crosses once: the cell keeps only one state {bench.state}")
     else:
         print(f"lobe_low_q_mv = {1000 * first:.2f}")
         print(f"lobe_high_q_mv = {1000 * second:.2f}")
-    print(f"rsnm_mv = {1000 * min(first, second):.2f}")
+    print(f"{bench.figure} = {1000 * min(first, second):.2f}")
     return 0
 
 

@@ -1,13 +1,13 @@
 * homram bank
 .include netlist/slice.spice
 
-.subckt bank RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST
-+ DOUT0 DOUT1 DOUT2 DOUT3 VDD VDDA VSS
+.subckt bank RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST RETCL
++ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDAR VSS
 
 * predecoders: row low (ADDR[3:2]), row high (ADDR[5:4]), column (ADDR[1:0])
-xprelo RA0 RA1 PL0 PL1 PL2 PL3 VDD VSS predecoder
-xprehi RA2 RA3 PH0 PH1 PH2 PH3 VDD VSS predecoder
-xprecol CA0 CA1 CY0 CY1 CY2 CY3 VDD VSS predecoder
+xprelo RA0 RA1 PL0 PL1 PL2 PL3 VDDP VSS predecoder
+xprehi RA2 RA3 PH0 PH1 PH2 PH3 VDDP VSS predecoder
+xprecol CA0 CA1 CY0 CY1 CY2 CY3 VDDP VSS predecoder
 
 * predecoded line wire, 16 rows of NAND3 inputs
 cpl0 PL0 VSS 12f
@@ -20,10 +20,10 @@ cph2 PH2 VSS 12f
 cph3 PH3 VSS 12f
 
 * delay chain
-xchain ACLK WRITE IDLEPRE RST PREB WLEN COLEN WDEN SAE VDD VSS delay_chain
+xchain ACLK WRITE IDLEPRE RST PREB WLEN COLEN WDEN SAE VDDP VSS delay_chain
 
 * WLEN buffer: 16 NAND3 inputs and about 30 fF of wire up the row drivers
-xwlenbuf WLEN VSS VSS VDD VDD WLENB sky130_fd_sc_hd__buf_6
+xwlenbuf WLEN VSS VSS VDDP VDDP WLENB sky130_fd_sc_hd__buf_6
 cwlen WLENB VSS 30f
 
 * control wire across the four slices
@@ -32,22 +32,22 @@ csae SAE VSS 10f
 cwden WDEN VSS 10f
 
 * wordline drivers, row r = PL[r mod 4] and PH[r div 4]
-xwl0 PL0 PH0 WLENB WL0 VDD VSS wldriver
-xwl1 PL1 PH0 WLENB WL1 VDD VSS wldriver
-xwl2 PL2 PH0 WLENB WL2 VDD VSS wldriver
-xwl3 PL3 PH0 WLENB WL3 VDD VSS wldriver
-xwl4 PL0 PH1 WLENB WL4 VDD VSS wldriver
-xwl5 PL1 PH1 WLENB WL5 VDD VSS wldriver
-xwl6 PL2 PH1 WLENB WL6 VDD VSS wldriver
-xwl7 PL3 PH1 WLENB WL7 VDD VSS wldriver
-xwl8 PL0 PH2 WLENB WL8 VDD VSS wldriver
-xwl9 PL1 PH2 WLENB WL9 VDD VSS wldriver
-xwl10 PL2 PH2 WLENB WL10 VDD VSS wldriver
-xwl11 PL3 PH2 WLENB WL11 VDD VSS wldriver
-xwl12 PL0 PH3 WLENB WL12 VDD VSS wldriver
-xwl13 PL1 PH3 WLENB WL13 VDD VSS wldriver
-xwl14 PL2 PH3 WLENB WL14 VDD VSS wldriver
-xwl15 PL3 PH3 WLENB WL15 VDD VSS wldriver
+xwl0 PL0 PH0 WLENB WL0 VDDP VSS wldriver
+xwl1 PL1 PH0 WLENB WL1 VDDP VSS wldriver
+xwl2 PL2 PH0 WLENB WL2 VDDP VSS wldriver
+xwl3 PL3 PH0 WLENB WL3 VDDP VSS wldriver
+xwl4 PL0 PH1 WLENB WL4 VDDP VSS wldriver
+xwl5 PL1 PH1 WLENB WL5 VDDP VSS wldriver
+xwl6 PL2 PH1 WLENB WL6 VDDP VSS wldriver
+xwl7 PL3 PH1 WLENB WL7 VDDP VSS wldriver
+xwl8 PL0 PH2 WLENB WL8 VDDP VSS wldriver
+xwl9 PL1 PH2 WLENB WL9 VDDP VSS wldriver
+xwl10 PL2 PH2 WLENB WL10 VDDP VSS wldriver
+xwl11 PL3 PH2 WLENB WL11 VDDP VSS wldriver
+xwl12 PL0 PH3 WLENB WL12 VDDP VSS wldriver
+xwl13 PL1 PH3 WLENB WL13 VDDP VSS wldriver
+xwl14 PL2 PH3 WLENB WL14 VDDP VSS wldriver
+xwl15 PL3 PH3 WLENB WL15 VDDP VSS wldriver
 
 * wordline wire, 16 cell pitches
 cwl0 WL0 VSS 20f
@@ -67,15 +67,42 @@ cwl13 WL13 VSS 20f
 cwl14 WL14 VSS 20f
 cwl15 WL15 VSS 20f
 
+* retention clamps
+* Each wordline is held low while VDDP is off or ramping, from a gate on VDD.
+xclwl0 WL0 RETCL VSS rclamp
+xclwl1 WL1 RETCL VSS rclamp
+xclwl2 WL2 RETCL VSS rclamp
+xclwl3 WL3 RETCL VSS rclamp
+xclwl4 WL4 RETCL VSS rclamp
+xclwl5 WL5 RETCL VSS rclamp
+xclwl6 WL6 RETCL VSS rclamp
+xclwl7 WL7 RETCL VSS rclamp
+xclwl8 WL8 RETCL VSS rclamp
+xclwl9 WL9 RETCL VSS rclamp
+xclwl10 WL10 RETCL VSS rclamp
+xclwl11 WL11 RETCL VSS rclamp
+xclwl12 WL12 RETCL VSS rclamp
+xclwl13 WL13 RETCL VSS rclamp
+xclwl14 WL14 RETCL VSS rclamp
+xclwl15 WL15 RETCL VSS rclamp
+
 * column select: a wordline driver copy gated by COLEN, SELB by an inverter
-xsel0 CY0 VDD COLEN SEL0 VDD VSS wldriver
-xsel1 CY1 VDD COLEN SEL1 VDD VSS wldriver
-xsel2 CY2 VDD COLEN SEL2 VDD VSS wldriver
-xsel3 CY3 VDD COLEN SEL3 VDD VSS wldriver
-xselb0 SEL0 VSS VSS VDD VDD SELB0 sky130_fd_sc_hd__inv_4
-xselb1 SEL1 VSS VSS VDD VDD SELB1 sky130_fd_sc_hd__inv_4
-xselb2 SEL2 VSS VSS VDD VDD SELB2 sky130_fd_sc_hd__inv_4
-xselb3 SEL3 VSS VSS VDD VDD SELB3 sky130_fd_sc_hd__inv_4
+xsel0 CY0 VDDP COLEN SEL0 VDDP VSS wldriver
+xsel1 CY1 VDDP COLEN SEL1 VDDP VSS wldriver
+xsel2 CY2 VDDP COLEN SEL2 VDDP VSS wldriver
+xsel3 CY3 VDDP COLEN SEL3 VDDP VSS wldriver
+xselb0 SEL0 VSS VSS VDDP VDDP SELB0 sky130_fd_sc_hd__inv_4
+xselb1 SEL1 VSS VSS VDDP VDDP SELB1 sky130_fd_sc_hd__inv_4
+xselb2 SEL2 VSS VSS VDDP VDDP SELB2 sky130_fd_sc_hd__inv_4
+xselb3 SEL3 VSS VSS VDDP VDDP SELB3 sky130_fd_sc_hd__inv_4
+
+* select clamps
+* SEL only: a clamped SELB would turn every mux pfet on and fight its
+* inverter once VDDP is back.
+xclsel0 SEL0 RETCL VSS rclamp
+xclsel1 SEL1 RETCL VSS rclamp
+xclsel2 SEL2 RETCL VSS rclamp
+xclsel3 SEL3 RETCL VSS rclamp
 
 * select wire across the four slices
 csel0 SEL0 VSS 10f
@@ -89,12 +116,12 @@ cselb3 SELB3 VSS 10f
 
 * slices, bit 3 holds the critical column
 xslice0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D0 DOUT0 VDD VDDA VSS slice
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D0 DOUT0 VDDP VDDAR VSS slice
 xslice1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D1 DOUT1 VDD VDDA VSS slice
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D1 DOUT1 VDDP VDDAR VSS slice
 xslice2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D2 DOUT2 VDD VDDA VSS slice
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D2 DOUT2 VDDP VDDAR VSS slice
 xslice3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D3 DOUT3 VDD VDDA VSS slice_core
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D3 DOUT3 VDDP VDDAR VSS slice_core
 
 .ends bank

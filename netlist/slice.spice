@@ -4,21 +4,21 @@
 
 * four columns on one data-line pair
 .subckt slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDD VDDA VSS
++ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDDP VDDAR VSS
 
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL0 SELB0 DL DLB VDD VDDA VSS column
++ PREB SEL0 SELB0 DL DLB VDDP VDDAR VSS column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL1 SELB1 DL DLB VDD VDDA VSS column
++ PREB SEL1 SELB1 DL DLB VDDP VDDAR VSS column
 xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL2 SELB2 DL DLB VDD VDDA VSS column
++ PREB SEL2 SELB2 DL DLB VDDP VDDAR VSS column
 xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL3 SELB3 DL DLB VDD VDDA VSS column
++ PREB SEL3 SELB3 DL DLB VDDP VDDAR VSS column
 
 * data-line precharge, write driver and sense amplifier
-xdpre DL DLB PREB VDD precharge
-xwd DL DLB D WDEN VDD VSS wdriver
-xsa DL DLB SAE DOUT VDD VSS senseamp
+xdpre DL DLB PREB VDDP precharge
+xwd DL DLB D WDEN VDDP VSS wdriver
+xsa DL DLB SAE DOUT VDDP VSS senseamp
 
 * data-line wire
 * Estimate four column pitches of 4.6 um and 25 um down through the write
@@ -32,19 +32,19 @@ cdlb DLB VSS 6.5f
 
 * bit 3, whose column 3 is the critical column
 .subckt slice_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDD VDDA VSS
++ PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D DOUT VDDP VDDAR VSS
 
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL0 SELB0 DL DLB VDD VDDA VSS column
++ PREB SEL0 SELB0 DL DLB VDDP VDDAR VSS column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL1 SELB1 DL DLB VDD VDDA VSS column
++ PREB SEL1 SELB1 DL DLB VDDP VDDAR VSS column
 xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL2 SELB2 DL DLB VDD VDDA VSS column
++ PREB SEL2 SELB2 DL DLB VDDP VDDAR VSS column
 xcore WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PREB SEL3 SELB3 BL BLB DL DLB D WDEN SAE DOUT VDD VDDA VSS core
++ PREB SEL3 SELB3 BL BLB DL DLB D WDEN SAE DOUT VDDP VDDAR VSS core
 
 * data-line precharge
-xdpre DL DLB PREB VDD precharge
+xdpre DL DLB PREB VDDP precharge
 
 * data-line wire across the columns
 * The core's own bitlines and data lines come from its extraction. Only the

@@ -7,6 +7,7 @@ module sequencer (
     input  logic       MODE,
     input  logic       PD,
     input  logic       RSTB,
+    input  logic       RET,
     input  logic [5:0] ADDR,
     input  logic [3:0] DIN,
     output logic [3:0] RA,
@@ -15,7 +16,9 @@ module sequencer (
     output logic       WRITE,
     output logic       IDLEPRE,
     output logic       ACLK,
-    output logic       RST
+    output logic       RST,
+    output logic       RETON,
+    output logic       RETCL
 );
 
     logic release_meta;
@@ -28,6 +31,9 @@ module sequencer (
     logic enable_latched;
     logic mode_q;
     logic pd_q;
+    logic exit_meta;
+    logic awake;
+    logic exit_clear;
 
     // synchronise the reset release
     always_ff @(posedge CLK or negedge RSTB) begin
@@ -40,9 +46,34 @@ module sequencer (
         end
     end
 
-    assign RST = ~released;
+    // Retention acts only while PD is registered, so it never cuts an
+    // access, and needs no clock: CLK may stop before RET rises.
+    assign RETON = RET & pd_q;
 
-    assign enable = CE & ~PD & released;
+    // Exit synchroniser, apart from the reset synchroniser, so that leaving
+    // retention clears neither the PD nor the MODE register. RETON holds it
+    // clear, and so does RSTB, which gives it a defined state from power-up.
+    // After RETON falls it counts two rising CLK edges, so the third is the
+    // first that can start an access, with the rails back in between.
+    assign exit_clear = RETON | ~RSTB;
+
+    always_ff @(posedge CLK or posedge exit_clear) begin
+        if (exit_clear) begin
+            exit_meta <= 1'b0;
+            awake     <= 1'b0;
+        end else begin
+            exit_meta <= 1'b1;
+            awake     <= exit_meta;
+        end
+    end
+
+    // Wordline and select clamps: on with RETON at entry, off only once the
+    // exit synchroniser has counted its edges.
+    assign RETCL = RETON | ~awake;
+
+    assign RST = ~(released & awake);
+
+    assign enable = CE & ~PD & released & awake;
 
     // gate the access clock
     always_latch begin

@@ -422,3 +422,75 @@ def test_inputs_change_between_edges():
 
 def test_unknown_bench_is_refused(tmp_path):
     assert pattern.main(["--out", str(tmp_path), "nokit"]) != 0
+
+
+# Retention
+
+def test_retention_sequence_cases():
+    sequence = pattern.sequence_for("retention")
+    cycles = sequence.cycles
+    assert sequence.retained and sequence.period == pattern.FAST_PERIOD
+    window_cycles = round(sequence.window[1] / sequence.period)
+
+    # a settled window with the clock stopped, left by RET with the clock still stopped
+    assert all(cycle.ret and cycle.pd and not cycle.clock for cycle in cycles[:window_cycles])
+    assert not cycles[window_cycles].ret and not cycles[window_cycles].clock
+    assert sequence.window[0] > 0 and sequence.window[1] - sequence.window[0] >= 5e-6
+
+    # RET raised while PD is low, with a write and a read
+    raised = [edge for edge, cycle in enumerate(cycles) if cycle.clock and cycle.ret and not cycle.pd and cycle.ce]
+    assert [cycles[edge].we for edge in raised[:2]] == [1, 0]
+
+    # PD entered with RET high and the clock running, and released while RET stays high
+    entered = [edge for edge, cycle in enumerate(cycles) if cycle.clock and cycle.ret and cycle.pd]
+    assert len(entered) >= 2 and entered == list(range(entered[0], entered[0] + len(entered)))
+    assert cycles[entered[-1] + 1].ret and not cycles[entered[-1] + 1].pd
+
+
+def test_retention_first_accesses_on_third_edge():
+    sequence = pattern.sequence_for("retention")
+    cycles = sequence.cycles
+    reads = sequence.reads()
+    exit_edge = next(edge for edge, cycle in enumerate(cycles) if not cycle.ret)
+    clocked = [edge for edge in range(exit_edge, len(cycles)) if cycles[edge].clock]
+    assert reads[0].edge == clocked[2] and reads[0].label == "exit_read"
+
+    # after the exit by PD
+    released = max(edge for edge, cycle in enumerate(cycles) if cycle.clock and cycle.pd) + 1
+    accesses = [edge for edge in range(released, len(cycles)) if cycles[edge].ce]
+    assert accesses[0] == released + 3
+
+
+def test_retention_reads_toggle_dout():
+    reads = pattern.sequence_for("retention").reads()
+    assert len(reads) == 5
+    assert reads[0].value == 0b0101 and reads[1].value == 0b1010
+    for before, after in zip(reads[1:], reads[2:]):
+        assert before.value ^ after.value == 0b1111 or before.edge + 1 != after.edge
+
+
+def test_access_before_third_edge_after_retention_is_refused():
+    build = Builder(pattern.FAST_PERIOD, 1)
+    build.idle(3, pd=1, ret=1, clock=False)
+    build.idle(1, pd=1, clock=False)
+    build.idle(1, pd=1)
+    build.read(0, 0)
+    sequence = Sequence("t", pattern.FAST_PERIOD, build.cycles, array=pattern.checkerboard_array(), retained=True)
+    with pytest.raises(ValueError, match="third edge"):
+        sequence.reads()
+
+
+def test_ret_ignored_while_pd_is_low():
+    build = Builder(pattern.FAST_PERIOD, 1)
+    build.reset()
+    build.add(ret=1)
+    build.add(ce=1, we=0, address=word_address(0, 0), ret=1)
+    sequence = Sequence("t", pattern.FAST_PERIOD, build.cycles, array=pattern.checkerboard_array())
+    assert [read.edge for read in sequence.reads()] == [len(build.cycles) - 1]
+
+
+def test_retention_levels_in_initial_conditions():
+    text = pattern.include_text(pattern.sequence_for("retention"), level_high="0.852000", low="0.000001")
+    assert "{vdda}" not in text
+    assert "v(xdut.xbank.xslice0.xcol0.xr0.q)=0.852000" in text
+    assert "vs_ret s_ret 0 pwl(" in text

@@ -41,7 +41,7 @@ def write_sweeps(folder, curve_q, curve_qb):
 
 
 def run_main(folder, monkeypatch, capsys):
-    code, figures, output = run_post(snm.main, folder, monkeypatch, capsys, vdd=VDD)
+    code, figures, output = run_post(lambda: snm.main(["rsnm"]), folder, monkeypatch, capsys, vdd=VDD)
     return code, figures, output.err
 
 
@@ -192,4 +192,150 @@ def test_missing_supply_fails(tmp_path, monkeypatch, capsys):
     write_sweeps(tmp_path, (FORCED, ramp_inverter(0.5, FORCED)), (ramp_inverter(0.5, FORCED), FORCED))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert snm.main() != 0
+    assert snm.main(["rsnm"]) != 0
+
+
+# Hold bench
+
+RETENTION = 0.7
+HOLD_FORCED = np.linspace(-0.1 * RETENTION, 1.1 * RETENTION, 601)
+
+
+def hold_step(trip, x):
+    return np.where(x < trip, RETENTION, 0.0)
+
+
+def hold_ramp(low, x):
+    """Inverter at the retention level below low, 0 above the level less low, linear between."""
+    return np.interp(x, [low, RETENTION - low], [RETENTION, 0.0])
+
+
+def write_hold_sweeps(folder, curve_q, curve_qb, supply_q=RETENTION, supply_qb=RETENTION):
+    """Write the two hold sweep files as the bench does, with the cell supply last."""
+    columns = snm.COLUMNS + [snm.SUPPLY_COLUMN]
+    for name, (q, qb), forced, supply in (("ret_hold_q.txt", curve_q, curve_q[0], supply_q),
+                                          ("ret_hold_qb.txt", curve_qb, curve_qb[1], supply_qb)):
+        write_table(folder / name, columns, [forced / RETENTION, q, qb, np.full(len(q), supply)])
+
+
+def symmetric_hold(folder, low=0.21):
+    write_hold_sweeps(folder, (HOLD_FORCED, hold_ramp(low, HOLD_FORCED)), (hold_ramp(low, HOLD_FORCED), HOLD_FORCED))
+
+
+def run_hold(folder, monkeypatch, capsys):
+    # SIGNOFF_VDD stays at the normal supply, which the hold figure must not use
+    code, figures, output = run_post(lambda: snm.main(["ret_hold"]), folder, monkeypatch, capsys, vdd=VDD)
+    return code, figures, output.err
+
+
+def test_hold_ramp_inverters_give_known_square(tmp_path, monkeypatch, capsys):
+    # With a slope steeper than -1 both squares have the side low.
+    symmetric_hold(tmp_path, low=0.21)
+    code, figures, _ = run_hold(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["supply_mv"] == pytest.approx(700, abs=0.1)
+    assert figures["lobe_low_q_mv"] == pytest.approx(210, abs=0.1)
+    assert figures["lobe_high_q_mv"] == pytest.approx(210, abs=0.1)
+    assert figures["hold_mv"] == pytest.approx(210, abs=0.1)
+    assert "rsnm_mv" not in figures
+
+
+def test_hold_steps_give_smaller_lobe(tmp_path, monkeypatch, capsys):
+    # Steps at 0.25 and 0.45 V leave squares of 0.25 and 0.45 V.
+    write_hold_sweeps(tmp_path, (HOLD_FORCED, hold_step(0.25, HOLD_FORCED)), (hold_step(0.45, HOLD_FORCED), HOLD_FORCED))
+    code, figures, _ = run_hold(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["lobe_low_q_mv"] == pytest.approx(250, abs=2)
+    assert figures["lobe_high_q_mv"] == pytest.approx(450, abs=2)
+    assert figures["hold_mv"] == pytest.approx(250, abs=2)
+
+
+def test_hold_single_crossing_gives_zero(tmp_path, monkeypatch, capsys):
+    # q's inverter never pulls qb below 0.4 V, so only one state survives
+    curve_q = (HOLD_FORCED, 0.4 + 0.3 * (1 - np.tanh(20 * (HOLD_FORCED - 0.35))) / 2)
+    curve_qb = (RETENTION / 2 * (1 - np.tanh(20 * (HOLD_FORCED - 0.35))), HOLD_FORCED)
+    write_hold_sweeps(tmp_path, curve_q, curve_qb)
+    code, figures, _ = run_hold(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["hold_mv"] == 0.0
+    assert "lobe_low_q_mv" not in figures
+
+
+@pytest.mark.parametrize("name", ["ret_hold_q.txt", "ret_hold_qb.txt"])
+def test_hold_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+    symmetric_hold(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "missing" in error
+    assert "hold_mv" not in figures
+
+
+def test_hold_does_not_read_read_sweeps(tmp_path, monkeypatch, capsys):
+    write_sweeps(tmp_path, (FORCED, ramp_inverter(0.5, FORCED)), (ramp_inverter(0.5, FORCED), FORCED))
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "missing" in error
+    assert "hold_mv" not in figures
+
+
+def test_hold_without_supply_column_fails(tmp_path, monkeypatch, capsys):
+    symmetric_hold(tmp_path)
+    curve = (HOLD_FORCED, hold_ramp(0.21, HOLD_FORCED))
+    write_table(tmp_path / "ret_hold_q.txt", snm.COLUMNS, [HOLD_FORCED / RETENTION, *curve])
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "columns" in error
+    assert "hold_mv" not in figures
+
+
+def test_hold_moving_supply_fails(tmp_path, monkeypatch, capsys):
+    symmetric_hold(tmp_path)
+    curve = (HOLD_FORCED, hold_ramp(0.21, HOLD_FORCED))
+    supply = np.linspace(RETENTION, RETENTION - 0.05, len(HOLD_FORCED))
+    write_table(tmp_path / "ret_hold_q.txt", snm.COLUMNS + [snm.SUPPLY_COLUMN],
+                [HOLD_FORCED / RETENTION, *curve, supply])
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "cell supply moves" in error
+    assert "hold_mv" not in figures
+
+
+def test_hold_sweeps_at_two_levels_fail(tmp_path, monkeypatch, capsys):
+    write_hold_sweeps(tmp_path, (HOLD_FORCED, hold_ramp(0.21, HOLD_FORCED)), (hold_ramp(0.21, HOLD_FORCED), HOLD_FORCED),
+                      supply_qb=0.6)
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "two sweeps" in error
+    assert "hold_mv" not in figures
+
+
+@pytest.mark.parametrize("supply", [0.0, -0.7])
+def test_hold_supply_not_positive_fails(tmp_path, monkeypatch, capsys, supply):
+    write_hold_sweeps(tmp_path, (HOLD_FORCED, hold_ramp(0.21, HOLD_FORCED)), (hold_ramp(0.21, HOLD_FORCED), HOLD_FORCED),
+                      supply_q=supply, supply_qb=supply)
+    code, figures, _ = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "hold_mv" not in figures
+
+
+def test_hold_sweep_short_of_supply_fails(tmp_path, monkeypatch, capsys):
+    # the sweeps stop at 0.7 V but record a cell supply of 0.8 V
+    symmetric = (HOLD_FORCED, hold_ramp(0.21, HOLD_FORCED)), (hold_ramp(0.21, HOLD_FORCED), HOLD_FORCED)
+    write_hold_sweeps(tmp_path, *symmetric, supply_q=0.8, supply_qb=0.8)
+    code, figures, error = run_hold(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert "short of both rails" in error
+    assert "hold_mv" not in figures
+
+
+def test_hold_missing_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert snm.main(["ret_hold"]) != 0
+    assert "hold_mv" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv", [[], ["hold"], ["rsnm", "ret_hold"]])
+def test_unknown_bench_fails(argv, capsys):
+    assert snm.main(argv) != 0
+    assert "usage" in capsys.readouterr().err

@@ -12,6 +12,7 @@ xbuf_we s_we 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 xbuf_mode s_mode 0 0 vbench vbench mode sky130_fd_sc_hd__buf_2
 xbuf_pd s_pd 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 xbuf_rstb s_rstb 0 0 vbench vbench rstb sky130_fd_sc_hd__buf_2
+xbuf_ret s_ret 0 0 vbench vbench ret sky130_fd_sc_hd__buf_2
 xbuf_addr0 s_addr0 0 0 vbench vbench addr0 sky130_fd_sc_hd__buf_2
 xbuf_addr1 s_addr1 0 0 vbench vbench addr1 sky130_fd_sc_hd__buf_2
 xbuf_addr2 s_addr2 0 0 vbench vbench addr2 sky130_fd_sc_hd__buf_2
@@ -24,7 +25,7 @@ xbuf_din2 s_din2 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
 xbuf_din3 s_din3 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
 
 * place the macro
-xdut clk ce we mode pd rstb addr0 addr1 addr2 addr3 addr4 addr5
+xdut clk ce we mode pd rstb ret addr0 addr1 addr2 addr3 addr4 addr5
 + din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd vdda 0 homram
 
 * load each DOUT with a flip-flop and 5 fF
