@@ -3,9 +3,10 @@
 source /opt/signoff/sdc.tcl
 
 set period 20.0
-set inputs [get_ports {CE WE MODE PD RSTB ADDR[*] DIN[*]}]
+set inputs [get_ports {CE WE MODE PD RSTB RET ADDR[*] DIN[*]}]
 set decode_outputs [get_ports {RA[*] CA[*] D[*] WRITE}]
 set chain_outputs [get_ports {IDLEPRE RST}]
+set retention_outputs [get_ports {RETON RETCL}]
 
 # Find the clock gate's pins, because synthesis names the gate. It is the
 # first cell with two inputs back from the ACLK port, and its enable input is
@@ -74,8 +75,8 @@ set_load 0.015 [all_outputs]
 # input budgets
 # The host launches every input from its own registers on the same CLK edge,
 # so an input is valid within 4 ns of the edge (20 % of the period) and the
-# sequencer's paths from it, the reset release included, have the other
-# 16 ns. The earliest change is 0.5 ns after the edge.
+# sequencer's paths from it, the reset release and RET included, have the
+# other 16 ns. The earliest change is 0.5 ns after the edge.
 set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -max 4.0 $inputs
 set_input_delay {*}$outside -min 0.5 $inputs
@@ -90,4 +91,8 @@ set_input_delay {*}$outside -min 0.5 $inputs
 # edge.
 set_output_delay {*}$outside -max 19.0 $decode_outputs
 set_output_delay {*}$outside -max 14.0 $chain_outputs
-set_output_delay {*}$outside -min 0.0 [concat $decode_outputs $chain_outputs]
+
+# The rail switches and wordline clamps have a period before the first
+# access after an exit, so RETON and RETCL are given half of it.
+set_output_delay {*}$outside -max 10.0 $retention_outputs
+set_output_delay {*}$outside -min 0.0 [concat $decode_outputs $chain_outputs $retention_outputs]

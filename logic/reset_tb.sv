@@ -8,7 +8,7 @@ module reset_tb;
     localparam real HOST_DELAY = 1.0;
     localparam real SAMPLE_STEP = 0.5;
     localparam real SAMPLE_OFFSET = 0.25;
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 16;
     localparam int MIN_SAMPLES = 30000;
 
     logic       CLK = 1'b0;
@@ -17,6 +17,7 @@ module reset_tb;
     logic       MODE;
     logic       PD;
     logic       RSTB;
+    logic       RET;
     logic [5:0] ADDR;
     logic [3:0] DIN;
     wire  [3:0] RA;
@@ -26,6 +27,8 @@ module reset_tb;
     wire        IDLEPRE;
     wire        ACLK;
     wire        RST;
+    wire        RETON;
+    wire        RETCL;
 
     sequencer dut (
         .CLK(CLK),
@@ -34,6 +37,7 @@ module reset_tb;
         .MODE(MODE),
         .PD(PD),
         .RSTB(RSTB),
+        .RET(RET),
         .ADDR(ADDR),
         .DIN(DIN),
         .RA(RA),
@@ -42,15 +46,17 @@ module reset_tb;
         .WRITE(WRITE),
         .IDLEPRE(IDLEPRE),
         .ACLK(ACLK),
-        .RST(RST)
+        .RST(RST),
+        .RETON(RETON),
+        .RETCL(RETCL)
     );
 
     // Each output is checked from its own point after RSTB falls, and then to
-    // the end of the test. RST and IDLEPRE come from asynchronously cleared
-    // registers, so they are checked at once. ACLK is checked from the first
-    // CLK edge, because a reset while CLK is high leaves the enable latch shut
-    // until CLK falls. RA, CA, D and WRITE clear synchronously, so they are
-    // checked from the first rising edge.
+    // the end of the test. RST, IDLEPRE, RETON and RETCL come from
+    // asynchronously cleared registers, so they are checked at once. ACLK is
+    // checked from the first CLK edge, because a reset while CLK is high
+    // leaves the enable latch shut until CLK falls. RA, CA, D and WRITE clear
+    // synchronously, so they are checked from the first rising edge.
     bit immediate_armed;
     bit gate_armed;
     bit registers_armed;
@@ -70,7 +76,9 @@ module reset_tb;
             10: return "WRITE";
             11: return "IDLEPRE";
             12: return "ACLK";
-            default: return "RST";
+            13: return "RST";
+            14: return "RETON";
+            default: return "RETCL";
         endcase
     endfunction
 
@@ -82,7 +90,7 @@ module reset_tb;
 
     // sample the outputs
     task automatic sample();
-        logic [OUTPUTS-1:0] values = {RST, ACLK, IDLEPRE, WRITE, D, CA, RA};
+        logic [OUTPUTS-1:0] values = {RETCL, RETON, RST, ACLK, IDLEPRE, WRITE, D, CA, RA};
         for (int index = 0; index < OUTPUTS; index++) begin
             if (!armed(index)) continue;
             samples++;
@@ -119,19 +127,19 @@ module reset_tb;
     endfunction
 
     task automatic unknown_inputs();
-        {CE, WE, MODE, PD} = 'x;
+        {CE, WE, MODE, PD, RET} = 'x;
         ADDR = 'x;
         DIN = 'x;
     endtask
 
     task automatic random_inputs();
-        {CE, WE, MODE, PD} = {unknown_bit(), unknown_bit(), unknown_bit(), unknown_bit()};
+        {CE, WE, MODE, PD, RET} = {unknown_bit(), unknown_bit(), unknown_bit(), unknown_bit(), unknown_bit()};
         for (int bit_index = 0; bit_index < 6; bit_index++) ADDR[bit_index] = unknown_bit();
         for (int bit_index = 0; bit_index < 4; bit_index++) DIN[bit_index] = unknown_bit();
     endtask
 
     task automatic idle(input logic mode);
-        {CE, WE, MODE, PD} = {1'b0, 1'b0, mode, 1'b0};
+        {CE, WE, MODE, PD, RET} = {1'b0, 1'b0, mode, 1'b0, 1'b0};
         ADDR = '0;
         DIN = '0;
     endtask
@@ -193,12 +201,26 @@ module reset_tb;
         access(1'b0, 6'd17, 4'b0);
         idle(mode);
         next_edge();
+
+        // Hold retention for two edges, leave it by RET, and read at the
+        // third edge after the exit.
+        PD = 1'b1;
+        next_edge();
+        RET = 1'b1;
+        next_edge();
+        next_edge();
+        {RET, PD} = 2'b00;
+        next_edge();
+        next_edge();
+        access(1'b0, 6'd34, 4'b0);
+        idle(mode);
+        next_edge();
     endtask
 
     initial begin
         RSTB = 1'bx;
         unknown_inputs();
-        $display("reset_tb: RST and IDLEPRE checked from RSTB low, ACLK from the next CLK edge, RA, CA, D and WRITE from the next rising edge");
+        $display("reset_tb: RST, IDLEPRE, RETON and RETCL checked from RSTB low, ACLK from the next CLK edge, RA, CA, D and WRITE from the next rising edge");
 
         $display("reset_tb: unknown start, RSTB falls while CLK is high");
         repeat (2) @(posedge CLK);
@@ -221,6 +243,16 @@ module reset_tb;
         unknown_inputs();
         next_edge();
         hold_and_release(1'b1);
+
+        $display("reset_tb: RSTB falls in retention while CLK is high");
+        PD = 1'b1;
+        next_edge();
+        RET = 1'b1;
+        next_edge();
+        #2.0;
+        assert_reset();
+        next_edge();
+        hold_and_release(1'b0);
 
         $display("samples = %0d", samples);
         $display("unknown_samples = %0d", unknown_samples);

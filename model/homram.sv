@@ -9,6 +9,7 @@ module homram (
     input  logic       MODE,
     input  logic       PD,
     input  logic       RSTB,
+    input  logic       RET,
     input  logic [5:0] ADDR,
     input  logic [3:0] DIN,
     output logic [3:0] DOUT
@@ -44,6 +45,8 @@ module homram (
     logic       IDLEPRE;
     logic       ACLK;
     logic       RST;
+    logic       RETON;
+    logic       RETCL;
 
     logic [3:0] memory [WORDS];
     bit         word_known [WORDS];
@@ -53,6 +56,7 @@ module homram (
     /* verilator lint_on UNUSEDSIGNAL */
     int         accesses;
     int         reset_count;
+    int         retention_count;
     int         busy;
     bit         idle_now;
     bit         idle_before;
@@ -65,6 +69,7 @@ module homram (
         .MODE(MODE),
         .PD(PD),
         .RSTB(RSTB),
+        .RET(RET),
         .ADDR(ADDR),
         .DIN(DIN),
         .RA(RA),
@@ -73,7 +78,9 @@ module homram (
         .WRITE(WRITE),
         .IDLEPRE(IDLEPRE),
         .ACLK(ACLK),
-        .RST(RST)
+        .RST(RST),
+        .RETON(RETON),
+        .RETCL(RETCL)
     );
 
     // Read the parameters at time 0 from the file that +homram_params= names.
@@ -276,12 +283,29 @@ module homram (
         idle_change = $realtime;
     end
 
+    // Clamp DOUT to 0 V in retention. The periphery that holds DOUT is
+    // switched off, so DOUT is unknown from the exit until the next read
+    // lands. The array keeps its words. RST rises with RETON, so an access
+    // that retention cuts is handled as one that RST cuts.
+    always @(RETON) begin
+        if (RETON === 1'b1) begin
+            retention_count = retention_count + 1;
+            DOUT = 4'b0000;
+        end else begin
+            DOUT = 4'bx;
+        end
+        dout_known = 1'b0;
+    end
+
     // Start one access per ACLK rise. An access that starts while the chain
     // still runs the one before is marked overlapped and gives unknown data,
-    // since the chain cannot be set again before its terminal count.
+    // since the chain cannot be set again before its terminal count. Only
+    // the sequencer keeps ACLK low while RETCL clamps the wordlines. An
+    // access that it lets through then is marked overlapped too, so that
+    // the benches see it fail rather than pass unblocked.
     always @(posedge ACLK) begin
         fork
-            access($realtime, busy != 0);
+            access($realtime, busy != 0 || RETCL !== 1'b0);
         join_none
     end
 
@@ -298,6 +322,7 @@ module homram (
 
     task automatic access(input realtime start, input bit overlapped);
         int resets = reset_count;
+        int retentions = retention_count;
         bit held;
         bit known;
         logic [5:0] address;
@@ -347,8 +372,10 @@ module homram (
         known = word_known[address] && !overlapped && split_mv >= OFFSET_MV
             && (held || T_PRECHARGE_NS >= T_RESTORE_NS);
 
-        // drive DOUT
+        // Drive DOUT, unless retention came since the access started.
         wait_until(start, t_acc);
+        if (retention_count != retentions)
+            return;
         DOUT = known ? value : 4'bx;
         dout_known = known;
     endtask

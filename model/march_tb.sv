@@ -10,6 +10,7 @@ module march_tb;
     localparam real SAMPLE_NS = 0.5;
     localparam real FAST_PERIOD_NS = 20.0;
     localparam real ECONOMY_PERIOD_NS = 40.0;
+    localparam int RETENTION_PERIODS = 6;
 
     // operations as {write, complement}
     localparam bit [1:0] R0 = 2'b00;
@@ -23,11 +24,13 @@ module march_tb;
     logic       MODE = 1'b1;
     logic       PD = 1'b0;
     logic       RSTB = 1'b0;
+    logic       RET = 1'b0;
     logic [5:0] ADDR = '0;
     logic [3:0] DIN = '0;
     logic [3:0] DOUT;
 
     real        period = FAST_PERIOD_NS;
+    bit         running = 1'b1;
     bit         inverted = 1'b0;
     bit         pending_read = 1'b0;
     logic [3:0] pending_word = '0;
@@ -42,6 +45,7 @@ module march_tb;
         .MODE(MODE),
         .PD(PD),
         .RSTB(RSTB),
+        .RET(RET),
         .ADDR(ADDR),
         .DIN(DIN),
         .DOUT(DOUT)
@@ -49,7 +53,7 @@ module march_tb;
 
     initial begin
         CLK = 1'b0;
-        forever #(period / 2.0) CLK = ~CLK;
+        forever #(period / 2.0) if (running || CLK) CLK = ~CLK;
     end
 
     function automatic logic [3:0] background(input int address);
@@ -104,6 +108,77 @@ module march_tb;
         cycle(1'b0, R0, 0);
     endtask
 
+    // Check the retention outputs. Verilator has no unknown, so DOUT after
+    // the exit is checked there by dout_known alone.
+    task automatic check_retention(input bit retained, input string when);
+        bit unknown = !dut.dout_known;
+`ifndef VERILATOR
+        unknown = unknown && DOUT === 4'bxxxx;
+`endif
+        if (retained && (dut.RETON !== 1'b1 || DOUT !== 4'b0000)) begin
+            failures = failures + 1;
+            $display("march: %s at %0.1f ns: RETON = %b, DOUT = %b, not RETON high and DOUT 0",
+                     when, $realtime, dut.RETON, DOUT);
+        end else if (!retained && (dut.RETON !== 1'b0 || !unknown)) begin
+            failures = failures + 1;
+            $display("march: %s at %0.1f ns: RETON = %b, DOUT = %b, known %0d, not RETON low and DOUT unknown",
+                     when, $realtime, dut.RETON, DOUT, dut.dout_known);
+        end
+    endtask
+
+    // Hold the array in retention between two elements, with CLK either
+    // stopped low from before RET rises to after it falls, or running with
+    // PD and RET high throughout.
+    task automatic retention(input bit stop_clock);
+        int start_failures = failures;
+        $display("march: retention for %0d periods, CLK %s", RETENTION_PERIODS, stop_clock ? "stopped" : "running");
+
+        // register PD at an edge
+        @(posedge CLK);
+        #(DRIVE_NS);
+        CE = 1'b0;
+        PD = 1'b1;
+        #(period - DRIVE_NS - SAMPLE_NS);
+        check_read();
+        pending_read = 1'b0;
+        @(posedge CLK);
+        #(DRIVE_NS);
+
+        // stop CLK after its high phase
+        if (stop_clock) begin
+            running = 1'b0;
+            @(negedge CLK);
+            #(period);
+        end
+
+        // enter and hold
+        RET = 1'b1;
+        #(SAMPLE_NS);
+        check_retention(1'b1, "entry");
+        repeat (RETENTION_PERIODS) begin
+            #(period);
+            check_retention(1'b1, "hold");
+        end
+
+        // leave a short time after an edge
+        if (!stop_clock) begin
+            @(posedge CLK);
+            #(DRIVE_NS);
+        end
+        RET = 1'b0;
+        PD = 1'b0;
+        #(SAMPLE_NS);
+        check_retention(1'b0, "exit");
+        running = 1'b1;
+
+        // Wait out the exit synchroniser. The next cycle starts its access at
+        // the third rising edge after RETON fell, the first that may.
+        @(posedge CLK);
+        #(period - SAMPLE_NS);
+        check_retention(1'b0, "first edge after the exit");
+        $display("march: retention: %0d failures", failures - start_failures);
+    endtask
+
     task automatic element(input int number, input string name, input bit descending,
                            input int steps, input bit [1:0] first, input bit [1:0] second);
         $display("march: element %0d %s", number, name);
@@ -115,7 +190,7 @@ module march_tb;
         end
     endtask
 
-    task automatic march(input string background_name, input bit complement, input bit mode);
+    task automatic march(input string background_name, input bit complement, input bit mode, input bit stop_clock);
         int start_accesses;
         int start_failures = failures;
         string mode_name = mode ? "fast" : "economy";
@@ -129,6 +204,7 @@ module march_tb;
         element(1, "both(w0)", 1'b0, 1, W0, W0);
         element(2, "up(r0,w1)", 1'b0, 2, R0, W1);
         element(3, "up(r1,w0)", 1'b0, 2, R1, W0);
+        retention(stop_clock);
         element(4, "down(r0,w1)", 1'b1, 2, R0, W1);
         element(5, "down(r1,w0)", 1'b1, 2, R1, W0);
         element(6, "both(r0)", 1'b0, 1, R0, R0);
@@ -141,10 +217,10 @@ module march_tb;
     endtask
 
     initial begin
-        march("checkerboard", 1'b0, 1'b1);
-        march("inverse checkerboard", 1'b1, 1'b1);
-        march("checkerboard", 1'b0, 1'b0);
-        march("inverse checkerboard", 1'b1, 1'b0);
+        march("checkerboard", 1'b0, 1'b1, 1'b1);
+        march("inverse checkerboard", 1'b1, 1'b1, 1'b0);
+        march("checkerboard", 1'b0, 1'b0, 1'b0);
+        march("inverse checkerboard", 1'b1, 1'b0, 1'b1);
 
         $display("march_operations = %0d", operations);
         $display("march_required = %0d", REQUIRED);

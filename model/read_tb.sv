@@ -15,6 +15,7 @@ module read_tb;
     logic       MODE = 1'b1;
     logic       PD = 1'b0;
     logic       RSTB = 1'b0;
+    logic       RET = 1'b0;
     logic [5:0] ADDR = '0;
     logic [3:0] DIN = '0;
     logic [3:0] DOUT;
@@ -31,6 +32,7 @@ module read_tb;
         .MODE(MODE),
         .PD(PD),
         .RSTB(RSTB),
+        .RET(RET),
         .ADDR(ADDR),
         .DIN(DIN),
         .DOUT(DOUT)

@@ -2,6 +2,9 @@
 
 import importlib.util
 import json
+import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -134,3 +137,29 @@ def test_bench_without_figures_fails():
 def test_bench_figure_printed_twice_fails():
     with pytest.raises(logic.RunError, match="twice"):
         logic.figures(["failures = 0", "failures = 1", "checks = 5"], ["failures", "checks"], "bench")
+
+
+def test_constraints_name_every_port():
+    rtl = (ROOT / "rtl" / "sequencer.sv").read_text()
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s*(?:\[[^]]*\])?\s*(\w+)", rtl, re.MULTILINE)
+    assert "RET" in ports and "RETON" in ports and "RETCL" in ports
+    sdc = re.sub(r"(?m)^\s*#.*$", "", (ROOT / "flow" / "constraint.sdc").read_text())
+
+    # take ACLK as constrained by the clock generated at its gate
+    named = set(re.findall(r"clock_gate_pins (\w+)", sdc))
+    for braced, single in re.findall(r"get_ports (?:\{([^}]*)\}|(\w+))", sdc):
+        named.update(re.sub(r"\[\*\]$", "", name) for name in (braced or single).split())
+    missing = [port for port in ports if port not in named]
+    assert not missing, f"flow/constraint.sdc names no {', '.join(missing)}"
+
+
+def test_clock_gate_fault_applies_without_offset(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "sequencer.sv", tmp_path / "rtl" / "sequencer.sv")
+    patch = ROOT / "tests" / "faults" / "clock_gate_phase.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout
+    assert "if (CLK)" in (tmp_path / "rtl" / "sequencer.sv").read_text()

@@ -95,6 +95,62 @@ def test_march_passes(tmp_path, build):
     assert all(result == (640, 0) for result in runs(output).values())
 
 
+def test_march_holds_retention_between_elements(tmp_path, build):
+    output = run("march-icarus", parameters(tmp_path), build)
+    clocks = re.findall(r"^march: retention for \d+ periods, CLK (stopped|running)$", output, re.MULTILINE)
+    assert sorted(clocks) == ["running", "running", "stopped", "stopped"]
+    assert re.findall(r"^march: retention: (\d+) failures$", output, re.MULTILINE) == ["0"] * 4
+    assert figure(output, "march_failures") == 0
+
+
+# Faults in the model's retention that the March must catch, each made by replacing one line
+RETENTION_FAULTS = {
+    "DOUT not clamped": ("            DOUT = 4'b0000;\n", ""),
+    "words lost": ("            retention_count = retention_count + 1;\n",
+                   "            retention_count = retention_count + 1;\n"
+                   "            for (int index = 0; index < WORDS; index++)\n"
+                   "                forget(6'(index));\n"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(RETENTION_FAULTS))
+def test_march_catches_a_retention_fault(tmp_path, fault):
+    old, new = RETENTION_FAULTS[fault]
+    source = (MODEL / "homram.sv").read_text()
+    assert source.count(old) == 1, f"the model has no single line for the fault {fault}"
+    (tmp_path / "homram.sv").write_text(source.replace(old, new))
+
+    # build the March on the changed model
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    binary = tmp_path / "march.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "march_tb", "-o", str(binary),
+               str(MODEL / "march_tb.sv"), str(tmp_path / "homram.sv"), str(ROOT / "rtl" / "sequencer.sv")]
+    print("running", " ".join(command))
+    subprocess.run(command, check=True, timeout=600)
+    folder = parameters(tmp_path / "params")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+homram_params={folder / model.PARAMETER_FILE}"],
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert figure(result.stdout, "march_failures") > 0
+
+
+def test_sequencer_instance_has_every_port():
+    ports = re.search(r"^SEQUENCER_PORTS := (.*?[^\\])$", (ROOT / "Makefile").read_text(),
+                      re.MULTILINE | re.DOTALL)
+    assert ports, "the Makefile sets no SEQUENCER_PORTS"
+    names = ports.group(1).replace("\\\n", " ").split()
+    deck = (ROOT / model.BLOCKS["sequencer"]).read_text().replace("\n+", " ")
+    instance = re.search(r"^xseq (.*) sequencer$", deck, re.MULTILINE)
+    assert instance, f"{model.BLOCKS['sequencer']} has no xseq instance"
+    nodes = instance.group(1).split()
+    assert len(nodes) == len(names)
+    wiring = dict(zip(names, nodes))
+    assert wiring["RET"] == "0"
+    assert (wiring["RETON"], wiring["RETCL"]) == ("reton", "retcl")
+
+
 def test_read_gives_the_access_time_of_the_equation(tmp_path, build):
     output = run("read-icarus", parameters(tmp_path), build)
     names = ("T_CLOCK_NS", "T_DECODE_NS", "T_SAE_NS", "T_RESOLVE_NS", "T_OUTPUT_NS")

@@ -33,8 +33,9 @@ xbd1 sdin 0 0 vbench vbench din1 sky130_fd_sc_hd__buf_2
 xbd2 sdin 0 0 vbench vbench din2 sky130_fd_sc_hd__buf_2
 xbd3 sdin 0 0 vbench vbench din3 sky130_fd_sc_hd__buf_2
 
-xseq clk ce we mode pd rstb a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
-+ ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 write idlepre aclk rst vdd 0 sequencer
+* tie RET low and leave RETON and RETCL unloaded
+xseq clk ce we mode pd rstb 0 a0 a1 a2 a3 a4 a5 din0 din1 din2 din3
++ ra0 ra1 ra2 ra3 ca0 ca1 d0 d1 d2 d3 write idlepre aclk rst reton retcl vdd 0 sequencer
 
 * loads: predecoder inputs, write driver data inputs, delay chain inputs
 cra0 ra0 0 10f
