@@ -6,6 +6,7 @@ import csv
 import hashlib
 import os
 import re
+import statistics
 import subprocess
 import sys
 import threading
@@ -30,6 +31,11 @@ MISMATCH_CORNERS = ["fs", "ss"]
 SAMPLES = 30
 MISMATCH_BENCHES = {"write": "slice_write", "rw": "slice_rw"}
 BLOCK_BENCHES = ["slice_rw", "slice_write", "chain_timing", "decode_timing", "seq_cells"]
+RETENTION_CROSSINGS = ["ss_hot", "ff_hot_low", "ss_rc_low", "ff_rc_high"]
+RETENTION_BENCHES = ["retention", "ret_hold"]
+# benches that run as a command and log to command.log
+COMMAND_BENCHES = ["retention"]
+GROUPS = ["blocks", "write", "rw", "access", "macro", "retention"]
 CORES = 3
 
 # figures shown for each bench
@@ -49,6 +55,10 @@ FIGURES = {
     "seq_cells": ["aclk_first_edge_after_release", "aclk_pulses", "clk_aclk_ns", "clk_q_max_ns", "clk_rst_ns",
                   "aclk_ce_low_max_mv", "aclk_pd_max_mv", "aclk_reset_max_mv"],
     "access_fast": ["tacc_steady0_ns", "tacc_steady1_ns", "tacc_first1_ns", "tacc_first0_ns", "wrong_reads", "tacc_ns"],
+    "retention": ["errors", "reads", "ret_current_na", "ret_current_vdd_na", "ret_current_vdda_na", "ret_level_v",
+                  "v_ret_solved_v", "vddp_level_mv", "halves_pct", "wake_vddar_ns", "wake_vddp_ns", "wake_ns",
+                  "inrush_array_peak_ma", "inrush_periphery_peak_ma", "exit_idle_vdd_ua"],
+    "ret_hold": ["hold_mv"],
 }
 
 CAPACITOR_LINE = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+([0-9.]+(?:e[-+]?[0-9]+)?[a-z]*)\s*$", re.IGNORECASE)
@@ -80,6 +90,11 @@ def scale_wires(lines, source):
     return out, scaled
 
 
+def deck_benches(config):
+    """Return the benches of the configuration that run a deck, leaving out those that run a command."""
+    return [bench for bench in config["bench"] if "command" not in bench]
+
+
 def write_core():
     """Extract the drawn core as the macro's configuration does, and scale its capacitors by wire."""
     words = ["signoff", "extract", MACRO_CONFIG, "core", "--to", str(EXTRACTED)]
@@ -98,7 +113,7 @@ def write_decks():
     write_core()
     config = tomllib.loads(Path(CONFIG).read_text())
     DECKS.mkdir(parents=True, exist_ok=True)
-    for bench in config["bench"]:
+    for bench in deck_benches(config):
         deck = Path(bench["deck"])
         original = next((path for path in (Path("bench/block") / f"{deck.stem}.sp", Path("bench") / f"{deck.stem}.sp")
                          if path.exists()), None)
@@ -125,7 +140,24 @@ def plan():
 
     # the same benches at ss through the macro's own configuration
     runs.append(("macro_ss", MACRO_CONFIG, ["slice_rw", "access_fast"], "ss", None, 2))
+
+    # Leave out --samples here. With it, signoff sim would give the retention
+    # bench, whose rows have no samples, 30 mismatch runs of its own.
+    for corner in RETENTION_CROSSINGS:
+        runs.append((f"retention_{corner}", CONFIG, RETENTION_BENCHES, corner, None, 3))
     return runs
+
+
+def group(name):
+    return "macro" if name == "macro_ss" else name.split("_")[0]
+
+
+def selected(runs, only):
+    """Return the runs of the groups named in only, or every run when only is empty."""
+    unknown = sorted(set(only) - set(GROUPS))
+    if unknown:
+        raise SystemExit(f"error: no group {', '.join(unknown)}; the groups are {', '.join(GROUPS)}")
+    return [run for run in runs if not only or group(run[0]) in only]
 
 
 def command(root, name, config, benches, corner, samples, cores):
@@ -171,6 +203,15 @@ class Cores:
             self.condition.notify_all()
 
 
+def tree_state():
+    """Return the commit that the working tree stands on, and whether it holds changes."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
+    if commit.returncode:
+        raise SystemExit(f"error: git rev-parse failed: {commit.stderr.strip()}")
+    changes = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, cwd=ROOT).stdout
+    return f"tree {commit.stdout.strip()}" + (" changed" if changes.strip() else "")
+
+
 def run_one(root, run, cores, force, digest):
     name, count = run[0], run[-1]
     words = command(root, *run)
@@ -185,16 +226,16 @@ def run_one(root, run, cores, force, digest):
         start = time.time()
         with open(root / f"{name}.log", "w") as log:
             result = subprocess.run(words, stdout=log, stderr=subprocess.STDOUT)
-        record.write_text(f"{' '.join(words)}\nexit {result.returncode}\ninputs {digest}\n")
+        record.write_text(f"{' '.join(words)}\nexit {result.returncode}\ninputs {digest}\n{tree_state()}\n")
         print(f"end {name}: exit {result.returncode} after {time.time() - start:.0f} s", flush=True)
     finally:
         cores.give(count)
     return result.returncode
 
 
-def run_all(root, force):
+def run_all(root, force, only=()):
     root.mkdir(parents=True, exist_ok=True)
-    runs = plan()
+    runs = selected(plan(), only)
     cores = Cores(CORES)
     codes = {}
     digest = inputs_digest()
@@ -293,8 +334,13 @@ def corner_table(rows, corners, header):
     return lines
 
 
+def log_name(bench):
+    return "command.log" if bench in COMMAND_BENCHES else "run.log"
+
+
 def bench_section(root, bench, corners, folder_of):
-    found = {corner: run_figures(root / folder_of(corner) / "spec" / bench / corner / "run.log") for corner in corners}
+    found = {corner: run_figures(root / folder_of(corner) / "spec" / bench / corner / log_name(bench))
+             for corner in corners}
     rows = []
     for figure in FIGURES[bench]:
         cells = []
@@ -358,7 +404,10 @@ def sample_records(folder, bench, corner):
     for run in sorted((folder / "spec" / bench).glob(f"{corner}_sample_*")):
         match = SAMPLE_FOLDER.match(run.name)
         if match and match.group(1) == corner:
-            records.append((int(match.group(2)), run_figures(run / "run.log") or {}))
+            # a post step prints its figures to post.log
+            figures = run_figures(run / "run.log") or {}
+            figures.update(run_figures(run / "post.log") or {})
+            records.append((int(match.group(2)), figures))
     return sorted(records)
 
 
@@ -375,6 +424,157 @@ def same_figures(found, first, second):
                     return False
                 compared += 1
     return compared > 0
+
+
+def hold_summary(records):
+    """Return (mean, sigma, mean less 3 sigma, least) of the hold margins of a corner's samples, or None."""
+    margins = [figures.get("hold_mv") for _, figures in records]
+    if len(margins) < 2 or not all(isinstance(value, float) for value in margins):
+        return None
+    mean, sigma = statistics.fmean(margins), statistics.stdev(margins)
+    return mean, sigma, mean - 3 * sigma, min(margins)
+
+
+def tree_words(root, names):
+    """Return how the working tree stood when these runs were made, in words, or None if it is not recorded."""
+    states = set()
+    for name in names:
+        record = root / f"{name}.command"
+        lines = record.read_text().splitlines() if record.exists() else []
+        states.add(lines[3] if len(lines) > 3 else None)
+    if len(states) != 1 or None in states:
+        return None
+    words = states.pop().split()
+    if words[-1] == "changed":
+        return f"the working tree of the retention mode on top of commit {words[1]}"
+    return f"commit {words[1]}"
+
+
+def retention_section(root, config, digest, alone=False):
+    """Return the lines of the retention section and its misses, each beginning with Retention.
+
+    Written alone, the section also judges its own commands, which the whole
+    page judges in its list of commands.
+    """
+    corners = RETENTION_CROSSINGS
+    names = [f"retention_{corner}" for corner in corners]
+    misses = []
+    lines = ["## Retention", "",
+             "In retention, RET with PD registered switches the periphery supply VDDP off and drains it to VSS,"
+             " and the array rail VDDAR falls to the level that the diode clamp holds. The retention bench solves"
+             " that state in a small DC deck, starts the whole macro from it, and prints the VDD plus VDDA current"
+             " in a settled window with CLK stopped, the VDDAR level at its end, and the time the rails take to"
+             " return after RETON falls. It then exits by RET and by PD and reads the stored words back. ret_hold"
+             " gives the bitcell's hold static noise margin at V_RET_MIN (0.70 V) in"
+             f" {SAMPLES} fixed-seed mismatch samples, and its row takes the mean less 3 sigma.", "",
+             "Both benches run at the four crossings with wire = 1. The retention bench writes its own decks from"
+             " netlist/homram.spice, so at a _wires corner only the core's extraction would scale, while the"
+             " estimated wire loads of the bank, slices and columns stayed put. That half-scaled macro would bound"
+             " neither wire corner for the wake time, and the level and current are settled figures on which no"
+             " capacitor bears. ret_hold sweeps one bitcell with no capacitor. ret_current_na has its limit at tt"
+             " and 27 C alone, so it is shown here with no row.", ""]
+
+    # give the figures
+    found, figure_lines = bench_section(root, "retention", corners, lambda corner: f"retention_{corner}")
+    lines += figure_lines + [""]
+    made = ", ".join(f"`{' '.join(command(root, *run))}`" for run in plan() if run[0] in names)
+    tree = tree_words(root, names)
+    step = "table --only retention" if alone else "table"
+    lines.append(f"Made by {made}, then `python3 scripts/crossings.py {step} --root {root}`."
+                 + (f" The runs used {tree}." if tree else " The runs recorded no commit."))
+    lines.append("")
+    for name in names if alone else []:
+        words, state = run_state(root, name)
+        if state != "exit 0":
+            misses.append(f"Retention, the command for {name} did not end with exit 0 ({state}).")
+        elif (root / f"{name}.command").read_text().splitlines()[2:3] != [f"inputs {digest}"]:
+            misses.append(f"Retention, the run {name} was made from other inputs than the present ones.")
+    for corner in corners:
+        if found[corner] is None:
+            misses.append(f"Retention, the retention bench printed nothing at {corner}.")
+
+    # give signoff's verdicts
+    verdicts = verdict_rows(root, ["retention"], corners, lambda corner: f"retention_{corner}", config)
+    lines += corner_table(verdicts, corners, "Row") + [""]
+    for name, cells in verdicts:
+        for corner, cell in zip(corners, cells):
+            if not cell.startswith("met"):
+                misses.append(f"Retention, row {name} at {corner}: {cell}.")
+
+    # give the hold margin
+    hold = next(spec for spec in config["spec"] if spec["name"] == "ret_hold")
+    rows = []
+    for corner in corners:
+        folder = root / f"retention_{corner}"
+        records = sample_records(folder, "ret_hold", corner)
+        summary = hold_summary(records)
+        judged = {row.get("Row"): row for row in judged_rows(folder) or []}.get(hold["about"])
+        status = "not judged" if judged is None else judged.get("Status", "no status").replace(" on the schematic", "")
+        if judged is not None and judged.get("Worst"):
+            status += f" ({judged['Worst']})"
+        cells = [str(len(records))] + (["none"] * 4 if summary is None else [number(value) for value in summary])
+        rows.append((corner, cells + [status]))
+        if len(records) != SAMPLES or summary is None or not status.startswith("met"):
+            misses.append(f"Retention, ret_hold at {corner}: {len(records)} samples, mean less 3 sigma"
+                          f" {number(summary[2]) if summary else 'none'} mV, {status}.")
+    lines += ["| Corner | Samples | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Least sample (mV) | ret_hold |",
+              "|---|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | " + " | ".join(cells) + " |" for corner, cells in rows]
+    lines += ["", "Made by the same commands as the table before.", ""]
+    return lines, misses
+
+
+def page_digest(text):
+    match = re.search(r"The present inputs give (\w+)", text)
+    return match.group(1) if match else None
+
+
+def splice(text, section, misses):
+    """Return the page with its retention section replaced by section and its retention misses by misses."""
+    lines = text.splitlines()
+    if "## Misses" not in lines:
+        raise SystemExit("error: the record has no Misses section to splice into")
+
+    # drop the old section
+    if "## Retention" in lines:
+        start = lines.index("## Retention")
+        end = next(index for index in range(start + 1, len(lines)) if lines[index].startswith("## "))
+        lines = lines[:start] + lines[end:]
+
+    # place the new one before the misses
+    at = lines.index("## Misses")
+    lines = lines[:at] + section + lines[at:]
+
+    # replace the retention misses
+    at = lines.index("## Misses")
+    kept = [line for line in lines[at + 1:] if line.startswith("- ") and not line.startswith("- Retention")]
+    listed = kept + [f"- {miss}" for miss in misses]
+    lines = lines[:at + 1] + [""] + (listed or ["No row, relation or sample missed at any crossing."]) + [""]
+    return "\n".join(lines)
+
+
+def retention_only(root, out_file):
+    """Rewrite the retention section of an existing record, and leave the other sections as they are."""
+    config = tomllib.loads(Path(CONFIG).read_text())
+    text = Path(out_file).read_text()
+    digest = inputs_digest()
+    section, misses = retention_section(root, config, digest, alone=True)
+    earlier = page_digest(text)
+
+    # Say what the other sections stand on. A record whose command list has no
+    # retention run was made before the netlists gained the retention switches.
+    listed = text.split("\n## ", 1)[0]
+    since = (" so their figures predate the retention switches in the netlists." if "retention_" not in listed
+             else " so their figures predate the present inputs.")
+    if earlier != digest:
+        section[2:2] = ["The other sections of this page were not rerun with this one. Their runs were recorded"
+                          f" with the inputs {earlier or 'of no recorded digest'}, while the present inputs give"
+                          f" {digest}," + since + " `make crossings` reruns them.", ""]
+    Path(out_file).write_text(splice(text, section, misses))
+    print(f"wrote the retention section of {out_file}: {len(misses)} misses", flush=True)
+    for miss in misses:
+        print(f"  {miss}", flush=True)
+    return 0
 
 
 def table(root, out_file):
@@ -614,6 +814,11 @@ def table(root, out_file):
         lines.append(f"| {sample} | " + " | ".join(cells) + " |")
     lines += ["", "Made by the same commands as the table before.", ""]
 
+    # add retention
+    section, retention_misses = retention_section(root, config, digest)
+    lines += section
+    misses += retention_misses
+
     # list the misses
     lines += ["## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["No row, relation or sample missed at any crossing."]
@@ -652,6 +857,9 @@ def main(argv=None):
     parser.add_argument("--root", help="folder of the run folders (default: build/crossings in the project)")
     parser.add_argument("--force", action="store_true", help="rerun commands that already ended with exit 0")
     parser.add_argument("--doc", help="record to write (default: doc/crossings.md in the project)")
+    parser.add_argument("--only", action="append", default=[], choices=GROUPS,
+                        help="run only this group of commands; with table, only retention, which rewrites that"
+                             " section of the record alone")
     arguments = parser.parse_args(argv)
     root, doc = locate(arguments)
     if root is None:
@@ -666,7 +874,12 @@ def main(argv=None):
         write_decks()
         return 0
     if arguments.step == "run":
-        return run_all(root, arguments.force)
+        return run_all(root, arguments.force, arguments.only)
+    if arguments.only == ["retention"]:
+        return retention_only(root, doc)
+    if arguments.only:
+        print("error: table takes --only retention alone", file=sys.stderr)
+        return 2
     return table(root, doc)
 
 

@@ -278,6 +278,49 @@ Every sample's wordline pulse and slack follow, in ns. A sample whose write or r
 
 Made by the same commands as the table before.
 
+## Retention
+
+The other sections of this page were not rerun with this one. Their runs were recorded with the inputs 73d1d0ee1e66b752, while the present inputs give 5276f469ef096b9b, so their figures predate the retention switches in the netlists. `make crossings` reruns them.
+
+In retention, RET with PD registered switches the periphery supply VDDP off and drains it to VSS, and the array rail VDDAR falls to the level that the diode clamp holds. The retention bench solves that state in a small DC deck, starts the whole macro from it, and prints the VDD plus VDDA current in a settled window with CLK stopped, the VDDAR level at its end, and the time the rails take to return after RETON falls. It then exits by RET and by PD and reads the stored words back. ret_hold gives the bitcell's hold static noise margin at V_RET_MIN (0.70 V) in 30 fixed-seed mismatch samples, and its row takes the mean less 3 sigma.
+
+Both benches run at the four crossings with wire = 1. The retention bench writes its own decks from netlist/homram.spice, so at a _wires corner only the core's extraction would scale, while the estimated wire loads of the bank, slices and columns stayed put. That half-scaled macro would bound neither wire corner for the wake time, and the level and current are settled figures on which no capacitor bears. ret_hold sweeps one bitcell with no capacitor. ret_current_na has its limit at tt and 27 C alone, so it is shown here with no row.
+
+| Figure | ss_hot | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 |
+| reads | 5 | 5 | 5 | 5 |
+| ret_current_na | 11.25 | 330.2 | 1.332 | 4.316 |
+| ret_current_vdd_na | 0.9811 | 11.61 | 0.6443 | 2.789 |
+| ret_current_vdda_na | 10.26 | 318.6 | 0.6882 | 1.527 |
+| ret_level_v | 1.001 | 0.8208 | 0.8935 | 1.255 |
+| v_ret_solved_v | 1.001 | 0.8202 | 0.8936 | 1.255 |
+| vddp_level_mv | 0.004667 | 0.09776 | 0.0008086 | 0.01027 |
+| halves_pct | 0.4208 | 0.003042 | 0.4124 | 0.647 |
+| wake_vddar_ns | 0.8955 | 1.172 | 0.9985 | 0.8419 |
+| wake_vddp_ns | 1.608 | 1.3 | 1.639 | 0.9468 |
+| wake_ns | 1.608 | 1.3 | 1.639 | 0.9468 |
+| inrush_array_peak_ma | 1.217 | 1.236 | 1.387 | 1.571 |
+| inrush_periphery_peak_ma | 4.597 | 5.433 | 4.549 | 9.236 |
+| exit_idle_vdd_ua | 0.1618 | 3.403 | 0.004295 | 0.01807 |
+
+Made by `signoff sim crossings/crossings.toml retention ret_hold --corner ss_hot -j 3 --out build/crossings/retention_ss_hot`, `signoff sim crossings/crossings.toml retention ret_hold --corner ff_hot_low -j 3 --out build/crossings/retention_ff_hot_low`, `signoff sim crossings/crossings.toml retention ret_hold --corner ss_rc_low -j 3 --out build/crossings/retention_ss_rc_low`, `signoff sim crossings/crossings.toml retention ret_hold --corner ff_rc_high -j 3 --out build/crossings/retention_ff_rc_high`, then `python3 scripts/crossings.py table --only retention --root build/crossings`. The runs used the working tree of the retention mode on top of commit 7d0997c.
+
+| Row | ss_hot | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| ret_function | met (0) | met (0) | met (0) | met (0) |
+| ret_level | met (1.001) | met (0.82085) | met (0.89352) | met (1.2554) |
+| ret_wake | met (1.6082) | met (1.3004) | met (1.6392) | met (0.94678) |
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Least sample (mV) | ret_hold |
+|---|---|---|---|---|---|---|
+| ss_hot | 30 | 271 | 7.416 | 248.7 | 256.9 | met (248.74) |
+| ff_hot_low | 30 | 250 | 7.498 | 227.5 | 235.7 | met (227.49) |
+| ss_rc_low | 30 | 290.6 | 7.495 | 268.1 | 274.7 | met (268.09) |
+| ff_rc_high | 30 | 277 | 7.25 | 255.2 | 263.4 | met (255.23) |
+
+Made by the same commands as the table before.
+
 ## Misses
 
 - The command for rw_fs did not end with exit 0 (exit 1).
