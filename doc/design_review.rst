@@ -9,7 +9,9 @@ first cut (waveforms of ``access_fast`` at ss, the run times, the pending list a
 the read SNM recomputed from the runs' own butterfly files) added V1 to V8, a
 reading of the run records added V9 to V11, and a cycle-by-cycle reading of the
 function sequences before and after their cut to 160 and 165 cycles added V12 to
-V16. No limit was eased.
+V16. The retention mode was planned and its plan reviewed before any of it was
+built, with single-device and single-bitcell decks of the kit, which added RT1 to
+RT7. No limit was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
 on a broken design or be lost at a corner), *moderate* (a case checks less than it
@@ -370,3 +372,80 @@ claims) or *minor*.
        the defaults lie in the project. The script then works from the
        project's root, and the record names its run folders relative to it.
      - ``tests/test_crossings.py``.
+   * - RT1
+     - Separate whole-macro benches for retention function, current and wake,
+       each loading the inverse pattern with 64 write cycles, add 17 to 75 CPU
+       minutes to a sign-off that was already over its budget.
+     - blocking
+     - One retention run a corner, started from the solved retention state with
+       the checkerboard loaded by ``.ic`` and five checked reads, at most 3 CPU
+       minutes a run. ``ret_hold`` is a bitcell bench at V_RET_MIN. The planted
+       retention fault is aimed at ``ret_current``, which runs at tt alone.
+     - ``doc/run_times.md`` from the final CI run, with the ``retention``,
+       ``ret_hold`` and ``pswitch_flavour`` runs in it.
+   * - RT2
+     - VDDAR falls only by the array's leakage and takes tens to hundreds of
+       microseconds to reach V_RET. A window taken earlier agrees with itself
+       while the clamp is still off, so the current reads the switches'
+       leakage alone, and the wake starts from a rail still near its supply.
+     - serious
+     - The bench solves the clamp and the array in a small DC deck and starts
+       the macro from that state (rails, bitlines, data lines, storage nodes
+       and the sequencer's registers by ``.ic``). A window counts only if the
+       rails move by less than 1 mV across it and its halves agree within 2 %,
+       and the run fails otherwise.
+     - ``retention`` at every corner (``tests/test_retention.py`` checks that
+       a drifting rail or unequal halves fail). A copy with the array switch
+       drawn at 0.42/0.15 um, run from the settled state with
+       ``signoff sim signoff/homram.toml retention --corner ss,sf`` on the
+       working tree of the retention mode on top of commit 7d0997c, read
+       ret_wake 62.9 ns at ss and 66.2 ns at sf, against 1.64 and 1.43 ns with
+       the 40 um switch, and 20 ns allowed.
+   * - RT3
+     - A clamp about one threshold below VDDA leaves little hold margin where
+       the array leaks most (fs, 85 C), and a minimum-length clamp leaves
+       little of the current limit for the periphery switch at tt.
+     - serious
+     - The clamp, a 1/0.5 um pfet diode from VDDA, was sized from its DC
+       solution against 256 cells with the sign-off's continuous models: 0.80 V
+       at fs and 85 C, 1.14 V and 2.7 nA at tt. Both switches are
+       pfet_01v8_hvt. The periphery switch (2000 um in 5 um fingers) leaks
+       0.25 pA/um at tt and 27 C. V_RET_MIN is 0.70 V.
+     - ``ret_level`` and ``ret_hold`` at every corner, and ``ret_current`` at
+       tt.
+   * - RT4
+     - Resetting the reset synchroniser with RETON clears the PD register, so
+       RETON falls a few gate delays after it rises and the switches toggle
+       every cycle.
+     - minor
+     - An exit synchroniser of its own, cleared by RETON or RSTB, clears
+       neither the PD nor the MODE register.
+     - ``logic_bench`` (20 edges with PD and RET high and CLK running, where a
+       monitor fails if RETON moves), the March's retention periods with CLK
+       running in ``model``, and the entry with CLK running in ``retention``.
+   * - RT5
+     - A clamp on SELB turns every mux pfet on and fights its inverter once
+       VDDP is back while the clamps are still on.
+     - minor
+     - Only SEL0 to SEL3 are clamped. The DOUT clamps follow RETON and release
+       as VDDP returns, so they never fight the sense amplifiers' output pfets.
+     - ``retention``: RET falls with PD high and CLK stopped, and the bench
+       prints the VDD current 35 to 40 ns after the exit, with the rails back
+       and the clamps on (``exit_idle_vdd_ua``).
+   * - RT6
+     - DOUT follows VDDP, which can stay well above 0 V, so it has no defined
+       level in retention.
+     - minor
+     - VDDP is drained to VSS by a long nfet in the periphery switch, and an
+       nfet gated from VDD holds each DOUT at 0 V. The datasheet states the
+       level.
+     - ``retention`` counts every DOUT bit above a tenth of VDD in the window
+       as an error of ``ret_function``.
+   * - RT7
+     - The bench's VDD source is ideal, so a printed dip at the exit is 0 mV for
+       any switch.
+     - minor
+     - The bench prints the peak current and the charge drawn through each
+       switch in the 40 ns after the exit.
+     - ``retention`` (``inrush_periphery_peak_ma``, ``inrush_periphery_pc``,
+       ``inrush_array_peak_ma``, ``inrush_array_pc``) at every corner.

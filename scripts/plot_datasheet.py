@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from homram import sense, snm, wm  # noqa: E402
 from homram.table import InputError, crossings, read_table  # noqa: E402
-from results_table import CONFIGS, TableError, attach, load_rows, place, read_values, worst  # noqa: E402
+from results_table import CONFIGS, TableError, attach, config_rows, place, read_values, worst  # noqa: E402
 
 FIGURES = ["butterfly", "write_sweep", "offsets", "access_fast", "wake", "core_layout"]
 WAKE_COLUMNS = ["time", "v(clk)", "v(pd)", "v(dout3)"]
@@ -35,7 +35,7 @@ class PlotError(Exception):
 
 def rows_of(run, config):
     """Return {row name: Row} of one configuration with the run's values attached."""
-    rows = load_rows(config, ROOT / CONFIGS[config])
+    rows = config_rows(config, ROOT / CONFIGS[config])
     attach(rows, read_values(run), run)
     return {row.name: row for row in rows}
 

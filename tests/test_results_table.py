@@ -29,7 +29,7 @@ def places(row):
 def write_run(folder, config, figures=None, skip=(), verdict="OPEN", checks=None, extra=()):
     """Write values.csv and report.json of a run; figures maps a row to {place: value}."""
     figures = figures or {}
-    rows = results_table.load_rows(config, results_table.ROOT / results_table.CONFIGS[config])
+    rows = results_table.config_rows(config, results_table.ROOT / results_table.CONFIGS[config])
     (folder / "spec").mkdir(parents=True)
     items = []
     with open(folder / "spec" / "values.csv", "w", newline="") as handle:
@@ -80,7 +80,7 @@ def table_of(home, core, capsys):
 
 
 def about(name, config="homram"):
-    rows = results_table.load_rows(config, results_table.ROOT / results_table.CONFIGS[config])
+    rows = results_table.config_rows(config, results_table.ROOT / results_table.CONFIGS[config])
     return next(row.about for row in rows if row.name == name)
 
 
@@ -88,7 +88,7 @@ def test_every_row_met_or_not_measured(runs, capsys):
     code, output, rows = table_of(*runs(), capsys)
     assert code == 0
     assert output.out.startswith(f"From the {LABEL}, where `signoff run signoff/homram.toml` ended SIGNOFF OPEN")
-    assert len(rows) == 23
+    assert len(rows) == 29
     for name in NOT_BUILT:
         assert rows[about(name)][5] == "not measured"
         assert rows[about(name)][2] == ""
@@ -98,6 +98,9 @@ def test_every_row_met_or_not_measured(runs, capsys):
     assert rows[about("flow_setup")][4] == "OpenROAD flow"
     assert rows[about("logic_reset")][4] == "RTL"
     assert rows[about("core_function", "core")][4] == "extracted core"
+    own = about("ret_level") + " (design's own row)"
+    assert rows[own][1:] == ["at least 0.7 V", "500.7 V", "all 5 corners", "extracted core", "met"]
+    assert rows[about("ret_hold") + " (design's own row)"][4] == "bitcell schematic"
 
 
 def test_worst_figure_and_place(runs, capsys):

@@ -4,7 +4,9 @@ homram is a 256-bit single-port 6T SRAM hard macro on SKY130 for the sensor-hub
 microcontroller of a wearable patch. It holds 64 words of 4 bits in a 16 x 16 cell
 array with a 4:1 column mux, runs a fast mode that keeps the bitlines precharged and
 an economy mode that releases them between accesses, and parks in power-down with its
-data kept. Every access precharges its bitlines during its own address decode, so
+data kept. In retention, which a RET pin requests during power-down, the periphery's
+supply is switched off and the array's supply falls to a retention level that a diode
+clamp holds. Every access precharges its bitlines during its own address decode, so
 economy mode costs no access time and no sequence of pins can open a wordline on a
 released bitline.
 
@@ -15,12 +17,15 @@ sky130_fd_sc_hd, and is simulated whole, on transistors, in ngspice 45.
 ## Block diagram
 
 ```
-             CLK CE WE MODE PD RSTB ADDR[5:0] DIN[3:0]
+           CLK CE WE MODE PD RSTB RET ADDR[5:0] DIN[3:0]
                                |
                  +-------------v--------------+
                  | sequencer (sky130_fd_sc_hd)|  clock gate, input registers,
-                 |                            |  MODE/PD registers, reset synchroniser
-                 +--+-----------+---------+---+
+                 |                            |  MODE/PD registers, reset and
+                 |                            |  retention-exit synchronisers
+                 +--+-----------+---------+---+--- RETON --> periphery switch (VDD to VDDP)
+                    |           |         |    |            array switch and clamp (VDDA to VDDAR)
+                    |           |         |    +-- RETCL --> wordline and select clamps
                RA[3:0]       CA[1:0]   ACLK WRITE IDLEPRE RST   D[3:0]
                     |           |         |                      |
    +----------------v---+  +----v------+  v                      |
@@ -163,7 +168,9 @@ make check
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/homram.toml access_fast --corner tt`. The corner crossings and
 the write under mismatch run outside CI with `make crossings` (about 45 minutes on
-three cores), which rewrites `doc/crossings.md`.
+three cores), which rewrites `doc/crossings.md`. `make retention-plot` redraws the
+datasheet's plot of power-down and retention current against temperature, also
+outside CI.
 
 ## Layout of the repository
 

@@ -15,12 +15,15 @@ another view.
 ## Block diagram
 
 ```
-             CLK CE WE MODE PD RSTB ADDR[5:0] DIN[3:0]
+           CLK CE WE MODE PD RSTB RET ADDR[5:0] DIN[3:0]
                                |
                  +-------------v--------------+
                  | sequencer (sky130_fd_sc_hd)|  clock gate, input registers,
-                 |                            |  MODE/PD registers, reset synchroniser
-                 +--+-----------+---------+---+
+                 |                            |  MODE/PD registers, reset and
+                 |                            |  retention-exit synchronisers
+                 +--+-----------+---------+---+--- RETON --> periphery switch (VDD to VDDP)
+                    |           |         |    |            array switch and clamp (VDDA to VDDAR)
+                    |           |         |    +-- RETCL --> wordline and select clamps
                RA[3:0]       CA[1:0]   ACLK WRITE IDLEPRE RST   D[3:0]
                     |           |         |                      |
    +----------------v---+  +----v------+  v                      |
@@ -40,7 +43,11 @@ another view.
 
 The sequencer registers the inputs and gates the clock into ACLK. Each ACLK edge fires
 the delay chain once, which sequences precharge, wordline, column select, write enable
-and sense enable. Column 15 (bit 3, column address 3) is the critical column (core),
+and sense enable. The periphery (predecoders, drivers, delay chain, precharge, mux
+legs, write drivers and sense amplifiers) runs on the internal rail VDDP, and the
+cells on the internal rail VDDAR. In retention the periphery switch turns VDDP off and
+the array switch leaves VDDAR to a diode clamp. The sequencer and the gates of the
+switches and clamps stay on VDD. Column 15 (bit 3, column address 3) is the critical column (core),
 which the access, wake and sense benches read. It is the one part of the macro drawn
 in layout so far.
 
@@ -57,8 +64,9 @@ in layout so far.
 | MODE | input | 1 fast, 0 economy |
 | PD | input | 1 parks the macro from this edge on |
 | RSTB | input | 0 resets the sequencer at once and holds every wordline low |
+| RET | input | 1 requests retention, which acts only while PD is registered high |
 | VDD | supply | Periphery and logic, 1.62 to 1.98 V |
-| VDDA | supply | Array cells and their n-well, equal to VDD |
+| VDDA | supply | Array cells and their n-well, through the array switch, equal to VDD |
 | VSS | ground | |
 
 The word address is 4 x row + column, so ADDR = 0x3F is row 15, column address 3.
@@ -101,6 +109,31 @@ array stays powered and keeps its data. To wake, release PD ahead of the rising 
 that starts the next access, as the section Clock and power-down gives. That first
 access is an ordinary one.
 
+### Retention
+
+Retention lowers the array's supply and switches the periphery off while the macro
+is parked, so that it keeps its data at a fraction of the power-down current. Raise
+RET while PD is registered high, or hold RET high at the edge that registers PD. The
+macro enters retention at once, without a clock edge, so you may stop CLK before RET
+rises. RET has no effect while PD is low, so a retention request can never cut an
+access.
+
+In retention the internal periphery rail VDDP is switched off and drained to VSS, and
+the array rail VDDAR falls, by the cells' own leakage, to the level V_RET that a diode
+from VDDA holds. Every wordline and select line is clamped to VSS and DOUT is held at
+0 V. V_RET moves with process, supply and temperature. The design holds it above
+V_RET_MIN = 0.70 V at every corner, and at 0.70 V the cells keep a hold margin of at
+least 100 mV (mean minus 3 sigma of 30 mismatch samples) at every corner. VDDAR falls
+by the cells' leakage alone, so it takes tens of microseconds to reach V_RET at 27 C
+and longer in the cold, and it only ever falls towards V_RET.
+
+To leave retention, pull RET low, or release PD at a rising edge (RSTB low does that
+too). Both rails are back within 2 % of their supplies within a few nanoseconds. The
+clamps stay on and the sequencer stays in reset until the third rising CLK edge after
+the exit, which is the first that can start an access. The PD and MODE registers keep
+their values through the exit. DOUT is unknown from the exit until the first read
+after it.
+
 ### Reset
 
 The macro has no power-on reset. RSTB low clears
@@ -119,6 +152,13 @@ The timing diagram is a drawing made by `scripts/plot_timing.py`, not a simulati
 and is not to scale. It shows a reset release and the three edges that follow it, a
 write and a read with the access time t_acc, and a power-down with CLK stopped and PD
 released ahead of the reading edge.
+
+![Retention timing](img/retention_timing.png)
+
+The retention diagram, drawn by the same script, shows PD registered and CLK stopped,
+RET raised, both internal rails falling, and RET lowered with CLK still stopped. The
+rails are back within ret_wake, and the third rising edge after the exit is the first
+access. DOUT is 0 V in retention and unknown until that read.
 
 Times run from the CLK pin at 50 % to the DOUT pin at 50 %, with the load of the
 section DOUT load. The inputs reach the pins through sky130_fd_sc_hd buffers. The
@@ -257,9 +297,49 @@ the junctions' forward drop and moves no stored data.
 
 Active power is the average drawn from VDD and VDDA together while the macro
 alternates writes and reads at 50 MHz in fast mode. It is reported only when every
-read of the run returned the right word. Power-down current is taken from a settled
+read of the run returned the right word. The same run prints the largest drop across
+the periphery switch during its accesses. Power-down current is taken from a settled
 transient with CLK stopped low after the edge that registers PD, from VDD and VDDA
 together. Both are judged at the typical corner.
+
+## Retention
+
+Retention current is taken from a settled window of 8 us, CLK stopped, from VDD and
+VDDA together, and is judged at the typical corner and 27 C. The bench solves the
+clamp and the array in a small DC deck first and starts the whole macro from that
+state, because VDDAR falls by leakage alone and would take tens to hundreds of
+microseconds to settle in a transient. The window counts only if both rails move by
+less than 1 mV across it and its two halves draw the same current within 2 %. The
+same run leaves retention by RET with CLK stopped, measures how long the rails take to
+come back within 2 % of their supplies, and then reads five words, one of them written
+with RET high while PD was low. It also leaves a second retention by releasing PD
+while RET stays high.
+
+| Corner | V_RET | Retention current | VDD share | Rails back after exit | Peak current at exit, periphery and array |
+|---|---|---|---|---|---|
+| tt | 1.142 V | 3.95 nA | 1.22 nA | 1.12 ns | 7.06 and 1.87 mA |
+| ss | 0.894 V | 1.33 nA | 0.64 nA | 1.64 ns | 4.62 and 1.40 mA |
+| ff | 1.255 V | 4.32 nA | 2.79 nA | 0.95 ns | 9.24 and 1.57 mA |
+| sf | 0.853 V | 1.34 nA | 0.68 nA | 1.43 ns | 5.08 and 1.46 mA |
+| fs | 0.803 V | 697.8 nA | 12.1 nA | 1.32 ns | 5.05 and 1.69 mA |
+
+The table comes from `signoff sim signoff/homram.toml retention` at the five corners
+on the working tree of the retention mode on top of commit 7d0997c. In retention the
+macro draws 3.95 nA at tt and 27 C, against 28.5 nA in power-down. V_RET stays above
+V_RET_MIN = 0.70 V at every corner, lowest at fs and 85 C, where the cells leak most.
+At the exit the periphery switch draws about 4 to 5.5 pC and the array switch about
+0.7 to 0.8 pC from ideal supplies, so give VDD and VDDA enough decoupling for those
+pulses.
+
+![Power-down and retention current against temperature](img/retention_current.png)
+
+For a patch worn on the skin the current near body temperature matters more than at
+27 C. The plot, made by `make retention-plot` (`scripts/retention_current.py`, which
+runs `signoff sim signoff/homram.toml pd_current retention` at tt at -20, 27 and 85 C
+and at fs at 85 C on the working tree of the retention mode on top of commit
+7d0997c), shows that retention saves a factor of about 7 at 27 C and 8 at tt and
+85 C (75.3 against 636.8 nA), and 3.6 at fs and 85 C (697.7 against 2480 nA), where
+the array's own leakage dominates.
 
 ## Integrating the macro
 
@@ -267,8 +347,8 @@ together. Both are judged at the typical corner.
 
 | View | Files | What it holds |
 |---|---|---|
-| SPICE netlist | `netlist/homram.spice` and the levels below it in `netlist/` | The macro as subcircuit `homram`, with the pins in the order CLK CE WE MODE PD RSTB ADDR0 to ADDR5 DIN0 to DIN3 DOUT0 to DOUT3 VDD VDDA VSS |
-| Leaf cells | `cells/*.sch`, netlisted to `build/cells/*.spice` by `make cells` | Bitcell, precharge, column mux, write driver, sense amplifier, predecoder, wordline driver and delay chain |
+| SPICE netlist | `netlist/homram.spice` and the levels below it in `netlist/` | The macro as subcircuit `homram`, with the pins in the order CLK CE WE MODE PD RSTB RET ADDR0 to ADDR5 DIN0 to DIN3 DOUT0 to DOUT3 VDD VDDA VSS |
+| Leaf cells | `cells/*.sch`, netlisted to `build/cells/*.spice` by `make cells` | Bitcell, precharge, column mux, write driver, sense amplifier, predecoder, wordline driver, delay chain, periphery switch, array switch and clamp, and retention clamp |
 | Sequencer | `rtl/sequencer.sv`, synthesised to `build/rtl/sequencer.spice` by `make rtl` | The sequencer's RTL and its netlist of sky130_fd_sc_hd cells |
 | Critical column | `layout/core.tcl`, drawn to `build/layout/core.gds` by `make layout` | Column 15 with its 16 cells, precharge and mux leg, and the write driver and sense amplifier of bit 3 |
 | Real-number model | `model/homram.sv` | The macro's timing and data in SystemVerilog, around the sequencer's own RTL |
@@ -320,7 +400,10 @@ checked (DRC, LVS and extraction in `signoff run signoff/core.toml`).
 ### Supplies and reset
 
 Connect VDD and VDDA to the same supply, within the range of the pin table. VDDA
-feeds the array cells and their n-well, and every figure assumes it equal to VDD.
+feeds the array cells and their n-well through the array switch, and every figure
+assumes it equal to VDD. Keep both supplies up in retention, since the macro lowers
+its own array rail and switches its own periphery off. Tie RET low if you do not use
+retention.
 Hold RSTB low while the supplies ramp, because the macro has no power-on reset. Then
 release it, and start the first access at the earliest edge that the section Reset
 gives.
@@ -329,7 +412,10 @@ gives.
 
 You may stop CLK after the edge that registers PD high. Release PD at least 2 ns
 before the rising edge of the first access after the wake, which is the release that
-the wake figure is measured with.
+the wake figure is measured with. After retention, start the first access at the third
+rising CLK edge after RET falls, or after the edge that releases PD while RET is high.
+Hold CE low at the two edges in between, because an access requested there is not
+performed.
 
 ### DOUT load
 
