@@ -381,8 +381,10 @@ claims) or *minor*.
        the checkerboard loaded by ``.ic`` and five checked reads, at most 3 CPU
        minutes a run. ``ret_hold`` is a bitcell bench at V_RET_MIN. The planted
        retention fault is aimed at ``ret_current``, which runs at tt alone.
-     - ``doc/run_times.md`` from the final CI run, with the ``retention``,
-       ``ret_hold`` and ``pswitch_flavour`` runs in it.
+     - ``doc/run_times.md`` from the CI run of commit 7b1a1ae: ``retention``
+       9.5 CPU minutes at five corners (at most 2.05 a run), ``ret_hold`` 1.2
+       and the ``pswitch_flavour`` fault 1.7. The whole sign-off stays over its
+       budget (``ci-time`` in ``signoff/pending``).
    * - RT2
      - VDDAR falls only by the array's leakage and takes tens to hundreds of
        microseconds to reach V_RET. A window taken earlier agrees with itself
@@ -394,8 +396,10 @@ claims) or *minor*.
        and the sequencer's registers by ``.ic``). A window counts only if the
        rails move by less than 1 mV across it and its halves agree within 2 %,
        and the run fails otherwise.
-     - ``retention`` at every corner (``tests/test_retention.py`` checks that
-       a drifting rail or unequal halves fail). A copy with the array switch
+     - ``retention`` at every corner, settled in the CI run of commit 7b1a1ae
+       (VDDAR moved at most 0.13 mV across the window, and its halves
+       agreed within 1.02 %); ``tests/test_retention.py`` checks that a drifting rail or
+       unequal halves fail. A copy with the array switch
        drawn at 0.42/0.15 um, run from the settled state with
        ``signoff sim signoff/homram.toml retention --corner ss,sf`` on the
        working tree of the retention mode on top of commit 7d0997c, read
@@ -411,8 +415,10 @@ claims) or *minor*.
        at fs and 85 C, 1.14 V and 2.7 nA at tt. Both switches are
        pfet_01v8_hvt. The periphery switch (2000 um in 5 um fingers) leaks
        0.25 pA/um at tt and 27 C. V_RET_MIN is 0.70 V.
-     - ``ret_level`` and ``ret_hold`` at every corner, and ``ret_current`` at
-       tt.
+     - ``ret_level`` (0.803 V at fs, the lowest) and ``ret_hold`` (164.4 mV at
+       fs, the least) at every corner, and ``ret_current`` at tt (3.95 nA), in
+       the CI run of commit 7b1a1ae. The ``pswitch_flavour`` fault, the switch
+       drawn as pfet_01v8, fails ``ret_current`` with 172 nA.
    * - RT4
      - Resetting the reset synchroniser with RETON clears the PD register, so
        RETON falls a few gate delays after it rises and the switches toggle

@@ -81,6 +81,22 @@ def span(axes, row, start, end, text, side="left"):
         axes.text((start + end) / 2, row - 0.08, text, ha="center", va="top", fontsize=7)
 
 
+def finish(figure, axes, rows, title, out):
+    """Label the rows, hide the frame and write the drawing."""
+    axes.set_yticks([row + HIGH / 2 for row in rows.values()], list(rows))
+    axes.set_xticks([])
+    axes.set_xlim(-0.1, STOP)
+    axes.set_ylim(-0.55, len(rows) + 0.3)
+    for side in ("top", "right", "left", "bottom"):
+        axes.spines[side].set_visible(False)
+    axes.tick_params(axis="y", length=0, labelsize=8)
+    axes.set_title(f"{title}: a drawing, not a simulation, not to scale", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {out}")
+
+
 def draw(out):
     names = ["CLK", "RSTB", "CE", "WE", "ADDR", "DIN", "PD", "DOUT"]
     rows = {name: (len(names) - 1 - index) * 1.0 for index, name in enumerate(names)}
@@ -114,18 +130,7 @@ def draw(out):
     span(axes, rows["DOUT"] - 0.12, 7.6, 8 + ACCESS, "t_wake", side="below")
     axes.text(0.02, rows["RSTB"] + 0.08, "supplies ramp", ha="left", va="bottom", fontsize=6)
 
-    axes.set_yticks([row + HIGH / 2 for row in rows.values()], list(rows))
-    axes.set_xticks([])
-    axes.set_xlim(-0.1, STOP)
-    axes.set_ylim(-0.55, len(names) + 0.3)
-    for side in ("top", "right", "left", "bottom"):
-        axes.spines[side].set_visible(False)
-    axes.tick_params(axis="y", length=0, labelsize=8)
-    axes.set_title("Cycle timing: a drawing, not a simulation, not to scale", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
-    print(f"wrote {out}")
+    finish(figure, axes, rows, "Cycle timing", out)
 
 
 def rail(axes, row, points, labels=()):
@@ -169,18 +174,7 @@ def draw_retention(out):
               va="center", fontsize=7)
     span(axes, rows["VDDAR"] - 0.15, 5.0, 5.6, "ret_wake", side="below")
 
-    axes.set_yticks([row + HIGH / 2 for row in rows.values()], list(rows))
-    axes.set_xticks([])
-    axes.set_xlim(-0.1, STOP)
-    axes.set_ylim(-0.55, len(names) + 0.3)
-    for side in ("top", "right", "left", "bottom"):
-        axes.spines[side].set_visible(False)
-    axes.tick_params(axis="y", length=0, labelsize=8)
-    axes.set_title("Retention timing: a drawing, not a simulation, not to scale", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=DPI)
-    plt.close(figure)
-    print(f"wrote {out}")
+    finish(figure, axes, rows, "Retention timing", out)
 
 
 def main(argv=None):
