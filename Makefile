@@ -41,17 +41,28 @@ build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/yosys_spice.py
 	$(PYTHON) scripts/yosys_spice.py --liberty $(HD_LIBERTY) \
 	  --ports "$(SEQUENCER_PORTS)" $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
-# drawn critical column
+# drawn critical column and array
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CORE_LAYOUT := core.gds core.spice colmux.gds precharge.gds
+ARRAY_LAYOUT := array.gds array_slice.gds senseamp.gds
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/array.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/blocks.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
-	@for file in core.spice colmux.gds precharge.gds; do \
+	rm -f $(CORE_LAYOUT:%=$(@D)/%)
+	$(MAGIC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@for file in $(CORE_LAYOUT); do \
 	  test -s $(@D)/$$file || { echo "magic wrote no $(@D)/$$file (see $(@D)/magic.log)"; rm -f $@; exit 1; }; \
+	done
+
+build/layout/array.gds: layout/array.tcl layout/blocks.tcl
+	@mkdir -p $(@D)
+	rm -f $(ARRAY_LAYOUT:%=$(@D)/%)
+	$(MAGIC) layout/array.tcl < /dev/null > $(@D)/array.log 2>&1
+	@for file in $(ARRAY_LAYOUT); do \
+	  test -s $(@D)/$$file || { echo "magic wrote no $(@D)/$$file (see $(@D)/array.log)"; rm -f $@; exit 1; }; \
 	done
 
 # model binaries for Icarus and Verilator, which read their parameters at run time
@@ -79,10 +90,11 @@ check: all
 # interrupted record can be finished. The table is written even when a command
 # failed, and the target then fails.
 CROSSINGS_ROOT ?= build/crossings
+CROSSINGS_CORES ?= 3
 
 crossings: all
 	$(PYTHON) scripts/crossings.py decks
-	status=0; $(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT) || status=$$?; \
+	status=0; $(PYTHON) scripts/crossings.py run --root $(CROSSINGS_ROOT) --cores $(CROSSINGS_CORES) || status=$$?; \
 	$(PYTHON) scripts/crossings.py table --root $(CROSSINGS_ROOT) && exit $$status
 
 # power-down and retention current against temperature, outside CI

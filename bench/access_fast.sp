@@ -4,7 +4,7 @@
 .include bench/common/harness.sp
 .include build/stim/access_fast.inc
 
-.save v(clk) v(dout3)
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3)
 .csparam vsupply={vdd}
 
 * The stimulus puts a PWL source with a corner every 0.2 ns on a node of its
@@ -19,40 +19,69 @@
 run
 let vhalf = vsupply / 2
 
-* measure CLK pin to DOUT3 pin
-let arm = tacc_steady0_edge - 1e-9
-meas tran tacc_steady0 trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout3) val=$&vhalf td=$&tacc_steady0_edge fall=1
-let arm = tacc_steady1_edge - 1e-9
-meas tran tacc_steady1 trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout3) val=$&vhalf td=$&tacc_steady1_edge rise=1
-let arm = tacc_first1_edge - 1e-9
-meas tran tacc_first1 trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout3) val=$&vhalf td=$&tacc_first1_edge rise=1
-let arm = tacc_first0_edge - 1e-9
-meas tran tacc_first0 trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout3) val=$&vhalf td=$&tacc_first0_edge fall=1
+* measure CLK pin to each DOUT pin
+* Word 63 reads 0101 in tacc_steady0 and tacc_first0, which raises DOUT0 and
+* DOUT2 and drops DOUT1 and DOUT3 after a read of 1010, and 1010 in
+* tacc_steady1 and tacc_first1, the other way round.
+foreach bit 0 2
+  let arm = tacc_steady0_edge - 1e-9
+  meas tran tacc_steady0_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_steady0_edge rise=1
+  let arm = tacc_steady1_edge - 1e-9
+  meas tran tacc_steady1_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_steady1_edge fall=1
+  let arm = tacc_first1_edge - 1e-9
+  meas tran tacc_first1_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_first1_edge fall=1
+  let arm = tacc_first0_edge - 1e-9
+  meas tran tacc_first0_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_first0_edge rise=1
+end
+foreach bit 1 3
+  let arm = tacc_steady0_edge - 1e-9
+  meas tran tacc_steady0_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_steady0_edge fall=1
+  let arm = tacc_steady1_edge - 1e-9
+  meas tran tacc_steady1_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_steady1_edge rise=1
+  let arm = tacc_first1_edge - 1e-9
+  meas tran tacc_first1_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_first1_edge rise=1
+  let arm = tacc_first0_edge - 1e-9
+  meas tran tacc_first0_b$bit trig v(clk) val=$&vhalf td=$&arm rise=1 targ v(dout$bit) val=$&vhalf td=$&tacc_first0_edge fall=1
+end
 
-* check DOUT3 before the next edge
-meas tran level_steady0 find v(dout3) at=$&tacc_steady0_sample
-meas tran level_steady1 find v(dout3) at=$&tacc_steady1_sample
-meas tran level_first1 find v(dout3) at=$&tacc_first1_sample
-meas tran level_first0 find v(dout3) at=$&tacc_first0_sample
-
-* count the wrong levels one read at a time; a low level can be slightly
-* negative, and compose would read "1.62 -6e-08" as one subtraction
+* check each DOUT pin before the next edge
+* Count the wrong levels one at a time: a low level can be slightly negative,
+* and compose would read "1.62 -6e-08" as one subtraction.
 let wrong = 0
-let wrong = wrong + (abs(level_steady0 - tacc_steady0_bit3 * vsupply) gt 0.2 * vsupply)
-let wrong = wrong + (abs(level_steady1 - tacc_steady1_bit3 * vsupply) gt 0.2 * vsupply)
-let wrong = wrong + (abs(level_first1 - tacc_first1_bit3 * vsupply) gt 0.2 * vsupply)
-let wrong = wrong + (abs(level_first0 - tacc_first0_bit3 * vsupply) gt 0.2 * vsupply)
+foreach bit 0 1 2 3
+  meas tran level_steady0_b$bit find v(dout$bit) at=$&tacc_steady0_sample
+  let wrong = wrong + (abs(level_steady0_b$bit - tacc_steady0_bit$bit * vsupply) gt 0.2 * vsupply)
+  meas tran level_steady1_b$bit find v(dout$bit) at=$&tacc_steady1_sample
+  let wrong = wrong + (abs(level_steady1_b$bit - tacc_steady1_bit$bit * vsupply) gt 0.2 * vsupply)
+  meas tran level_first1_b$bit find v(dout$bit) at=$&tacc_first1_sample
+  let wrong = wrong + (abs(level_first1_b$bit - tacc_first1_bit$bit * vsupply) gt 0.2 * vsupply)
+  meas tran level_first0_b$bit find v(dout$bit) at=$&tacc_first0_sample
+  let wrong = wrong + (abs(level_first0_b$bit - tacc_first0_bit$bit * vsupply) gt 0.2 * vsupply)
+end
 
-let tacc_steady0_ns = tacc_steady0 * 1e9
-let tacc_steady1_ns = tacc_steady1 * 1e9
-let tacc_first1_ns = tacc_first1 * 1e9
-let tacc_first0_ns = tacc_first0 * 1e9
-let times = vector(4)
-let times[0] = tacc_steady0_ns
-let times[1] = tacc_steady1_ns
-let times[2] = tacc_first1_ns
-let times[3] = tacc_first0_ns
-let worst = vecmax(times)
+* worst read of each bit, and worst bit of each read
+let worst = 0
+let tacc_steady0_ns = 0
+let tacc_steady1_ns = 0
+let tacc_first1_ns = 0
+let tacc_first0_ns = 0
+foreach bit 0 1 2 3
+  let bit_ns = 0
+  let ns = tacc_steady0_b$bit * 1e9
+  let tacc_steady0_ns = (ns gt tacc_steady0_ns) * ns + (ns le tacc_steady0_ns) * tacc_steady0_ns
+  let bit_ns = (ns gt bit_ns) * ns + (ns le bit_ns) * bit_ns
+  let ns = tacc_steady1_b$bit * 1e9
+  let tacc_steady1_ns = (ns gt tacc_steady1_ns) * ns + (ns le tacc_steady1_ns) * tacc_steady1_ns
+  let bit_ns = (ns gt bit_ns) * ns + (ns le bit_ns) * bit_ns
+  let ns = tacc_first1_b$bit * 1e9
+  let tacc_first1_ns = (ns gt tacc_first1_ns) * ns + (ns le tacc_first1_ns) * tacc_first1_ns
+  let bit_ns = (ns gt bit_ns) * ns + (ns le bit_ns) * bit_ns
+  let ns = tacc_first0_b$bit * 1e9
+  let tacc_first0_ns = (ns gt tacc_first0_ns) * ns + (ns le tacc_first0_ns) * tacc_first0_ns
+  let bit_ns = (ns gt bit_ns) * ns + (ns le bit_ns) * bit_ns
+  let worst = (bit_ns gt worst) * bit_ns + (bit_ns le worst) * worst
+  echo "tacc_bit{$bit}_ns = $&bit_ns"
+end
 echo "tacc_steady0_ns = $&tacc_steady0_ns"
 echo "tacc_steady1_ns = $&tacc_steady1_ns"
 echo "tacc_first1_ns = $&tacc_first1_ns"
@@ -63,7 +92,7 @@ echo "wrong_reads = $&wrong"
 if wrong = 0
   echo "tacc_ns = $&worst"
 else
-  echo "error: DOUT3 at the wrong level after $&wrong of the measured reads"
+  echo "error: DOUT at the wrong level in $&wrong of the 16 measured bits"
 end
 
 * record CPU time and peak memory

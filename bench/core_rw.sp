@@ -123,9 +123,11 @@ xa wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb sel selb bla blba dla dlba da wden 
 xb wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 preb sel selb blb blbb dlb dlbb db wden sae doutb vdd vdda 0 core
 
 * data-line loads of each copy: three sibling mux legs with their precharged
-* bitlines, the data-line precharge and four column pitches of wire
-* The data lines inside the core are extracted, so only the 18 um of met1 across
-* the four columns is added here, at 0.15 fF/um.
+* bitlines, the data-line precharge and the wire across the four columns
+* The drawn slice runs its data lines 29.8 um across the four legs on met1 and
+* drops to each leg and to the data-line precharge on met2. Its extraction puts
+* 14.5 fF on DL and 14.2 fF on DLB against 6.4 fF on each in the core's own, so
+* 8.1 fF a line is added here.
 xsa1 sa1bl sa1blb dla dlba 0 vdd vdd 0 colmux
 xsa2 sa2bl sa2blb dla dlba 0 vdd vdd 0 colmux
 xsa3 sa3bl sa3blb dla dlba 0 vdd vdd 0 colmux
@@ -133,8 +135,8 @@ xpa1 sa1bl sa1blb preb vdd precharge
 xpa2 sa2bl sa2blb preb vdd precharge
 xpa3 sa3bl sa3blb preb vdd precharge
 xdpa dla dlba preb vdd precharge
-cdla dla 0 2.8f
-cdlba dlba 0 2.8f
+cdla dla 0 8.1f
+cdlba dlba 0 8.1f
 xsb1 sb1bl sb1blb dlb dlbb 0 vdd vdd 0 colmux
 xsb2 sb2bl sb2blb dlb dlbb 0 vdd vdd 0 colmux
 xsb3 sb3bl sb3blb dlb dlbb 0 vdd vdd 0 colmux
@@ -142,8 +144,8 @@ xpb1 sb1bl sb1blb preb vdd precharge
 xpb2 sb2bl sb2blb preb vdd precharge
 xpb3 sb3bl sb3blb preb vdd precharge
 xdpb dlb dlbb preb vdd precharge
-cdlb dlb 0 2.8f
-cdlbb dlbb 0 2.8f
+cdlb dlb 0 8.1f
+cdlbb dlbb 0 8.1f
 
 * output pin loads
 xffa 0 douta 0 0 vbench vbench qa sky130_fd_sc_hd__dfxtp_1

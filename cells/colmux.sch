@@ -6,7 +6,7 @@ S {}
 E {}
 T {Column multiplexer leg} -300 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=MNL
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -23,7 +23,7 @@ C {lab_pin.sym} -180 -230 0 1 {name=l_MNL_0 lab=BL}
 C {lab_pin.sym} -220 -200 0 0 {name=l_MNL_1 lab=SEL}
 C {lab_pin.sym} -180 -170 0 1 {name=l_MNL_2 lab=DL}
 C {lab_pin.sym} -180 -200 0 1 {name=l_MNL_3 lab=VSS}
-T {passes the write low to BL, 1 um to keep the bitline and SEL loads small} -140 -210 0 0 0.2 0.2 {}
+T {passes the write low to BL: 2 um brings BL down within the shortest wordline pulse at fs and ss, where 1 um failed} -140 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPL
 W=1.0
 L=0.15
@@ -44,7 +44,7 @@ C {lab_pin.sym} 820 -170 0 1 {name=l_MPL_2 lab=DL}
 C {lab_pin.sym} 820 -200 0 1 {name=l_MPL_3 lab=VDD}
 T {passes the read split near VDD, where the nfet is weak} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MNR
-W=1.0
+W=2.0
 L=0.15
 nf=1
 mult=1

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Write driver} -300 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=MEB
-W=4.0
+W=6.0
 L=0.15
 nf=1
 mult=1
@@ -25,7 +25,7 @@ C {lab_pin.sym} -180 -170 0 1 {name=l_MEB_2 lab=NB}
 C {lab_pin.sym} -180 -200 0 1 {name=l_MEB_3 lab=VSS}
 T {enable on top, so that DLB carries the same load whatever D is} -140 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MDB
-W=4.0
+W=6.0
 L=0.15
 nf=1
 mult=1
@@ -42,9 +42,9 @@ C {lab_pin.sym} -180 -30 0 1 {name=l_MDB_0 lab=NB}
 C {lab_pin.sym} -220 0 0 0 {name=l_MDB_1 lab=D}
 C {lab_pin.sym} -180 30 0 1 {name=l_MDB_2 lab=VSS}
 C {lab_pin.sym} -180 0 0 1 {name=l_MDB_3 lab=VSS}
-T {data leg for a 1: a 4 um stack writes through the mux at fs in three quarters of the wordline pulse, where 2 um failed} -140 -10 0 0 0.2 0.2 {}
+T {data leg for a 1: a 6 um stack writes through the 2 um mux at fs within the shortest wordline pulse on the drawn data lines, where 4 um failed} -140 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MEL
-W=4.0
+W=6.0
 L=0.15
 nf=1
 mult=1
@@ -63,7 +63,7 @@ C {lab_pin.sym} 820 -170 0 1 {name=l_MEL_2 lab=NL}
 C {lab_pin.sym} 820 -200 0 1 {name=l_MEL_3 lab=VSS}
 T {enable, as MEB} 860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MDL
-W=4.0
+W=6.0
 L=0.15
 nf=1
 mult=1

@@ -11,7 +11,10 @@ reading of the run records added V9 to V11, and a cycle-by-cycle reading of the
 function sequences before and after their cut to 160 and 165 cycles added V12 to
 V16. The retention mode was planned and its plan reviewed before any of it was
 built, with single-device and single-bitcell decks of the kit, which added RT1 to
-RT7. No limit was eased.
+RT7. A review of the drawn critical column (its script and picture, four mirrored
+copies of its column checked in Magic, and its extracted sense amplifier swept
+against the schematic one) added L1 to L5 before the whole array was drawn, and
+building the array added L6 to L9. No limit was eased.
 
 Severity is *blocking* (the specification cannot be met), *serious* (a row can pass
 on a broken design or be lost at a corner), *moderate* (a case checks less than it
@@ -455,3 +458,105 @@ claims) or *minor*.
        switch in the 40 ns after the exit.
      - ``retention`` (``inrush_periphery_peak_ma``, ``inrush_periphery_pc``,
        ``inrush_array_peak_ma``, ``inrush_array_pc``) at every corner.
+   * - L1
+     - Columns could not abut. The bitcell ended 3.91 um from the axis while the
+       periphery rails set a 4.02 um half pitch, so mirrored at 8.04 um each
+       column's wordline met1 stopped 0.22 um short of the next and only the
+       column beside the drivers was driven. At 7.82 um, 96 licon.2 and 96
+       mcon.2 errors appeared, and the mux wells broke nwell.2a at either pitch.
+     - blocking
+     - The pitch is one variable (8.04 um). The wordline met1, its pads and the
+       mux well are drawn out to the pitch edge, so the wordlines run through
+       and neighbouring mux wells merge.
+     - DRC and LVS of ``signoff/array.toml`` (1,802 devices and 40 ports
+       match), and ``array_rw``, which writes and reads rows 0 and 15 of every
+       column, at every corner in the CI run of commit {CI}.
+   * - L2
+     - The mux leg did not make a slice. SEL and SELB were single rails, so four
+       legs side by side shared one select, and mirrored legs put 29.5 um of bus
+       on DL against 18.7 um on DLB (about 1.6 fF, 9 % of a data line).
+     - blocking
+     - Eight select tracks cross the legs, each leg contacted to its own pair.
+       DL and DLB run side by side over the same 29.8 um across the four legs,
+       with ground tracks between them and the select tracks (L8). The write
+       driver and sense amplifier sit under column 1, mirrored with it.
+     - LVS of the array. ``scripts/extraction_figures.py`` on its extraction:
+       DL {DL} fF and DLB {DLB} fF of wire in every slice ({DLPCT} %).
+   * - L3
+     - SAE ran on one side of the StrongARM and coupled 0.164 fF into OR
+       against 0.073 fF into OL, so the extracted amplifier had -17 to -29 mV
+       of offset, and ``sense_margin`` took its offsets from schematic
+       instances.
+     - serious
+     - SAE's track, via and contacts run on the axis (L9 for what remained).
+       The sense amplifier is listed with its layout, so the offset decks of
+       ``sense_margin``, ``sa_offset`` and ``model`` simulate its extraction.
+     - ``sense_offset`` (``sa_offset``, one extracted amplifier with no
+       mismatch): {OFFSET} in the CI run of commit {CI}. SAE couples
+       {SAEOL} fF into OL and {SAEOR} fF into OR.
+   * - L4
+     - Mirrored columns put BLB 1.0 um from the next column's BLB on met2 with
+       nothing between, 0.98 to 1.14 fF a facing pair, about 8 % of a split,
+       and the edge column lacked one neighbour.
+     - serious
+     - A grounded met2 shield on every shared column edge and on both array
+       edges, tied to VSS at every tap row.
+     - ``scripts/extraction_figures.py``: at most {BLBL} fF between bitlines of
+       different columns, {BLOWN} fF to a line's own partner, and {BLTOT} fF a
+       bitline. ``array_rw`` reads every column with its neighbours holding the
+       opposite data.
+   * - L5
+     - The drawing procedures reset their frame to x = 0, the mux well's tap
+       landed on the write driver's strap, the write driver's data pfet sat in
+       the mux well only through a fixed offset, and the core joined its
+       blocks with numbers copied from inside other procedures.
+     - serious
+     - Each block (bitcell pair, precharge, mux leg, write driver, sense
+       amplifier, array switch) is a Magic cell of its own in
+       ``layout/blocks.tcl``, with its own well, taps and straps, and returns
+       its height and pins. ``layout/core.tcl`` and ``layout/array.tcl`` place
+       them. The write driver's data inverter has a well and tap of its own.
+     - DRC and LVS of the core and the array from the same procedures in
+       ``signoff/core.toml`` and ``signoff/array.toml``.
+   * - L6
+     - On the drawn data lines (about 14 fF of wire each, against 6.5 fF
+       estimated) the write driver's 4 um stacks wrote nothing at fs with the
+       shortest wordline pulse (``core_rw``: errors = 8).
+     - blocking
+     - Stacks of 6 um (``doc/failures/wdriver-write-drawn-data-lines.md``).
+     - ``core_rw`` and ``array_rw`` at fs.
+   * - L7
+     - With 6 um stacks, WDEN carries 48 um of gate, and ``array_rw`` still
+       failed: every write at fs and the writes into column selects 1 and 2 at
+       ss, where the two middle select tracks carry the most wire. WDEN and SEL
+       reach the array 0.21 to 0.23 ns after the wordline in the bench, which
+       leaves too little of a 0.59 ns pulse behind a 1 um mux nfet while the
+       open cell drags the floating BLB down.
+     - blocking
+     - Mux nfets of 2 um (``doc/failures/colmux-write-fs-drawn-array.md`` and
+       ``doc/failures/colmux-write-ss-middle-selects.md``). The bench is pessimistic here: it
+       launches WDEN 0.172 ns after WL at the array, where the macro launches
+       it 0.172 ns after WLEN, which reaches WL through a buf_6 and a wordline
+       driver (0.244 ns at ff), so the bench's write starts about 0.28 ns later
+       in the pulse than the macro's. The bench was kept so.
+     - ``array_rw`` at all five corners.
+   * - L8
+     - DL ran one track from SELB3 and coupled 1.81 fF to it against 0.21 fF
+       on DLB, so a 1 read from column 3 lost 60 to 125 mV of split.
+     - serious
+     - A grounded track between the select tracks and DL
+       (``doc/failures/data-line-select-coupling.md``).
+     - ``scripts/extraction_figures.py``: the largest coupling of DL and DLB
+       to any signal but each other, {DLSIG} fF.
+   * - L9
+     - With SAE on the axis, the extracted amplifier still read -8.8 mV at tt
+       (-6.1 to -11.1 mV over the corners) where its schematic read +0.1 mV.
+       The two cross-couple wires ran stacked across the gap between the
+       p-fets and the n-fets, OR's lower and OL's higher, so they met
+       different neighbours.
+     - serious
+     - Both latch gates are contacted at one height, each wire runs low on its
+       gate's side and high on its drain's side, and the two cross on the axis,
+       with a poly stub that balances the crossing
+       (``doc/failures/senseamp-extracted-offset.md``).
+     - ``sense_offset`` at every corner.

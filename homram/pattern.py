@@ -50,16 +50,12 @@ def column_of(bit, select):
 def storage_nodes(row, column):
     """Return the (q, qb) node names of one bitcell as seen from the testbench.
 
-    q holds the stored bit. Column 15 sits in the drawn core of slice 3, every
-    other column in its own column block. The core is simulated from its flat
-    extraction, where the cell's nodes are named xr<row>_q and xr<row>_qb.
+    q holds the stored bit. The array is simulated from its flat extraction,
+    where a cell's nodes carry its schematic path with "_" between the levels.
     """
     bit, select = divmod(column, SELECTS)
-    if bit == BITS - 1 and select == SELECTS - 1:
-        base = f"xdut.xbank.xslice{bit}.xcore.xr{row}"
-        return f"{base}_q", f"{base}_qb"
-    base = f"xdut.xbank.xslice{bit}.xcol{select}.xr{row}"
-    return f"{base}.q", f"{base}.qb"
+    base = f"xdut.xbank.xarr.xs{bit}_xc{select}_xr{row}"
+    return f"{base}_q", f"{base}_qb"
 
 
 def checkerboard(row, select):
@@ -567,10 +563,12 @@ def retention_sequence(window=10e-6, stopped=2):
 
 
 def sense_array(bit):
-    """Return the checkerboard with bit 3 of word 63 set to bit and the rest of column 15 opposite."""
+    """Return the checkerboard with word 63 set to bit in every position and the rest of its columns opposite."""
     state = checkerboard_array()
-    for row in range(ROWS):
-        state[row][COLUMNS - 1] = bit if row == ROWS - 1 else 1 - bit
+    for position in range(BITS):
+        column = column_of(position, SELECTS - 1)
+        for row in range(ROWS):
+            state[row][column] = bit if row == ROWS - 1 else 1 - bit
     return state
 
 
@@ -721,7 +719,8 @@ def include_text(sequence, level_high="{vdda}", low="0"):
         if read.label:
             lines.append(f".csparam {read.label}_edge={sequence.edge_time(read.edge):.6e}")
             lines.append(f".csparam {read.label}_sample={sequence.sample_time(read.edge):.6e}")
-            lines.append(f".csparam {read.label}_bit3={(read.value >> (BITS - 1)) & 1}")
+            for bit in range(BITS):
+                lines.append(f".csparam {read.label}_bit{bit}={(read.value >> bit) & 1}")
     if sequence.name == "wake":
         wake = sequence.labelled()["wake"]
         release = sequence.edge_time(wake.edge) - sequence.cycles[wake.edge].lead["pd"]

@@ -142,12 +142,9 @@ def drained_nodes():
     """Return the bitlines and data lines, which sit at VSS with VDDP drained."""
     nodes = []
     for bit in range(BITS):
-        nodes += [f"xdut.xbank.xslice{bit}.dl", f"xdut.xbank.xslice{bit}.dlb"]
+        nodes += [f"xdut.xbank.xarr.xs{bit}_dl", f"xdut.xbank.xarr.xs{bit}_dlb"]
         for select in range(SELECTS):
-            if bit == BITS - 1 and select == SELECTS - 1:
-                nodes += [f"xdut.xbank.xslice{bit}.bl", f"xdut.xbank.xslice{bit}.blb"]
-            else:
-                nodes += [f"xdut.xbank.xslice{bit}.xcol{select}.bl", f"xdut.xbank.xslice{bit}.xcol{select}.blb"]
+            nodes += [f"xdut.xbank.xarr.xs{bit}_xc{select}_bl", f"xdut.xbank.xarr.xs{bit}_xc{select}_blb"]
     return nodes
 
 

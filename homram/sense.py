@@ -13,10 +13,13 @@ from homram.pattern import BITS, include_text, sequence_for
 from homram.table import InputError, crossings, env_float, interpolate, read_table, run_dir
 
 SPLIT_READS = {"split_read0": "sense_read0", "split_read1": "sense_read1"}
-SPLIT_NODES = ["v(xdut.xbank.sae)", "v(xdut.xbank.xslice3.dl)", "v(xdut.xbank.xslice3.dlb)"]
+DATA_LINES = [(f"v(xdut.xbank.xarr.xs{bit}_dl)", f"v(xdut.xbank.xarr.xs{bit}_dlb)") for bit in range(BITS)]
+SPLIT_NODES = ["v(xdut.xbank.sae)"] + [node for pair in DATA_LINES for node in pair]
 SPLIT_COLUMNS = ["time"] + SPLIT_NODES
 OFFSET_FILE = "offset_steps.txt"
 INSTANCES = 32
+# Two alike instances, since ngspice indexes no vector of one
+SYSTEMATIC_INSTANCES = 2
 SIGMAS = 4
 RAIL_FRACTION = 0.2
 
@@ -54,9 +57,9 @@ SENSE_SLICE = [
     "xdpre DL DLB VDD VDD precharge",
     "xwd DL DLB VSS VSS VDD VSS wdriver",
     "xsa DL DLB SAE DOUT VDD VSS senseamp",
-    "* data-line wire, as estimated in the slice",
-    "cdl DL VSS 6.5f",
-    "cdlb DLB VSS 6.5f",
+    "* data-line wire of the drawn slice, less the sense amplifier's own",
+    "cdl DL VSS 13.7f",
+    "cdlb DLB VSS 13.4f",
     "* DOUT wire and a flip-flop D input",
     "cdout DOUT VSS 7f",
     ".ends offset_slice",
@@ -64,7 +67,7 @@ SENSE_SLICE = [
 
 
 def signed_split(table, sequence, label, vdd):
-    """Return DL - DLB of slice 3 at SAE rising in one read, positive when it favours the stored bit."""
+    """Return the smallest DL - DLB over the four bits at SAE rising in one read, positive when it favours the stored bit."""
     read = sequence.labelled()[label]
     start = sequence.edge_time(read.edge)
     end = sequence.stop_time()
@@ -81,9 +84,14 @@ def signed_split(table, sequence, label, vdd):
     if len(rises) != 1:
         raise InputError(f"SAE rises {len(rises)} times in the access of read {label}, expected once")
 
-    split = interpolate(time, table["v(xdut.xbank.xslice3.dl)"] - table["v(xdut.xbank.xslice3.dlb)"], rises[0])
-    bit = (read.value >> (BITS - 1)) & 1
-    return split if bit else -split
+    # sign each bit's split by the bit stored
+    splits = []
+    for bit, (dl, dlb) in enumerate(DATA_LINES):
+        split = interpolate(time, table[dl] - table[dlb], rises[0])
+        splits.append(split if (read.value >> bit) & 1 else -split)
+    worst = min(range(BITS), key=lambda bit: splits[bit])
+    print(f"{sequence.name}: splits {' '.join(f'{1000 * value:.1f}' for value in splits)} mV (bit 0 to 3), least on bit {worst}")
+    return splits[worst]
 
 
 def decide(level, vdd, instance, step, what):
@@ -95,7 +103,7 @@ def decide(level, vdd, instance, step, what):
     raise InputError(f"instance {instance} undecided ({level:.3f} V) {what} at step {step}")
 
 
-def read_steps(path):
+def read_steps(path, instances=INSTANCES):
     """Return the (probes, presets, levels) arrays of the offset deck's step record, one row per step."""
     path = Path(path)
     if not path.is_file():
@@ -105,8 +113,8 @@ def read_steps(path):
         words = line.split()
         if not words:
             continue
-        if words[0] != "step" or len(words) != 1 + 3 * INSTANCES:
-            raise InputError(f"{path}:{number}: expected 'step' and {3 * INSTANCES} numbers")
+        if words[0] != "step" or len(words) != 1 + 3 * instances:
+            raise InputError(f"{path}:{number}: expected 'step' and {3 * instances} numbers")
         try:
             values = [float(word) for word in words[1:]]
         except ValueError:
@@ -117,7 +125,7 @@ def read_steps(path):
     if len(rows) != STEPS:
         raise InputError(f"{path}: {len(rows)} steps, expected {STEPS}")
     data = np.array(rows)
-    return data[:, :INSTANCES], data[:, INSTANCES:2 * INSTANCES], data[:, 2 * INSTANCES:]
+    return data[:, :instances], data[:, instances:2 * instances], data[:, 2 * instances:]
 
 
 def offsets(probes, presets, levels, vdd):
@@ -130,7 +138,7 @@ def offsets(probes, presets, levels, vdd):
     interval, which is an error.
     """
     found = []
-    for instance in range(INSTANCES):
+    for instance in range(probes.shape[1]):
         low, high = -LIMIT, LIMIT
         decisions = []
         for step in range(STEPS):
@@ -218,8 +226,8 @@ wrdata {label}.txt {nodes}
 """
 
 
-def offset_deck(root, header, netlist):
-    """Return the deck that bisects the offset of 32 sense amplifiers, each behind its own data line."""
+def offset_deck(root, header, netlist, instances=INSTANCES):
+    """Return the deck that bisects the offset of some sense amplifiers, each behind its own data line."""
     lines = [
         "* homram sense-amplifier offset",
         f".include {header}",
@@ -240,7 +248,7 @@ def offset_deck(root, header, netlist):
         f"* -{1000 * LIMIT:.0f} mV, so every instance starts from 0, and each probe source is",
         "* altered between transients.",
     ]
-    for index in range(INSTANCES):
+    for index in range(instances):
         difference = f"(v(measure) * v(probe{index}) - (1 - v(measure)) * {LIMIT})"
         lines += [
             f"vprobe{index} probe{index} 0 dc 0",
@@ -249,7 +257,7 @@ def offset_deck(root, header, netlist):
             f"xsae{index} s_sae 0 0 vbench vbench sae{index} sky130_fd_sc_hd__buf_2",
             f"xslice{index} bl{index} blb{index} sae{index} sa_out{index} vsense 0 offset_slice",
         ]
-    outputs = " ".join(f"v(sa_out{index})" for index in range(INSTANCES))
+    outputs = " ".join(f"v(sa_out{index})" for index in range(instances))
     lines += [
         "",
         "* Each decision near the offset turns on a fraction of a mV between the data",
@@ -263,14 +271,14 @@ def offset_deck(root, header, netlist):
         f".save {outputs}",
         "",
         ".control",
-        f"let low = 0 * vector({INSTANCES}) - {LIMIT}",
-        f"let high = 0 * vector({INSTANCES}) + {LIMIT}",
+        f"let low = 0 * vector({instances}) - {LIMIT}",
+        f"let high = 0 * vector({instances}) + {LIMIT}",
         f"repeat {STEPS}",
         "",
         "* probe the middle of each instance's interval",
         "let probe = (low + high) / 2",
     ]
-    lines += [f"alter vprobe{index} dc = probe[{index}]" for index in range(INSTANCES)]
+    lines += [f"alter vprobe{index} dc = probe[{index}]" for index in range(instances)]
     preset_index = round(PRESET_SAMPLE / GRID)
     decision_index = round(DECISION_SAMPLE / GRID)
     lines += [
@@ -278,10 +286,10 @@ def offset_deck(root, header, netlist):
         f"linearize {outputs}",
         "",
         "* read the preset and the decision on a uniform grid",
-        f"let preset = vector({INSTANCES})",
-        f"let level = vector({INSTANCES})",
+        f"let preset = vector({instances})",
+        f"let level = vector({instances})",
     ]
-    for index in range(INSTANCES):
+    for index in range(instances):
         lines += [
             f"let preset[{index}] = v(sa_out{index})[{preset_index}]",
             f"let level[{index}] = v(sa_out{index})[{decision_index}]",
@@ -350,16 +358,37 @@ def run_decks(folder, root):
     simulate(folder, "offset.sp", offset_deck(root, header, netlist))
 
 
+def systematic_offset(folder, root, simulating):
+    """Return the offset of one sense amplifier with no mismatch, in its own deck."""
+    if simulating:
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+        (folder / ".spiceinit").write_text(spiceinit(root))
+        (folder / OFFSET_FILE).unlink(missing_ok=True)
+        simulate(folder, "offset.sp", offset_deck(root, header, netlist, instances=SYSTEMATIC_INSTANCES))
+    probes, presets, levels = read_steps(folder / OFFSET_FILE, instances=SYSTEMATIC_INSTANCES)
+    found = offsets(probes, presets, levels, env_float("SIGNOFF_VDD"))
+    if np.ptp(found) > 2 * LIMIT / 2**STEPS:
+        raise InputError(f"identical instances disagree: {' '.join(f'{1000 * value:.2f}' for value in found)} mV")
+    return [("offset_mv", 1000 * float(found[0]), 2)]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    simulating = argv != ["--evaluate"]
+    systematic = "offset" in argv
+    simulating = "--evaluate" not in argv
     try:
         folder = run_dir()
-        vdd = env_float("SIGNOFF_VDD")
-        if simulating:
-            run_decks(folder, Path.cwd().resolve())
-        print(f"reading sense runs from {folder}")
-        figures = evaluate(folder, vdd)
+        if systematic:
+            figures = systematic_offset(folder, Path.cwd().resolve(), simulating)
+        else:
+            vdd = env_float("SIGNOFF_VDD")
+            if simulating:
+                run_decks(folder, Path.cwd().resolve())
+            print(f"reading sense runs from {folder}")
+            figures = evaluate(folder, vdd)
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
 * homram bank
-.include netlist/slice.spice
+.include netlist/array.spice
 
 .subckt bank RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST RETCL
-+ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDAR VSS
++ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDA VDDAR RETON VSS
 
 * predecoders: row low (ADDR[3:2]), row high (ADDR[5:4]), column (ADDR[1:0])
 xprelo RA0 RA1 PL0 PL1 PL2 PL3 VDDP VSS predecoder
@@ -26,11 +26,6 @@ xchain ACLK WRITE IDLEPRE RST PREB WLEN COLEN WDEN SAE VDDP VSS delay_chain
 xwlenbuf WLEN VSS VSS VDDP VDDP WLENB sky130_fd_sc_hd__buf_6
 cwlen WLENB VSS 30f
 
-* control wire across the four slices
-cpreb PREB VSS 15f
-csae SAE VSS 10f
-cwden WDEN VSS 10f
-
 * wordline drivers, row r = PL[r mod 4] and PH[r div 4]
 xwl0 PL0 PH0 WLENB WL0 VDDP VSS wldriver
 xwl1 PL1 PH0 WLENB WL1 VDDP VSS wldriver
@@ -48,24 +43,6 @@ xwl12 PL0 PH3 WLENB WL12 VDDP VSS wldriver
 xwl13 PL1 PH3 WLENB WL13 VDDP VSS wldriver
 xwl14 PL2 PH3 WLENB WL14 VDDP VSS wldriver
 xwl15 PL3 PH3 WLENB WL15 VDDP VSS wldriver
-
-* wordline wire, 16 cell pitches
-cwl0 WL0 VSS 20f
-cwl1 WL1 VSS 20f
-cwl2 WL2 VSS 20f
-cwl3 WL3 VSS 20f
-cwl4 WL4 VSS 20f
-cwl5 WL5 VSS 20f
-cwl6 WL6 VSS 20f
-cwl7 WL7 VSS 20f
-cwl8 WL8 VSS 20f
-cwl9 WL9 VSS 20f
-cwl10 WL10 VSS 20f
-cwl11 WL11 VSS 20f
-cwl12 WL12 VSS 20f
-cwl13 WL13 VSS 20f
-cwl14 WL14 VSS 20f
-cwl15 WL15 VSS 20f
 
 * retention clamps
 * Each wordline is held low while VDDP is off or ramping, from a gate on VDD.
@@ -104,24 +81,18 @@ xclsel1 SEL1 RETCL VSS rclamp
 xclsel2 SEL2 RETCL VSS rclamp
 xclsel3 SEL3 RETCL VSS rclamp
 
-* select wire across the four slices
-csel0 SEL0 VSS 10f
-csel1 SEL1 VSS 10f
-csel2 SEL2 VSS 10f
-csel3 SEL3 VSS 10f
-cselb0 SELB0 VSS 10f
-cselb1 SELB1 VSS 10f
-cselb2 SELB2 VSS 10f
-cselb3 SELB3 VSS 10f
+* control wire from the periphery to the array's left edge
+* The delay chain is taken to sit below the select drivers, which abut the
+* array as the row drivers do, so SEL and SELB get no wire. PREB climbs past
+* the rows to the array's top, about 40 um of met2 at 0.15 fF/um, and WDEN and
+* SAE enter beside the chain, about 10 um.
+cpreb PREB VSS 6f
+cwden WDEN VSS 1.5f
+csae SAE VSS 1.5f
 
-* slices, bit 3 holds the critical column
-xslice0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D0 DOUT0 VDDP VDDAR VSS slice
-xslice1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D1 DOUT1 VDDP VDDAR VSS slice
-xslice2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D2 DOUT2 VDDP VDDAR VSS slice
-xslice3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
-+ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D3 DOUT3 VDDP VDDAR VSS slice_core
+* the drawn array with its switch
+xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB
++ SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 WDEN SAE D0 D1 D2 D3
++ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDA VDDAR RETON VSS array
 
 .ends bank

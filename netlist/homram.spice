@@ -8,12 +8,11 @@
 xseq CLK CE WE MODE PD RSTB RET ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3
 + RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST RETON RETCL VDD VSS sequencer
 
-* supply switches
+* periphery switch
 xpsw VDD VDDP RETON VSS pswitch
-xasw VDDA VDDAR RETON arrswitch
 
 xbank RA0 RA1 RA2 RA3 CA0 CA1 D0 D1 D2 D3 WRITE IDLEPRE ACLK RST RETCL
-+ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDAR VSS bank
++ DOUT0 DOUT1 DOUT2 DOUT3 VDDP VDDA VDDAR RETON VSS bank
 
 * DOUT clamps
 * They follow RETON, not RETCL, so that they release as VDDP returns and

@@ -19,9 +19,11 @@ from homram import sense, snm, wm  # noqa: E402
 from homram.table import InputError, crossings, read_table  # noqa: E402
 from results_table import CONFIGS, TableError, attach, config_rows, place, read_values, worst  # noqa: E402
 
-FIGURES = ["butterfly", "write_sweep", "offsets", "access_fast", "wake", "core_layout"]
+FIGURES = ["butterfly", "write_sweep", "offsets", "access_fast", "wake", "core_layout", "array_layout"]
 WAKE_COLUMNS = ["time", "v(clk)", "v(pd)", "v(dout3)"]
 DPI = 110
+# the array picture takes its height from the drawing
+ARRAY_WIDTH = 1600
 LAYOUT_SIZE = (360, 1800)
 
 # agreement of a figure redrawn from a run's files with the one in its values.csv
@@ -316,15 +318,15 @@ def plot_wake(rows, run, label, out):
     save(plot, out)
 
 
-# drawn core
+# drawn core and array
 
-def plot_core(core_run, out):
-    gds = pathlib.Path(core_run) / "cells" / "core" / "flat.gds"
+def plot_drawn(run, cell, out, width, height=None):
+    gds = pathlib.Path(run) / "cells" / cell / "flat.gds"
     if not gds.is_file():
         raise PlotError(f"{gds} is missing")
-    width, height = LAYOUT_SIZE
-    command = [sys.executable, str(ROOT / "scripts" / "plot_layout.py"), str(gds), str(out),
-               "--width", str(width), "--height", str(height)]
+    command = [sys.executable, str(ROOT / "scripts" / "plot_layout.py"), str(gds), str(out), "--width", str(width)]
+    if height:
+        command += ["--height", str(height)]
     result = subprocess.run(command, capture_output=True, text=True, check=False)
     if result.returncode != 0 or not pathlib.Path(out).is_file():
         raise PlotError(f"plot_layout.py failed on {gds}: {result.stderr.strip() or result.returncode}")
@@ -337,6 +339,8 @@ def main(argv=None):
                         help="folder of `signoff run signoff/homram.toml` (build/signoff/homram)")
     parser.add_argument("--core", type=pathlib.Path,
                         help="folder of `signoff run signoff/core.toml` (build/signoff/core), for core_layout")
+    parser.add_argument("--array", type=pathlib.Path,
+                        help="folder of `signoff run signoff/array.toml` (build/signoff/array), for array_layout")
     parser.add_argument("--label", required=True, help='the run, for example "CI run of commit 1a2b3c4"')
     parser.add_argument("--only", help=f"some of {','.join(FIGURES)}, with commas between them")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "img")
@@ -348,6 +352,8 @@ def main(argv=None):
         parser.error(f"unknown figures {' '.join(unknown)}")
     if "core_layout" in chosen and arguments.core is None:
         parser.error("core_layout needs --core")
+    if "array_layout" in chosen and arguments.array is None:
+        parser.error("array_layout needs --array")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     plots = {
@@ -362,7 +368,9 @@ def main(argv=None):
         for name in chosen:
             out = arguments.out / f"{name}.png"
             if name == "core_layout":
-                plot_core(arguments.core, out)
+                plot_drawn(arguments.core, "core", out, *LAYOUT_SIZE)
+            elif name == "array_layout":
+                plot_drawn(arguments.array, "array", out, ARRAY_WIDTH)
             else:
                 plots[name](rows, arguments.homram, arguments.label, out)
     except (PlotError, InputError, TableError, OSError) as error:

@@ -1,4 +1,4 @@
-"""Core layout plot."""
+"""Layout plot of a drawn block."""
 
 import argparse
 import os
@@ -15,7 +15,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=500)
-    parser.add_argument("--height", type=int, default=1400)
+    parser.add_argument("--height", type=int, help="default: the width times the layout's aspect ratio")
     parser.add_argument("--window", help="x1,y1,x2,y2 in um")
     args = parser.parse_args()
 
@@ -36,15 +36,18 @@ def main():
         view.set_layer_properties(iterator, props)
         iterator.next()
 
+    # show every level of a hierarchical layout such as the array
     view.max_hier()
     if args.window:
         x1, y1, x2, y2 = (float(v) for v in args.window.split(","))
-        view.zoom_box(db.DBox(x1, y1, x2, y2))
+        box = db.DBox(x1, y1, x2, y2)
     else:
-        view.zoom_fit()
+        box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    height = args.height or max(1, round(args.width * box.height() / box.width()))
 
-    print(f"writing {args.png}")
-    view.save_image(args.png, args.width, args.height)
+    print(f"writing {args.png} ({args.width} x {height})")
+    view.save_image(args.png, args.width, height)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIGS = {"homram": "signoff/homram.limits.toml", "core": "signoff/core.limits.toml"}
+CONFIGS = {"homram": "signoff/homram.limits.toml", "array": "signoff/array.limits.toml",
+           "core": "signoff/core.limits.toml"}
 # configurations that add rows of the design's own beside the locked ones
 OWN_ROWS = {"homram": "signoff/homram.toml"}
 DOCUMENTS = ["doc/datasheet.md", "README.md"]
@@ -20,8 +21,8 @@ END = "<!-- end of results table -->"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # The netlist column of values.csv says "schematic" for every row of a models
-# configuration, the extracted core included, so the source is the project's.
-EXTRACTED = "extracted core"
+# configuration, the extracted array included, so the source is the project's.
+EXTRACTED = "extracted array"
 BENCH_SOURCES = {
     "func_fast": EXTRACTED,
     "func_economy": EXTRACTED,
@@ -32,7 +33,9 @@ BENCH_SOURCES = {
     "power": EXTRACTED,
     "pd_current": EXTRACTED,
     "retention": EXTRACTED,
-    "core_rw": EXTRACTED,
+    "array_rw": EXTRACTED,
+    "core_rw": "extracted core",
+    "sa_offset": "extracted sense amplifier",
     "rsnm": "bitcell schematic",
     "ret_hold": "bitcell schematic",
     "wm": "bitcell schematic",
@@ -41,7 +44,7 @@ BENCH_SOURCES = {
     "flow": "OpenROAD flow",
 }
 ROW_SOURCES = {
-    "model_agreement": "model and extracted core",
+    "model_agreement": "model and extracted array",
     "model_march_icarus": "model",
     "model_march_verilator": "model",
 }
@@ -364,6 +367,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--homram", type=pathlib.Path, required=True,
                         help="folder of `signoff run signoff/homram.toml` (build/signoff/homram)")
+    parser.add_argument("--array", type=pathlib.Path, required=True,
+                        help="folder of `signoff run signoff/array.toml` (build/signoff/array)")
     parser.add_argument("--core", type=pathlib.Path, required=True,
                         help="folder of `signoff run signoff/core.toml` (build/signoff/core)")
     parser.add_argument("--label", required=True, help='the run, for example "CI run of commit 1a2b3c4"')
@@ -376,7 +381,7 @@ def main(argv=None):
     limits = {config: ROOT / path for config, path in CONFIGS.items()}
     documents = arguments.document or [ROOT / path for path in DOCUMENTS]
     try:
-        lines = build({"homram": arguments.homram, "core": arguments.core}, arguments.label, limits, log)
+        lines = build({"homram": arguments.homram, "array": arguments.array, "core": arguments.core}, arguments.label, limits, log)
         if not arguments.write:
             print("\n".join(lines))
             return 0

@@ -17,11 +17,10 @@ def changes(sequence, pin):
 # Address map and data
 
 def test_storage_nodes():
-    assert pattern.storage_nodes(0, 0) == ("xdut.xbank.xslice0.xcol0.xr0.q", "xdut.xbank.xslice0.xcol0.xr0.qb")
-    assert pattern.storage_nodes(7, 9)[0] == "xdut.xbank.xslice2.xcol1.xr7.q"
-    assert pattern.storage_nodes(15, 14)[1] == "xdut.xbank.xslice3.xcol2.xr15.qb"
-    assert pattern.storage_nodes(4, 15) == ("xdut.xbank.xslice3.xcore.xr4_q",
-                                            "xdut.xbank.xslice3.xcore.xr4_qb")
+    assert pattern.storage_nodes(0, 0) == ("xdut.xbank.xarr.xs0_xc0_xr0_q", "xdut.xbank.xarr.xs0_xc0_xr0_qb")
+    assert pattern.storage_nodes(7, 9)[0] == "xdut.xbank.xarr.xs2_xc1_xr7_q"
+    assert pattern.storage_nodes(15, 14)[1] == "xdut.xbank.xarr.xs3_xc2_xr15_qb"
+    assert pattern.storage_nodes(4, 15) == ("xdut.xbank.xarr.xs3_xc3_xr4_q", "xdut.xbank.xarr.xs3_xc3_xr4_qb")
 
 
 def test_every_cell_has_its_own_nodes():
@@ -492,5 +491,5 @@ def test_ret_ignored_while_pd_is_low():
 def test_retention_levels_in_initial_conditions():
     text = pattern.include_text(pattern.sequence_for("retention"), level_high="0.852000", low="0.000001")
     assert "{vdda}" not in text
-    assert "v(xdut.xbank.xslice0.xcol0.xr0.q)=0.852000" in text
+    assert "v(xdut.xbank.xarr.xs0_xc0_xr0_q)=0.852000" in text
     assert "vs_ret s_ret 0 pwl(" in text

@@ -63,13 +63,14 @@ NOT_BUILT = ("model_agreement", "model_march_icarus", "model_march_verilator", "
 def runs(tmp_path):
     def make(homram=None, core=None, **options):
         home = write_run(tmp_path / "homram", "homram", skip=NOT_BUILT, **(homram or {}))
+        array = write_run(tmp_path / "array", "array", verdict="PASS")
         drawn = write_run(tmp_path / "core", "core", verdict="PASS", **(core or {}))
-        return home, drawn
+        return home, array, drawn
     return make
 
 
-def table_of(home, core, capsys):
-    code = results_table.main(["--homram", str(home), "--core", str(core), "--label", LABEL])
+def table_of(home, array, core, capsys):
+    code = results_table.main(["--homram", str(home), "--array", str(array), "--core", str(core), "--label", LABEL])
     output = capsys.readouterr()
     rows = {}
     for line in output.out.splitlines():
@@ -88,28 +89,30 @@ def test_every_row_met_or_not_measured(runs, capsys):
     code, output, rows = table_of(*runs(), capsys)
     assert code == 0
     assert output.out.startswith(f"From the {LABEL}, where `signoff run signoff/homram.toml` ended SIGNOFF OPEN")
-    assert len(rows) == 29
+    assert len(rows) == 31
     for name in NOT_BUILT:
         assert rows[about(name)][5] == "not measured"
         assert rows[about(name)][2] == ""
-    assert rows[about("access_fast")][1:] == ["at most 5 ns", "2.500 ns", "all 5 corners", "extracted core", "met"]
+    assert rows[about("access_fast")][1:] == ["at most 5 ns", "2.500 ns", "all 5 corners", "extracted array", "met"]
     assert rows[about("rsnm")][4] == "bitcell schematic"
-    assert rows[about("model_agreement")][4] == "model and extracted core"
+    assert rows[about("model_agreement")][4] == "model and extracted array"
     assert rows[about("flow_setup")][4] == "OpenROAD flow"
     assert rows[about("logic_reset")][4] == "RTL"
     assert rows[about("core_function", "core")][4] == "extracted core"
+    assert rows[about("array_function", "array")][4] == "extracted array"
+    assert rows[about("sense_offset") + " (design's own row)"][4] == "extracted sense amplifier"
     own = about("ret_level") + " (design's own row)"
-    assert rows[own][1:] == ["at least 0.7 V", "500.7 V", "all 5 corners", "extracted core", "met"]
+    assert rows[own][1:] == ["at least 0.7 V", "500.7 V", "all 5 corners", "extracted array", "met"]
     assert rows[about("ret_hold") + " (design's own row)"][4] == "bitcell schematic"
 
 
 def test_worst_figure_and_place(runs, capsys):
-    home, core = runs(homram={"figures": {
+    home, array, core = runs(homram={"figures": {
         "access_fast": {"ss": 3.11373, "ff": 1.51367},
         "sense_margin": {"ss sample 1": 207.84, "fs sample 2": 221.17},
         "rsnm": {"sf, 3sigma of 30 samples": 328.3353876702938},
     }})
-    code, _, rows = table_of(home, core, capsys)
+    code, _, rows = table_of(home, array, core, capsys)
     assert code == 0
     assert rows[about("access_fast")][2:4] == ["3.114 ns", "ss"]
     assert rows[about("sense_margin")][2:4] == ["207.8 mV", "ss sample 1"]
@@ -117,11 +120,11 @@ def test_worst_figure_and_place(runs, capsys):
 
 
 def test_missed_and_stretch(runs, capsys):
-    home, core = runs(homram={"figures": {
+    home, array, core = runs(homram={"figures": {
         "access_fast": {"ss": 6.2}, "access_fast_stretch": {"ss": 6.2}, "pd_current": {"tt": 75.0}}})
-    code, _, rows = table_of(home, core, capsys)
+    code, _, rows = table_of(home, array, core, capsys)
     assert code == 0
-    assert rows[about("access_fast")][2:] == ["6.200 ns", "ss", "extracted core", "missed"]
+    assert rows[about("access_fast")][2:] == ["6.200 ns", "ss", "extracted array", "missed"]
     assert rows[about("access_fast_stretch")][1] == "at most 3.5 ns, stretch"
     assert rows[about("access_fast_stretch")][5] == "missed (stretch, gates nothing)"
     assert rows[about("pd_current")][5] == "missed (stretch, gates nothing)"
@@ -137,41 +140,43 @@ def test_corner_without_figure_is_missed(tmp_path, capsys):
         if item["name"] == "wake":
             item["status"] = "fail"
     (home / "report.json").write_text(json.dumps(report))
+    array = write_run(tmp_path / "array", "array", verdict="PASS")
     core = write_run(tmp_path / "core", "core", verdict="PASS")
-    code, _, rows = table_of(home, core, capsys)
+    code, _, rows = table_of(home, array, core, capsys)
     assert code == 0
     assert rows[about("wake")][5] == "missed (no figure at fs)"
 
 
 def test_unknown_row_fails(runs, capsys):
-    home, core = runs(homram={"extra": [["no_such_row", "tt", "1.0", "", "schematic"]]})
-    code, output, _ = table_of(home, core, capsys)
+    home, array, core = runs(homram={"extra": [["no_such_row", "tt", "1.0", "", "schematic"]]})
+    code, output, _ = table_of(home, array, core, capsys)
     assert code == 1
     assert "no_such_row" in output.err
 
 
 def test_unparsed_value_fails(runs, capsys):
-    home, core = runs(homram={"extra": [["wake", "tt", "fast", "ns", "schematic"]]})
-    code, output, _ = table_of(home, core, capsys)
+    home, array, core = runs(homram={"extra": [["wake", "tt", "fast", "ns", "schematic"]]})
+    code, output, _ = table_of(home, array, core, capsys)
     assert code == 1
     assert "unparsed value" in output.err
 
 
 def test_missing_values_fails(tmp_path, capsys):
+    array = write_run(tmp_path / "array", "array", verdict="PASS")
     core = write_run(tmp_path / "core", "core", verdict="PASS")
-    code, output, _ = table_of(tmp_path / "absent", core, capsys)
+    code, output, _ = table_of(tmp_path / "absent", array, core, capsys)
     assert code == 1
     assert "values.csv is missing" in output.err
 
 
 def test_disagreement_with_signoff_fails(runs, capsys):
-    home, core = runs()
+    home, array, core = runs()
     report = json.loads((home / "report.json").read_text())
     for item in report["checks"]["spec"]["items"]:
         if item["name"] == "wake":
             item["status"] = "fail"
     (home / "report.json").write_text(json.dumps(report))
-    code, output, _ = table_of(home, core, capsys)
+    code, output, _ = table_of(home, array, core, capsys)
     assert code == 1
     assert "signoff failed row wake" in output.err
 
@@ -179,18 +184,18 @@ def test_disagreement_with_signoff_fails(runs, capsys):
 def test_layout_checks_in_heading(runs, capsys):
     checks = {"drc": {"status": "pass", "items": []}, "lvs": {"status": "pass", "items": []},
               "faults": {"status": "pass", "items": [{"name": "precharge_via", "status": "pass"}]}}
-    home, core = runs(core={"checks": checks})
-    code, output, _ = table_of(home, core, capsys)
+    home, array, core = runs(core={"checks": checks})
+    code, output, _ = table_of(home, array, core, capsys)
     assert code == 0
     assert ("`signoff run signoff/core.toml` ended SIGNOFF PASS (DRC passed, LVS passed, "
             "planted faults caught: 1 of 1).") in output.out
 
 
 def test_write_replaces_between_markers(runs, tmp_path, capsys):
-    home, core = runs()
+    home, array, core = runs()
     document = tmp_path / "page.md"
     document.write_text(f"# Page\n\nBefore.\n\n{BEGIN}\nold table\n{END}\n\nAfter.\n")
-    arguments = ["--homram", str(home), "--core", str(core), "--label", LABEL, "--write", "--document", str(document)]
+    arguments = ["--homram", str(home), "--array", str(array), "--core", str(core), "--label", LABEL, "--write", "--document", str(document)]
     assert results_table.main(arguments) == 0
     first = document.read_text()
     assert "old table" not in first
@@ -204,12 +209,12 @@ def test_write_replaces_between_markers(runs, tmp_path, capsys):
 
 
 def test_write_without_markers_writes_nothing(runs, tmp_path, capsys):
-    home, core = runs()
+    home, array, core = runs()
     marked = tmp_path / "marked.md"
     marked.write_text(f"{BEGIN}\nold\n{END}\n")
     bare = tmp_path / "bare.md"
     bare.write_text("no markers\n")
-    code = results_table.main(["--homram", str(home), "--core", str(core), "--label", LABEL, "--write",
+    code = results_table.main(["--homram", str(home), "--array", str(array), "--core", str(core), "--label", LABEL, "--write",
                                "--document", str(marked), "--document", str(bare)])
     assert code == 1
     assert "expected one line each" in capsys.readouterr().err

@@ -8,23 +8,26 @@ from homram.deck import inline
 from records import VDD, evaluate, run_post, write_table
 
 
-def split_record(folder, label, split, sae=True):
-    """Write one read's split record; the read shows the given split, positive when correct."""
+def split_record(folder, label, split, sae=True, bit_splits=None):
+    """Write one read's split record; each bit shows the given split, positive when correct."""
     bench = sense.SPLIT_READS[label]
     sequence = pattern.sequence_for(bench)
     read = sequence.labelled()["split"]
     time = np.arange(0.0, sequence.stop_time() + 0.05e-9, 0.1e-9)
     start = sequence.edge_time(read.edge)
-    bit = (read.value >> 3) & 1
-    difference = split if bit else -split
-    dl = VDD - max(0.0, -difference)
-    dlb = VDD - max(0.0, difference)
-    sae_points, dl_points, dlb_points = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, VDD)]
-    dl_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dl), (start + 5e-9, dl), (start + 6e-9, VDD)]
-    dlb_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dlb), (start + 5e-9, dlb), (start + 6e-9, VDD)]
+    sae_points = [(0.0, 0.0)]
     if sae:
         sae_points += [(start + 2.95e-9, 0.0), (start + 3.05e-9, VDD), (start + 4e-9, VDD), (start + 4.1e-9, 0.0)]
-    columns = [time] + [evaluate(points, time) for points in (sae_points, dl_points, dlb_points)]
+    columns = [time, evaluate(sae_points, time)]
+    for bit in range(pattern.BITS):
+        value = (bit_splits or {}).get(bit, split)
+        difference = value if (read.value >> bit) & 1 else -value
+        dl = VDD - max(0.0, -difference)
+        dlb = VDD - max(0.0, difference)
+        dl_points, dlb_points = [(0.0, VDD)], [(0.0, VDD)]
+        dl_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dl), (start + 5e-9, dl), (start + 6e-9, VDD)]
+        dlb_points += [(start + 0.5e-9, VDD), (start + 1.5e-9, dlb), (start + 5e-9, dlb), (start + 6e-9, VDD)]
+        columns += [evaluate(dl_points, time), evaluate(dlb_points, time)]
     write_table(folder / f"{label}.txt", sense.SPLIT_COLUMNS, columns)
 
 
@@ -98,6 +101,31 @@ def test_negative_mean_offset_counts_by_size(tmp_path, monkeypatch, capsys):
     mean, sigma = found.mean(), found.std(ddof=1)
     assert mean < -0.002
     assert figures["margin_mv"] == pytest.approx(1000 * (0.15 + mean - 4 * sigma), abs=0.02)
+
+
+def test_weakest_bit_sets_the_split(tmp_path, monkeypatch, capsys):
+    split_record(tmp_path, "split_read0", 0.2, bit_splits={1: 0.12})
+    split_record(tmp_path, "split_read1", 0.2)
+    steps_record(tmp_path, spread_offsets(0.0))
+    code, figures, _ = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["split_read0_mv"] == pytest.approx(120, abs=0.01)
+    assert figures["split_mv"] == pytest.approx(120, abs=0.01)
+
+
+def test_systematic_offset_of_one_instance(tmp_path, monkeypatch, capsys):
+    found = steps_record(tmp_path, np.array([0.0021, 0.0021]))
+    code, figures, output = run_post(lambda: sense.main(["offset", "--evaluate"]), tmp_path, monkeypatch, capsys, vdd=VDD)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(1000 * found[0], abs=1e-3)
+    assert abs(figures["offset_mv"] - 2.1) < 1000 * sense.LIMIT / 2**sense.STEPS
+
+
+def test_systematic_instances_must_agree(tmp_path, monkeypatch, capsys):
+    steps_record(tmp_path, np.array([0.0021, 0.0051]))
+    code, _, output = run_post(lambda: sense.main(["offset", "--evaluate"]), tmp_path, monkeypatch, capsys, vdd=VDD)
+    assert code != 0
+    assert "identical instances disagree" in output.err
 
 
 def test_split_against_stored_data_is_negative(tmp_path, monkeypatch, capsys):

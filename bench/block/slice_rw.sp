@@ -1,6 +1,6 @@
 slice read and write, row 15 of column 3
 
-.include netlist/slice.spice
+.include netlist/array.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -24,10 +24,17 @@ vwrite writein 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
 vda dain 0 pwl(0 {vdd} 8n {vdd} 8.1n 0 13n 0 13.1n {vdd})
 vdb dbin 0 pwl(0 0 8n 0 8.1n {vdd} 13n {vdd} 13.1n 0)
 
-* precharge enable with two more slices (34 fF each) and 15 fF of wire
+* missing slices
+* Two more slices load each control with their gates at about 1 fF/um and
+* their drawn wire from the slice's extraction: PREB 30 um and 12.5 fF, row 15
+* 3.4 um and 7.9 fF, SEL3 and SELB3 2 um and 8.2 or 7.0 fF, WDEN 8 um and
+* 5.3 fF, SAE 5 um and 8.0 fF a slice. PREB, WDEN and SAE also carry the
+* bank's wire to the array's edge (6, 1.5 and 1.5 fF).
+
+* precharge enable
 xbpre0 prein 0 0 vdd vdd pre1 sky130_fd_sc_hd__buf_2
 xbpre1 pre1 0 0 vdd vdd preb sky130_fd_sc_hd__buf_8
-cpreb preb 0 83f
+cpreb preb 0 91f
 
 * wordline enable and read and write levels
 xbwlen0 wlenin 0 0 vdd vdd wlen1 sky130_fd_sc_hd__buf_2
@@ -43,7 +50,7 @@ xbwrite writein 0 0 vdd vdd write sky130_fd_sc_hd__buf_1
 xtap wlen 0 0 vdd vdd tap sky130_fd_sc_hd__clkdlybuf4s25_1
 xsaeg tap wlen read 0 0 vdd vdd sae1 sky130_fd_sc_hd__and3_1
 xsaeb sae1 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
-csae sae 0 24f
+csae sae 0 28f
 xend0 tap 0 0 vdd vdd end1 sky130_fd_sc_hd__buf_1
 xend1 end1 0 0 vdd vdd end2 sky130_fd_sc_hd__buf_1
 xend2 end2 0 0 vdd vdd end3 sky130_fd_sc_hd__buf_1
@@ -51,34 +58,34 @@ xend3 end3 0 0 vdd vdd end4 sky130_fd_sc_hd__buf_1
 xend4 end4 0 0 vdd vdd end5 sky130_fd_sc_hd__buf_1
 xend5 end5 0 0 vdd vdd endb sky130_fd_sc_hd__inv_1
 
-* row 15 driver with eight more columns (2.8 fF a slice) and 20 fF of wire
+* row 15 driver
 xwlg wlen endb vdd 0 0 vdd vdd wlb sky130_fd_sc_hd__nand3_1
 xwld wlb 0 0 vdd vdd wl15 sky130_fd_sc_hd__inv_2
-cwl wl15 0 26f
+cwl wl15 0 23f
 
-* column 3 select and its complement, each with two more slices and 10 fF of wire
+* column 3 select and its complement
 xselg wlen vdd vdd 0 0 vdd vdd selg sky130_fd_sc_hd__nand3_1
 xseld selg 0 0 vdd vdd sel3 sky130_fd_sc_hd__inv_4
 xselb sel3 0 0 vdd vdd selb3 sky130_fd_sc_hd__inv_4
-csel sel3 0 13f
-cselb selb3 0 15f
+csel sel3 0 20f
+cselb selb3 0 18f
 
-* write enable with two more slices (8.3 fF each) and 10 fF of wire
+* write enable
 xwdeng wlen write 0 0 vdd vdd wden1 sky130_fd_sc_hd__and2_1
 xwdenb wden1 0 0 vdd vdd wden sky130_fd_sc_hd__buf_4
-cwden wden 0 27f
+cwden wden 0 28f
 
 * data inputs
 xbda dain 0 0 vdd vdd da sky130_fd_sc_hd__buf_2
 xbdb dbin 0 0 vdd vdd db sky130_fd_sc_hd__buf_2
 
-* two copies of bit 3
+* two copies of the drawn slice
 * Copy xa holds 1 in every cell of column 3 and writes a 0 into row 15. Copy xb
 * holds 0 and writes a 1. The other columns hold a checkerboard.
 xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae da douta vdd vdda 0 slice_core
++ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae da douta vdd vdda 0 array_slice
 xb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae db doutb vdd vdda 0 slice_core
++ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae db doutb vdd vdda 0 array_slice
 
 * output pin loads
 xffa 0 douta 0 0 vdd vdd qa sky130_fd_sc_hd__dfxtp_1
@@ -87,54 +94,54 @@ cdouta douta 0 5f
 cdoutb doutb 0 5f
 
 * array state
-.ic v(xa.xcol0.xr0.q)=0 v(xa.xcol0.xr1.qb)=0 v(xa.xcol0.xr2.q)=0 v(xa.xcol0.xr3.qb)=0
-.ic v(xa.xcol0.xr4.q)=0 v(xa.xcol0.xr5.qb)=0 v(xa.xcol0.xr6.q)=0 v(xa.xcol0.xr7.qb)=0
-.ic v(xa.xcol0.xr8.q)=0 v(xa.xcol0.xr9.qb)=0 v(xa.xcol0.xr10.q)=0 v(xa.xcol0.xr11.qb)=0
-.ic v(xa.xcol0.xr12.q)=0 v(xa.xcol0.xr13.qb)=0 v(xa.xcol0.xr14.q)=0 v(xa.xcol0.xr15.qb)=0
-.ic v(xa.xcol1.xr0.qb)=0 v(xa.xcol1.xr1.q)=0 v(xa.xcol1.xr2.qb)=0 v(xa.xcol1.xr3.q)=0
-.ic v(xa.xcol1.xr4.qb)=0 v(xa.xcol1.xr5.q)=0 v(xa.xcol1.xr6.qb)=0 v(xa.xcol1.xr7.q)=0
-.ic v(xa.xcol1.xr8.qb)=0 v(xa.xcol1.xr9.q)=0 v(xa.xcol1.xr10.qb)=0 v(xa.xcol1.xr11.q)=0
-.ic v(xa.xcol1.xr12.qb)=0 v(xa.xcol1.xr13.q)=0 v(xa.xcol1.xr14.qb)=0 v(xa.xcol1.xr15.q)=0
-.ic v(xa.xcol2.xr0.q)=0 v(xa.xcol2.xr1.qb)=0 v(xa.xcol2.xr2.q)=0 v(xa.xcol2.xr3.qb)=0
-.ic v(xa.xcol2.xr4.q)=0 v(xa.xcol2.xr5.qb)=0 v(xa.xcol2.xr6.q)=0 v(xa.xcol2.xr7.qb)=0
-.ic v(xa.xcol2.xr8.q)=0 v(xa.xcol2.xr9.qb)=0 v(xa.xcol2.xr10.q)=0 v(xa.xcol2.xr11.qb)=0
-.ic v(xa.xcol2.xr12.q)=0 v(xa.xcol2.xr13.qb)=0 v(xa.xcol2.xr14.q)=0 v(xa.xcol2.xr15.qb)=0
-.ic v(xa.xcore.xr0_qb)=0 v(xa.xcore.xr1_qb)=0 v(xa.xcore.xr2_qb)=0 v(xa.xcore.xr3_qb)=0
-.ic v(xa.xcore.xr4_qb)=0 v(xa.xcore.xr5_qb)=0 v(xa.xcore.xr6_qb)=0 v(xa.xcore.xr7_qb)=0
-.ic v(xa.xcore.xr8_qb)=0 v(xa.xcore.xr9_qb)=0 v(xa.xcore.xr10_qb)=0 v(xa.xcore.xr11_qb)=0
-.ic v(xa.xcore.xr12_qb)=0 v(xa.xcore.xr13_qb)=0 v(xa.xcore.xr14_qb)=0 v(xa.xcore.xr15_qb)=0
-.ic v(xb.xcol0.xr0.q)=0 v(xb.xcol0.xr1.qb)=0 v(xb.xcol0.xr2.q)=0 v(xb.xcol0.xr3.qb)=0
-.ic v(xb.xcol0.xr4.q)=0 v(xb.xcol0.xr5.qb)=0 v(xb.xcol0.xr6.q)=0 v(xb.xcol0.xr7.qb)=0
-.ic v(xb.xcol0.xr8.q)=0 v(xb.xcol0.xr9.qb)=0 v(xb.xcol0.xr10.q)=0 v(xb.xcol0.xr11.qb)=0
-.ic v(xb.xcol0.xr12.q)=0 v(xb.xcol0.xr13.qb)=0 v(xb.xcol0.xr14.q)=0 v(xb.xcol0.xr15.qb)=0
-.ic v(xb.xcol1.xr0.qb)=0 v(xb.xcol1.xr1.q)=0 v(xb.xcol1.xr2.qb)=0 v(xb.xcol1.xr3.q)=0
-.ic v(xb.xcol1.xr4.qb)=0 v(xb.xcol1.xr5.q)=0 v(xb.xcol1.xr6.qb)=0 v(xb.xcol1.xr7.q)=0
-.ic v(xb.xcol1.xr8.qb)=0 v(xb.xcol1.xr9.q)=0 v(xb.xcol1.xr10.qb)=0 v(xb.xcol1.xr11.q)=0
-.ic v(xb.xcol1.xr12.qb)=0 v(xb.xcol1.xr13.q)=0 v(xb.xcol1.xr14.qb)=0 v(xb.xcol1.xr15.q)=0
-.ic v(xb.xcol2.xr0.q)=0 v(xb.xcol2.xr1.qb)=0 v(xb.xcol2.xr2.q)=0 v(xb.xcol2.xr3.qb)=0
-.ic v(xb.xcol2.xr4.q)=0 v(xb.xcol2.xr5.qb)=0 v(xb.xcol2.xr6.q)=0 v(xb.xcol2.xr7.qb)=0
-.ic v(xb.xcol2.xr8.q)=0 v(xb.xcol2.xr9.qb)=0 v(xb.xcol2.xr10.q)=0 v(xb.xcol2.xr11.qb)=0
-.ic v(xb.xcol2.xr12.q)=0 v(xb.xcol2.xr13.qb)=0 v(xb.xcol2.xr14.q)=0 v(xb.xcol2.xr15.qb)=0
-.ic v(xb.xcore.xr0_q)=0 v(xb.xcore.xr1_q)=0 v(xb.xcore.xr2_q)=0 v(xb.xcore.xr3_q)=0
-.ic v(xb.xcore.xr4_q)=0 v(xb.xcore.xr5_q)=0 v(xb.xcore.xr6_q)=0 v(xb.xcore.xr7_q)=0
-.ic v(xb.xcore.xr8_q)=0 v(xb.xcore.xr9_q)=0 v(xb.xcore.xr10_q)=0 v(xb.xcore.xr11_q)=0
-.ic v(xb.xcore.xr12_q)=0 v(xb.xcore.xr13_q)=0 v(xb.xcore.xr14_q)=0 v(xb.xcore.xr15_q)=0
+.ic v(xa.xc0_xr0_q)=0 v(xa.xc0_xr1_qb)=0 v(xa.xc0_xr2_q)=0 v(xa.xc0_xr3_qb)=0
+.ic v(xa.xc0_xr4_q)=0 v(xa.xc0_xr5_qb)=0 v(xa.xc0_xr6_q)=0 v(xa.xc0_xr7_qb)=0
+.ic v(xa.xc0_xr8_q)=0 v(xa.xc0_xr9_qb)=0 v(xa.xc0_xr10_q)=0 v(xa.xc0_xr11_qb)=0
+.ic v(xa.xc0_xr12_q)=0 v(xa.xc0_xr13_qb)=0 v(xa.xc0_xr14_q)=0 v(xa.xc0_xr15_qb)=0
+.ic v(xa.xc1_xr0_qb)=0 v(xa.xc1_xr1_q)=0 v(xa.xc1_xr2_qb)=0 v(xa.xc1_xr3_q)=0
+.ic v(xa.xc1_xr4_qb)=0 v(xa.xc1_xr5_q)=0 v(xa.xc1_xr6_qb)=0 v(xa.xc1_xr7_q)=0
+.ic v(xa.xc1_xr8_qb)=0 v(xa.xc1_xr9_q)=0 v(xa.xc1_xr10_qb)=0 v(xa.xc1_xr11_q)=0
+.ic v(xa.xc1_xr12_qb)=0 v(xa.xc1_xr13_q)=0 v(xa.xc1_xr14_qb)=0 v(xa.xc1_xr15_q)=0
+.ic v(xa.xc2_xr0_q)=0 v(xa.xc2_xr1_qb)=0 v(xa.xc2_xr2_q)=0 v(xa.xc2_xr3_qb)=0
+.ic v(xa.xc2_xr4_q)=0 v(xa.xc2_xr5_qb)=0 v(xa.xc2_xr6_q)=0 v(xa.xc2_xr7_qb)=0
+.ic v(xa.xc2_xr8_q)=0 v(xa.xc2_xr9_qb)=0 v(xa.xc2_xr10_q)=0 v(xa.xc2_xr11_qb)=0
+.ic v(xa.xc2_xr12_q)=0 v(xa.xc2_xr13_qb)=0 v(xa.xc2_xr14_q)=0 v(xa.xc2_xr15_qb)=0
+.ic v(xa.xc3_xr0_qb)=0 v(xa.xc3_xr1_qb)=0 v(xa.xc3_xr2_qb)=0 v(xa.xc3_xr3_qb)=0
+.ic v(xa.xc3_xr4_qb)=0 v(xa.xc3_xr5_qb)=0 v(xa.xc3_xr6_qb)=0 v(xa.xc3_xr7_qb)=0
+.ic v(xa.xc3_xr8_qb)=0 v(xa.xc3_xr9_qb)=0 v(xa.xc3_xr10_qb)=0 v(xa.xc3_xr11_qb)=0
+.ic v(xa.xc3_xr12_qb)=0 v(xa.xc3_xr13_qb)=0 v(xa.xc3_xr14_qb)=0 v(xa.xc3_xr15_qb)=0
+.ic v(xb.xc0_xr0_q)=0 v(xb.xc0_xr1_qb)=0 v(xb.xc0_xr2_q)=0 v(xb.xc0_xr3_qb)=0
+.ic v(xb.xc0_xr4_q)=0 v(xb.xc0_xr5_qb)=0 v(xb.xc0_xr6_q)=0 v(xb.xc0_xr7_qb)=0
+.ic v(xb.xc0_xr8_q)=0 v(xb.xc0_xr9_qb)=0 v(xb.xc0_xr10_q)=0 v(xb.xc0_xr11_qb)=0
+.ic v(xb.xc0_xr12_q)=0 v(xb.xc0_xr13_qb)=0 v(xb.xc0_xr14_q)=0 v(xb.xc0_xr15_qb)=0
+.ic v(xb.xc1_xr0_qb)=0 v(xb.xc1_xr1_q)=0 v(xb.xc1_xr2_qb)=0 v(xb.xc1_xr3_q)=0
+.ic v(xb.xc1_xr4_qb)=0 v(xb.xc1_xr5_q)=0 v(xb.xc1_xr6_qb)=0 v(xb.xc1_xr7_q)=0
+.ic v(xb.xc1_xr8_qb)=0 v(xb.xc1_xr9_q)=0 v(xb.xc1_xr10_qb)=0 v(xb.xc1_xr11_q)=0
+.ic v(xb.xc1_xr12_qb)=0 v(xb.xc1_xr13_q)=0 v(xb.xc1_xr14_qb)=0 v(xb.xc1_xr15_q)=0
+.ic v(xb.xc2_xr0_q)=0 v(xb.xc2_xr1_qb)=0 v(xb.xc2_xr2_q)=0 v(xb.xc2_xr3_qb)=0
+.ic v(xb.xc2_xr4_q)=0 v(xb.xc2_xr5_qb)=0 v(xb.xc2_xr6_q)=0 v(xb.xc2_xr7_qb)=0
+.ic v(xb.xc2_xr8_q)=0 v(xb.xc2_xr9_qb)=0 v(xb.xc2_xr10_q)=0 v(xb.xc2_xr11_qb)=0
+.ic v(xb.xc2_xr12_q)=0 v(xb.xc2_xr13_qb)=0 v(xb.xc2_xr14_q)=0 v(xb.xc2_xr15_qb)=0
+.ic v(xb.xc3_xr0_q)=0 v(xb.xc3_xr1_q)=0 v(xb.xc3_xr2_q)=0 v(xb.xc3_xr3_q)=0
+.ic v(xb.xc3_xr4_q)=0 v(xb.xc3_xr5_q)=0 v(xb.xc3_xr6_q)=0 v(xb.xc3_xr7_q)=0
+.ic v(xb.xc3_xr8_q)=0 v(xb.xc3_xr9_q)=0 v(xb.xc3_xr10_q)=0 v(xb.xc3_xr11_q)=0
+.ic v(xb.xc3_xr12_q)=0 v(xb.xc3_xr13_q)=0 v(xb.xc3_xr14_q)=0 v(xb.xc3_xr15_q)=0
 
 * output latches start opposite to the first read
-.ic v(xa.xcore.xsa_ql)=0 v(xb.xcore.xsa_qr)=0
+.ic v(xa.xsa_ql)=0 v(xb.xsa_qr)=0
 
 * column 3 of xa and its data lines start at 0 V, as after an economy write
-.ic v(xa.bl)=0 v(xa.blb)=0 v(xa.dl)=0 v(xa.dlb)=0
+.ic v(xa.xc3_bl)=0 v(xa.xc3_blb)=0 v(xa.dl)=0 v(xa.dlb)=0
 
 .save v(vdd) v(vdda) v(preb) v(wl15) v(sae) v(douta) v(doutb)
 .save v(wlen) v(tap) v(endb) v(sel3) v(selb3) v(wden)
-.save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.bl) v(xa.blb)
-.save v(xa.xcore.xr15_q) v(xa.xcore.xr15_qb)
-.save v(xb.xcore.xr15_q) v(xb.xcore.xr15_qb)
-.save v(xa.xcol0.bl) v(xa.xcol0.blb) v(xa.xcol1.bl) v(xa.xcol1.blb)
-.save v(xa.xcol2.bl) v(xa.xcol2.blb) v(xb.xcol0.bl) v(xb.xcol0.blb)
-.save v(xb.xcol1.bl) v(xb.xcol1.blb) v(xb.xcol2.bl) v(xb.xcol2.blb)
-.save v(xb.bl) v(xb.blb)
+.save v(xa.dl) v(xa.dlb) v(xb.dl) v(xb.dlb) v(xa.xc3_bl) v(xa.xc3_blb)
+.save v(xa.xc3_xr15_q) v(xa.xc3_xr15_qb)
+.save v(xb.xc3_xr15_q) v(xb.xc3_xr15_qb)
+.save v(xa.xc0_bl) v(xa.xc0_blb) v(xa.xc1_bl) v(xa.xc1_blb)
+.save v(xa.xc2_bl) v(xa.xc2_blb) v(xb.xc0_bl) v(xb.xc0_blb)
+.save v(xb.xc1_bl) v(xb.xc1_blb) v(xb.xc2_bl) v(xb.xc2_blb)
+.save v(xb.xc3_bl) v(xb.xc3_blb)
 
 .tran 5p 23.5n
 
@@ -145,8 +152,8 @@ let halfa = v(vdda)[0]/2
 let top = v(vdd)[0] - 0.01
 
 * restore from 0 V after PREB falls
-meas tran tbl trig v(preb) val=$&half fall=1 targ v(xa.bl) val=$&top rise=1
-meas tran tblb trig v(preb) val=$&half fall=1 targ v(xa.blb) val=$&top rise=1
+meas tran tbl trig v(preb) val=$&half fall=1 targ v(xa.xc3_bl) val=$&top rise=1
+meas tran tblb trig v(preb) val=$&half fall=1 targ v(xa.xc3_blb) val=$&top rise=1
 meas tran tdl trig v(preb) val=$&half fall=1 targ v(xa.dl) val=$&top rise=1
 meas tran tdlb trig v(preb) val=$&half fall=1 targ v(xa.dlb) val=$&top rise=1
 let restore_bl_ns = 1e9 * ((tbl gt tblb) * tbl + (tbl le tblb) * tblb)
@@ -168,8 +175,8 @@ echo "split1_mv = $&split1_mv"
 
 * bitline split and its growth at the same SAE, and the mux's share of it
 meas tran twl3 when v(wl15)=$&half rise=3
-meas tran bla find v(xa.bl) at=$&tsae3
-meas tran blba find v(xa.blb) at=$&tsae3
+meas tran bla find v(xa.xc3_bl) at=$&tsae3
+meas tran blba find v(xa.xc3_blb) at=$&tsae3
 let bl_split0_mv = 1e3 * (blba - bla)
 let bl_slew0_mv_ns = bl_split0_mv / (1e9 * (tsae3 - twl3))
 let mux_transfer0 = split0_mv / bl_split0_mv
@@ -233,7 +240,7 @@ echo "dout_glitch_mv = $&dout_glitch_mv"
 
 * bitlines at the access after the write
 let deficit = 0
-foreach line xa.xcol0.bl xa.xcol0.blb xa.xcol1.bl xa.xcol1.blb xa.xcol2.bl xa.xcol2.blb xa.bl xa.blb xb.xcol0.bl xb.xcol0.blb xb.xcol1.bl xb.xcol1.blb xb.xcol2.bl xb.xcol2.blb xb.bl xb.blb
+foreach line xa.xc0_bl xa.xc0_blb xa.xc1_bl xa.xc1_blb xa.xc2_bl xa.xc2_blb xa.xc3_bl xa.xc3_blb xb.xc0_bl xb.xc0_blb xb.xc1_bl xb.xc1_blb xb.xc2_bl xb.xc2_blb xb.xc3_bl xb.xc3_blb
   meas tran vline find v($line) at=14n
   let short = v(vdd)[0] - vline
   let deficit = (deficit gt short) * deficit + (deficit le short) * short
@@ -242,8 +249,8 @@ let bl_deficit_mv = 1e3 * deficit
 echo "bl_deficit_mv = $&bl_deficit_mv"
 
 * cell state after the write
-meas tran qa find v(xa.xcore.xr15_q) at=13n
-meas tran qb find v(xb.xcore.xr15_q) at=13n
+meas tran qa find v(xa.xc3_xr15_q) at=13n
+meas tran qb find v(xb.xc3_xr15_q) at=13n
 let wrote0 = qa lt halfa
 let wrote1 = qb gt halfa
 echo "wrote0 = $&wrote0"
@@ -280,8 +287,8 @@ if errors eq 0
   echo "split150_0_ns = $&split150_0_ns"
   echo "split150_1_ns = $&split150_1_ns"
   echo "split150_ns = $&split150_ns"
-  let cella = v(xa.xcore.xr15_q) - v(xa.xcore.xr15_qb)
-  let cellb = v(xb.xcore.xr15_q) - v(xb.xcore.xr15_qb)
+  let cella = v(xa.xc3_xr15_q) - v(xa.xc3_xr15_qb)
+  let cellb = v(xb.xc3_xr15_q) - v(xb.xc3_xr15_qb)
   meas tran tw0 trig v(wl15) val=$&half rise=2 targ cella val=0 cross=1
   meas tran tw1 trig v(wl15) val=$&half rise=2 targ cellb val=0 cross=1
   meas tran twp trig v(wl15) val=$&half rise=2 targ v(wl15) val=$&half fall=2
@@ -296,10 +303,10 @@ if errors eq 0
   * The flip is the later of the two storage nodes crossing VDDA/2, as in
   * slice_write, so the cell has passed its own trip point.
   meas tran twoff when v(wl15)=$&half fall=2
-  meas tran tqa when v(xa.xcore.xr15_q)=$&halfa fall=1 td=9n
-  meas tran tqba when v(xa.xcore.xr15_qb)=$&halfa rise=1 td=9n
-  meas tran tqb when v(xb.xcore.xr15_q)=$&halfa rise=1 td=9n
-  meas tran tqbb when v(xb.xcore.xr15_qb)=$&halfa fall=1 td=9n
+  meas tran tqa when v(xa.xc3_xr15_q)=$&halfa fall=1 td=9n
+  meas tran tqba when v(xa.xc3_xr15_qb)=$&halfa rise=1 td=9n
+  meas tran tqb when v(xb.xc3_xr15_q)=$&halfa rise=1 td=9n
+  meas tran tqbb when v(xb.xc3_xr15_qb)=$&halfa fall=1 td=9n
   let tflip0 = (tqa gt tqba) * tqa + (tqa le tqba) * tqba
   let tflip1 = (tqb gt tqbb) * tqb + (tqb le tqbb) * tqbb
   let slack0_ns = 1e9 * (twoff - tflip0)

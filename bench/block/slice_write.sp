@@ -1,6 +1,6 @@
 slice write through the delay chain, row 15 of column 3
 
-.include netlist/slice.spice
+.include netlist/array.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -42,8 +42,8 @@ xwl12 0 vdd wlenb wl12 vdd 0 wldriver
 xwl13 0 vdd wlenb wl13 vdd 0 wldriver
 xwl14 0 vdd wlenb wl14 vdd 0 wldriver
 
-* row 15 with twelve more columns (0.7 fF a cell) and 20 fF of wire
-cwl wl15 0 28.4f
+* row 15 with three more slices
+cwl wl15 0 34f
 
 * column select 3 and three unselected drivers on COLEN
 xsel3 vdd vdd colen sel3 vdd 0 wldriver
@@ -52,41 +52,46 @@ xsel0 0 vdd colen sel0 vdd 0 wldriver
 xsel1 0 vdd colen sel1 vdd 0 wldriver
 xsel2 0 vdd colen sel2 vdd 0 wldriver
 
-* loads of the three other slices and the wire across them
-cpreb preb 0 117f
-csel sel3 0 14.5f
-cselb selb3 0 17.5f
-cwden wden 0 35f
-csae sae 0 31f
+* loads of the three other slices
+* Each loads a control with its gates at about 1 fF/um and its drawn wire
+* from the slice's extraction: PREB 30 um and 12.5 fF, row 15 3.4 um and
+* 7.9 fF, SEL3 and SELB3 2 um and 8.2 or 7.0 fF, WDEN 8 um and 5.3 fF, SAE
+* 5 um and 8.0 fF. PREB, WDEN and SAE also carry the bank's wire to the
+* array's edge (6, 1.5 and 1.5 fF).
+cpreb preb 0 134f
+csel sel3 0 31f
+cselb selb3 0 27f
+cwden wden 0 41f
+csae sae 0 40.5f
 
-* bit 3: column 3 holds 1 in every row, the other columns a checkerboard
+* the drawn slice: column 3 holds 1 in every row, the other columns a checkerboard
 xs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15
-+ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae d dout vdd vdda 0 slice_core
++ preb 0 0 0 sel3 vdd vdd vdd selb3 wden sae d dout vdd vdda 0 array_slice
 xff 0 dout 0 0 vbench vbench q sky130_fd_sc_hd__dfxtp_1
 cdout dout 0 5f
 
 * array state
-.ic v(xs.xcol0.xr0.q)=0 v(xs.xcol0.xr1.qb)=0 v(xs.xcol0.xr2.q)=0 v(xs.xcol0.xr3.qb)=0
-.ic v(xs.xcol0.xr4.q)=0 v(xs.xcol0.xr5.qb)=0 v(xs.xcol0.xr6.q)=0 v(xs.xcol0.xr7.qb)=0
-.ic v(xs.xcol0.xr8.q)=0 v(xs.xcol0.xr9.qb)=0 v(xs.xcol0.xr10.q)=0 v(xs.xcol0.xr11.qb)=0
-.ic v(xs.xcol0.xr12.q)=0 v(xs.xcol0.xr13.qb)=0 v(xs.xcol0.xr14.q)=0 v(xs.xcol0.xr15.qb)=0
-.ic v(xs.xcol1.xr0.qb)=0 v(xs.xcol1.xr1.q)=0 v(xs.xcol1.xr2.qb)=0 v(xs.xcol1.xr3.q)=0
-.ic v(xs.xcol1.xr4.qb)=0 v(xs.xcol1.xr5.q)=0 v(xs.xcol1.xr6.qb)=0 v(xs.xcol1.xr7.q)=0
-.ic v(xs.xcol1.xr8.qb)=0 v(xs.xcol1.xr9.q)=0 v(xs.xcol1.xr10.qb)=0 v(xs.xcol1.xr11.q)=0
-.ic v(xs.xcol1.xr12.qb)=0 v(xs.xcol1.xr13.q)=0 v(xs.xcol1.xr14.qb)=0 v(xs.xcol1.xr15.q)=0
-.ic v(xs.xcol2.xr0.q)=0 v(xs.xcol2.xr1.qb)=0 v(xs.xcol2.xr2.q)=0 v(xs.xcol2.xr3.qb)=0
-.ic v(xs.xcol2.xr4.q)=0 v(xs.xcol2.xr5.qb)=0 v(xs.xcol2.xr6.q)=0 v(xs.xcol2.xr7.qb)=0
-.ic v(xs.xcol2.xr8.q)=0 v(xs.xcol2.xr9.qb)=0 v(xs.xcol2.xr10.q)=0 v(xs.xcol2.xr11.qb)=0
-.ic v(xs.xcol2.xr12.q)=0 v(xs.xcol2.xr13.qb)=0 v(xs.xcol2.xr14.q)=0 v(xs.xcol2.xr15.qb)=0
-.ic v(xs.xcore.xr0_qb)=0 v(xs.xcore.xr1_qb)=0 v(xs.xcore.xr2_qb)=0 v(xs.xcore.xr3_qb)=0
-.ic v(xs.xcore.xr4_qb)=0 v(xs.xcore.xr5_qb)=0 v(xs.xcore.xr6_qb)=0 v(xs.xcore.xr7_qb)=0
-.ic v(xs.xcore.xr8_qb)=0 v(xs.xcore.xr9_qb)=0 v(xs.xcore.xr10_qb)=0 v(xs.xcore.xr11_qb)=0
-.ic v(xs.xcore.xr12_qb)=0 v(xs.xcore.xr13_qb)=0 v(xs.xcore.xr14_qb)=0 v(xs.xcore.xr15_qb)=0
+.ic v(xs.xc0_xr0_q)=0 v(xs.xc0_xr1_qb)=0 v(xs.xc0_xr2_q)=0 v(xs.xc0_xr3_qb)=0
+.ic v(xs.xc0_xr4_q)=0 v(xs.xc0_xr5_qb)=0 v(xs.xc0_xr6_q)=0 v(xs.xc0_xr7_qb)=0
+.ic v(xs.xc0_xr8_q)=0 v(xs.xc0_xr9_qb)=0 v(xs.xc0_xr10_q)=0 v(xs.xc0_xr11_qb)=0
+.ic v(xs.xc0_xr12_q)=0 v(xs.xc0_xr13_qb)=0 v(xs.xc0_xr14_q)=0 v(xs.xc0_xr15_qb)=0
+.ic v(xs.xc1_xr0_qb)=0 v(xs.xc1_xr1_q)=0 v(xs.xc1_xr2_qb)=0 v(xs.xc1_xr3_q)=0
+.ic v(xs.xc1_xr4_qb)=0 v(xs.xc1_xr5_q)=0 v(xs.xc1_xr6_qb)=0 v(xs.xc1_xr7_q)=0
+.ic v(xs.xc1_xr8_qb)=0 v(xs.xc1_xr9_q)=0 v(xs.xc1_xr10_qb)=0 v(xs.xc1_xr11_q)=0
+.ic v(xs.xc1_xr12_qb)=0 v(xs.xc1_xr13_q)=0 v(xs.xc1_xr14_qb)=0 v(xs.xc1_xr15_q)=0
+.ic v(xs.xc2_xr0_q)=0 v(xs.xc2_xr1_qb)=0 v(xs.xc2_xr2_q)=0 v(xs.xc2_xr3_qb)=0
+.ic v(xs.xc2_xr4_q)=0 v(xs.xc2_xr5_qb)=0 v(xs.xc2_xr6_q)=0 v(xs.xc2_xr7_qb)=0
+.ic v(xs.xc2_xr8_q)=0 v(xs.xc2_xr9_qb)=0 v(xs.xc2_xr10_q)=0 v(xs.xc2_xr11_qb)=0
+.ic v(xs.xc2_xr12_q)=0 v(xs.xc2_xr13_qb)=0 v(xs.xc2_xr14_q)=0 v(xs.xc2_xr15_qb)=0
+.ic v(xs.xc3_xr0_qb)=0 v(xs.xc3_xr1_qb)=0 v(xs.xc3_xr2_qb)=0 v(xs.xc3_xr3_qb)=0
+.ic v(xs.xc3_xr4_qb)=0 v(xs.xc3_xr5_qb)=0 v(xs.xc3_xr6_qb)=0 v(xs.xc3_xr7_qb)=0
+.ic v(xs.xc3_xr8_qb)=0 v(xs.xc3_xr9_qb)=0 v(xs.xc3_xr10_qb)=0 v(xs.xc3_xr11_qb)=0
+.ic v(xs.xc3_xr12_qb)=0 v(xs.xc3_xr13_qb)=0 v(xs.xc3_xr14_qb)=0 v(xs.xc3_xr15_qb)=0
 
 .save v(vdd) v(vdda) v(aclk) v(preb) v(wlen) v(wl15) v(wden) v(sel3)
-.save v(xs.dl) v(xs.dlb) v(xs.bl) v(xs.blb)
-.save v(xs.xcore.xr15_q) v(xs.xcore.xr15_qb)
-.save v(xs.xcol0.xr15.q) v(xs.xcol1.xr15.q) v(xs.xcol2.xr15.q)
+.save v(xs.dl) v(xs.dlb) v(xs.xc3_bl) v(xs.xc3_blb)
+.save v(xs.xc3_xr15_q) v(xs.xc3_xr15_qb)
+.save v(xs.xc0_xr15_q) v(xs.xc1_xr15_q) v(xs.xc2_xr15_q)
 
 .tran 5p 18n
 
@@ -96,11 +101,11 @@ let half = v(vdd)[0]/2
 let halfa = v(vdda)[0]/2
 
 * cell state after each write, and the half-selected cells of row 15
-meas tran q_after0 find v(xs.xcore.xr15_q) at=9.5n
-meas tran q_after1 find v(xs.xcore.xr15_q) at=18n
-meas tran q_col0 find v(xs.xcol0.xr15.q) at=18n
-meas tran q_col1 find v(xs.xcol1.xr15.q) at=18n
-meas tran q_col2 find v(xs.xcol2.xr15.q) at=18n
+meas tran q_after0 find v(xs.xc3_xr15_q) at=9.5n
+meas tran q_after1 find v(xs.xc3_xr15_q) at=18n
+meas tran q_col0 find v(xs.xc0_xr15_q) at=18n
+meas tran q_col1 find v(xs.xc1_xr15_q) at=18n
+meas tran q_col2 find v(xs.xc2_xr15_q) at=18n
 let wrote0 = q_after0 lt halfa
 let wrote1 = q_after1 gt halfa
 let kept = (q_col0 gt halfa) + (q_col1 lt halfa) + (q_col2 gt halfa)
@@ -130,10 +135,10 @@ echo "wden_wl_fall1_ns = $&wden_wl_fall1_ns"
 * The flip is the later of the two storage nodes crossing VDDA/2, so the cell
 * has passed its own trip point before the wordline lets go.
 if errors eq 0
-  meas tran tq0 when v(xs.xcore.xr15_q)=$&halfa fall=1
-  meas tran tqb0 when v(xs.xcore.xr15_qb)=$&halfa rise=1
-  meas tran tq1 when v(xs.xcore.xr15_q)=$&halfa rise=1
-  meas tran tqb1 when v(xs.xcore.xr15_qb)=$&halfa fall=1
+  meas tran tq0 when v(xs.xc3_xr15_q)=$&halfa fall=1
+  meas tran tqb0 when v(xs.xc3_xr15_qb)=$&halfa rise=1
+  meas tran tq1 when v(xs.xc3_xr15_q)=$&halfa rise=1
+  meas tran tqb1 when v(xs.xc3_xr15_qb)=$&halfa fall=1
   let tflip0 = (tq0 gt tqb0) * tq0 + (tq0 le tqb0) * tqb0
   let tflip1 = (tq1 gt tqb1) * tq1 + (tq1 le tqb1) * tqb1
   let write0_ns = 1e9 * (tflip0 - twl_on0)

@@ -33,9 +33,10 @@ another view.
           WL[15:0]         SEL/SELB[3:0]    |                    |
               |                 |           |                    |
    +----------v-----------------v-----------v--------------------v----+
-   | slice 0 | slice 1 | slice 2 | slice 3 (columns 12-14 + core)      |
+   | array (drawn): slice 0 | slice 1 | slice 2 | slice 3              |
    | 4 columns of 16 bitcells, precharge and mux leg each;              |
-   | data-line precharge, write driver, sense amplifier per slice       |
+   | data-line precharge, write driver, sense amplifier per slice;      |
+   | array switch and clamp                                             |
    +--------------------------------------------------------------------+
                                |
                            DOUT[3:0]
@@ -47,9 +48,10 @@ and sense enable. The periphery (predecoders, drivers, delay chain, precharge, m
 legs, write drivers and sense amplifiers) runs on the internal rail VDDP, and the
 cells on the internal rail VDDAR. In retention the periphery switch turns VDDP off and
 the array switch leaves VDDAR to a diode clamp. The sequencer and the gates of the
-switches and clamps stay on VDD. Column 15 (bit 3, column address 3) is the critical column (core),
-which the access, wake and sense benches read. It is the one part of the macro drawn
-in layout so far.
+switches and clamps stay on VDD. The array, with its slices' periphery and the array
+switch, is drawn in layout, and every whole-macro figure reads it through its
+extraction. The rest of the periphery and the sequencer are simulated from their
+schematics and netlists.
 
 ## Pins
 
@@ -233,9 +235,11 @@ limit and the worst figure over every corner and sample that it is judged at. Th
 specification sets no limit for the retention mode, so its rows, marked as the
 design's own, carry the design's limits. A row
 marked stretch is reported but gates nothing. The source says which view of the macro
-the row simulates. Extracted core means the whole macro on transistors with the
-critical column extracted from its layout (transistors and capacitors) and every
-other cell from its schematic. A row that the run did not measure reads not measured.
+the row simulates. Extracted array means the whole macro on transistors with the array
+extracted from its layout (transistors and capacitors) and every other cell from its
+schematic, or for `array_function` the extracted array alone. Extracted core means the
+critical column alone, extracted, and extracted sense amplifier one sense amplifier,
+extracted, on a slice's load. A row that the run did not measure reads not measured.
 
 ### Function tests
 
@@ -280,11 +284,12 @@ The butterfly and the wordline sweep are drawn by `scripts/plot_datasheet.py` fr
 CI run of commit 7b1a1ae, each at the corner with the least margin and there at the
 sample with the least margin.
 
-The sense margin is the data-line split at sense enable, the worse of a 0 and a 1
-read on row 15 of column 15 with the other 15 cells of that column holding the
-opposite data, less the sense-amplifier offset. The offset is the absolute mean plus
-4 sigma of 32 instances with mismatch, each behind the data lines of a slice, in the
-same corner and sample.
+The sense margin is the data-line split at sense enable, the worst over the four bits
+and over a read of 0000 and of 1111 from word 63 (row 15, column address 3), with the
+other 15 cells of each of those columns holding the opposite data, less the
+sense-amplifier offset. The offset is the absolute mean plus 4 sigma of 32 extracted
+sense amplifiers with mismatch, each behind a slice's mux legs and the drawn data-line
+wire, in the same corner and sample.
 
 ![Sense-amplifier offsets](img/offsets.png)
 
@@ -357,14 +362,17 @@ the array's own leakage dominates.
 | SPICE netlist | `netlist/homram.spice` and the levels below it in `netlist/` | The macro as subcircuit `homram`, with the pins in the order CLK CE WE MODE PD RSTB RET ADDR0 to ADDR5 DIN0 to DIN3 DOUT0 to DOUT3 VDD VDDA VSS |
 | Leaf cells | `cells/*.sch`, netlisted to `build/cells/*.spice` by `make cells` | Bitcell, precharge, column mux, write driver, sense amplifier, predecoder, wordline driver, delay chain, periphery switch, array switch and clamp, and retention clamp |
 | Sequencer | `rtl/sequencer.sv`, synthesised to `build/rtl/sequencer.spice` by `make rtl` | The sequencer's RTL and its netlist of sky130_fd_sc_hd cells |
-| Critical column | `layout/core.tcl`, drawn to `build/layout/core.gds` by `make layout` | Column 15 with its 16 cells, precharge and mux leg, and the write driver and sense amplifier of bit 3 |
+| Array | `layout/array.tcl` with the block procedures of `layout/blocks.tcl`, drawn to `build/layout/array.gds` by `make layout` | The 16 columns (cells, precharge and mux leg), each slice's data-line precharge, write driver and sense amplifier, and the array switch and clamp; also `array_slice.gds` (one slice) and `senseamp.gds` |
+| Critical column | `layout/core.tcl` with the same procedures, drawn to `build/layout/core.gds` | Column 15 with its 16 cells, precharge and mux leg, and the write driver and sense amplifier of bit 3, checked on its own |
 | Real-number model | `model/homram.sv` | The macro's timing and data in SystemVerilog, around the sequencer's own RTL |
 
-Only the critical column is extracted. The sign-off run extracts transistors and
-capacitors from its layout, and every whole-macro bench and `core_rw` simulate that
-extraction in place of the core's schematic. The other 15 columns and the periphery
-are simulated from their schematics with estimated wire loads. The macro has no
-layout of its own yet.
+The sign-off run extracts transistors and capacitors from the array's layout, and every
+whole-macro bench simulates that extraction in place of the array's schematic. The
+offset decks and the slice benches of the model simulate the extracted sense amplifier
+and the extracted slice. The rest of the periphery (predecoders, wordline and select
+drivers, delay chain, periphery switch and clamps) is simulated from its schematics,
+with estimated wire from it to the array's edge, and the sequencer from its
+synthesised netlist. The macro has no top-level layout or LEF yet.
 
 The real-number model is the macro's timing view, since the macro has no Liberty
 file. It instantiates the sequencer RTL, the same RTL that is synthesised into the
@@ -398,11 +406,28 @@ read whose split falls short of the offset, or an access on released bitlines wh
 precharge window is shorter than their restore, leaves DOUT unknown. The model rows
 of the results table say whether the run measured the model.
 
+### Layout
+
+![Drawn array](img/array_layout.png)
+
+The array measures {ARRAYW} um by {ARRAYH} um, {ARRAYAREA} um2 or {PERBIT} um2 a bit, with the
+array switch and clamp at its right edge (`array.area_um2` of `signoff run
+signoff/array.toml` in the CI run of commit {CI}). Its 16 columns sit at an 8.04 um
+pitch, each the mirror image of its neighbour, with a grounded met2 shield on every
+shared column edge and on both outer edges, and the wordlines run through on met1
+from the left edge. Under each slice's four mux legs run the eight select tracks and
+the slice's data-line pair, with ground tracks between them, and under those the write
+driver and sense amplifier of the slice. The cells' n-wells are on VDDAR and the
+periphery's on VDDP. Every port is labelled on metal at the array's edges. The
+critical column (`layout/core.tcl`, {COREAREA} um2) is drawn from the same block
+procedures and checked on its own.
+
 ![Drawn critical column](img/core_layout.png)
 
-The drawn critical column is rendered by `scripts/plot_layout.py`, called from
-`scripts/plot_datasheet.py`, from the layout that the CI run of commit 7b1a1ae
-checked (DRC, LVS and extraction in `signoff run signoff/core.toml`).
+Both pictures are rendered by `scripts/plot_layout.py`, called from
+`scripts/plot_datasheet.py`, from the layouts that the CI run of commit {CI} checked
+(DRC, LVS and extraction in `signoff run signoff/array.toml` and `signoff run
+signoff/core.toml`).
 
 ### Supplies and reset
 
