@@ -340,14 +340,20 @@ def simulate(folder, deck_name, text):
         raise InputError(f"{deck_name} failed ({reason}); see {log}")
 
 
-def run_decks(folder, root):
-    """Simulate both reads and the offset deck of one corner and sample."""
+def prepare(folder, root):
+    """Return signoff's header and netlist, with the run folder set up for the decks."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
     (folder / ".spiceinit").write_text(spiceinit(root))
     (folder / OFFSET_FILE).unlink(missing_ok=True)
+    return header, netlist
+
+
+def run_decks(folder, root):
+    """Simulate both reads and the offset deck of one corner and sample."""
+    header, netlist = prepare(folder, root)
 
     # two short macro reads
     for label, bench in SPLIT_READS.items():
@@ -361,12 +367,7 @@ def run_decks(folder, root):
 def systematic_offset(folder, root, simulating):
     """Return the offset of one sense amplifier with no mismatch, in its own deck."""
     if simulating:
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
-        (folder / ".spiceinit").write_text(spiceinit(root))
-        (folder / OFFSET_FILE).unlink(missing_ok=True)
+        header, netlist = prepare(folder, root)
         simulate(folder, "offset.sp", offset_deck(root, header, netlist, instances=SYSTEMATIC_INSTANCES))
     probes, presets, levels = read_steps(folder / OFFSET_FILE, instances=SYSTEMATIC_INSTANCES)
     found = offsets(probes, presets, levels, env_float("SIGNOFF_VDD"))
