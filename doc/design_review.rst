@@ -470,7 +470,7 @@ claims) or *minor*.
        and neighbouring mux wells merge.
      - DRC and LVS of ``signoff/array.toml`` (1,802 devices and 40 ports
        match), and ``array_rw``, which writes and reads rows 0 and 15 of every
-       column, at every corner in the CI run of commit {CI}.
+       column, at every corner in the CI run of commit 205192e.
    * - L2
      - The mux leg did not make a slice. SEL and SELB were single rails, so four
        legs side by side shared one select, and mirrored legs put 29.5 um of bus
@@ -480,8 +480,9 @@ claims) or *minor*.
        DL and DLB run side by side over the same 29.8 um across the four legs,
        with ground tracks between them and the select tracks (L8). The write
        driver and sense amplifier sit under column 1, mirrored with it.
-     - LVS of the array. ``scripts/extraction_figures.py`` on its extraction:
-       DL {DL} fF and DLB {DLB} fF of wire in every slice ({DLPCT} %).
+     - LVS of the array. ``scripts/extraction_figures.py`` on the array's
+       extraction in the CI run of commit 205192e: DL 14.49 fF and DLB
+       14.22 fF of wire in every slice (1.9 % apart, against 9 %).
    * - L3
      - SAE ran on one side of the StrongARM and coupled 0.164 fF into OR
        against 0.073 fF into OL, so the extracted amplifier had -17 to -29 mV
@@ -492,8 +493,8 @@ claims) or *minor*.
        The sense amplifier is listed with its layout, so the offset decks of
        ``sense_margin``, ``sa_offset`` and ``model`` simulate its extraction.
      - ``sense_offset`` (``sa_offset``, one extracted amplifier with no
-       mismatch): {OFFSET} in the CI run of commit {CI}. SAE couples
-       {SAEOL} fF into OL and {SAEOR} fF into OR.
+       mismatch): -0.55 to -0.39 mV over the five corners in the CI run of commit 205192e. SAE couples
+       0.129 fF into OL and 0.140 fF into OR.
    * - L4
      - Mirrored columns put BLB 1.0 um from the next column's BLB on met2 with
        nothing between, 0.98 to 1.14 fF a facing pair, about 8 % of a split,
@@ -501,9 +502,9 @@ claims) or *minor*.
      - serious
      - A grounded met2 shield on every shared column edge and on both array
        edges, tied to VSS at every tap row.
-     - ``scripts/extraction_figures.py``: at most {BLBL} fF between bitlines of
-       different columns, {BLOWN} fF to a line's own partner, and {BLTOT} fF a
-       bitline. ``array_rw`` reads every column with its neighbours holding the
+     - ``scripts/extraction_figures.py``, same extraction: at most 0.177 fF
+       between bitlines of different columns, 0.119 fF to a line's own
+       partner, and 7.15 to 7.28 fF a bitline. ``array_rw`` reads every column with its neighbours holding the
        opposite data.
    * - L5
      - The drawing procedures reset their frame to x = 0, the mux well's tap
@@ -547,7 +548,7 @@ claims) or *minor*.
      - A grounded track between the select tracks and DL
        (``doc/failures/data-line-select-coupling.md``).
      - ``scripts/extraction_figures.py``: the largest coupling of DL and DLB
-       to any signal but each other, {DLSIG} fF.
+       to any signal but each other, same extraction: 0.31 fF on each, to SELB0.
    * - L9
      - With SAE on the axis, the extracted amplifier still read -8.8 mV at tt
        (-6.1 to -11.1 mV over the corners) where its schematic read +0.1 mV.
