@@ -79,8 +79,11 @@ The word address is 4 x row + column, so ADDR = 0x3F is row 15, column address 3
 
 You start an access by holding CE high at a rising edge of CLK with PD low. The same
 edge loads ADDR, DIN and WE into the input registers. MODE and PD are loaded into
-their own registers on every edge. Keep the inputs stable around the rising edge. The
-benches change them at the falling edge.
+their own registers on every edge. Launch the inputs from registers on the rising edge
+of CLK. Each input must settle within 4 ns of that edge and must not change until
+0.5 ns after it. These are the budgets with which the sequencer's timing is closed, and
+setup and hold at the pins are not characterised more closely. An access whose CE and
+address changed shortly before the rising edge was seen to fail at the slow corner.
 
 Every access runs the same phases:
 
@@ -324,7 +327,11 @@ The extracted sense amplifier alone, with no mismatch, has a systematic offset o
 ## Power
 
 Active power is the average drawn from VDD and VDDA together while the macro
-alternates writes and reads at 50 MHz in fast mode. It is reported only when every
+alternates writes and reads at 50 MHz in fast mode. The run writes the inverse of the
+checkerboard into eight words and reads each back at once, so DOUT changes on three of
+its eight reads, and it simulates the standard cells from the kit's netlists, which
+carry no junction area or wiring. Reads that change every DOUT bit, and the cells' own
+junctions and wiring, draw more. It is reported only when every
 read of the run returned the right word. The same run prints the largest drop across
 the periphery switch during its accesses. Power-down current is taken from a settled
 transient with CLK stopped low after the edge that registers PD, from VDD and VDDA
@@ -459,8 +466,10 @@ gives.
 
 You may stop CLK after the edge that registers PD high. Release PD at least 2 ns
 before the rising edge of the first access after the wake, which is the release that
-the wake figure is measured with. After retention, start the first access at the third
-rising CLK edge after RET falls, or after the edge that releases PD while RET is high.
+the wake figure is measured with. This is the one exception to the input budgets of
+the section Read and write cycle at an edge that starts an access. After retention,
+start the first access at the third rising CLK edge after RET falls, or after the edge
+that releases PD while RET is high.
 Hold CE low at the two edges in between, because an access requested there is not
 performed.
 
