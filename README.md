@@ -143,18 +143,21 @@ sense enable, 159.7 mV (ss) to 1371 mV (ff), and the critical column's (`core_rw
 339 to 1526 mV, with a differential kick of the SAE edge on floating data lines of
 at most 1.3 mV (tt).
 
-Run times of each bench in that run are in `doc/run_times.md`. It cost 544.0 CPU
-minutes in all, the model, logic, flow and planted-fault runs included, and 117.4
-minutes of wall time on eight cores, seven simulations at once. That is over the
-budget of 200 CPU minutes, and the function runs took 28.8 to 37.8 CPU minutes each
-against the 15-minute cap, so the budget stands as `ci-time` in the pending list.
-Memory is met (2.28 GB at most). The extracted array costs about a fifth more CPU in a
-whole-macro run: func_fast at ff took 1943 CPU seconds on the extracted array against
-1592 on the schematic array with estimated wire, run side by side on commit 50db23a
-and on a working tree with the drawn array (before the mux nfets were widened). `array_rw` adds 29.0 CPU minutes at five
-corners and `sa_offset` 0.2. The first 47 minutes of the run shared the machine
-with the corner crossings (up to five more simulations at once), which raises CPU
-time by an amount that was not measured.
+Run times of each bench are in `doc/run_times.md`, from the whole CI run of commit
+676dbd0, which changed only the datasheet after commit 205192e and ended SIGNOFF PASS
+for all three configurations with the same figures of access, wake, sense margin,
+power, power-down and retention current and model agreement as the table above. It cost
+635.3 CPU minutes in all, the model, logic, flow and planted-fault runs included, and
+108.7 minutes of wall time on eight cores, eight simulations at once. The same decks
+cost 544.0 CPU minutes in the run of commit 205192e with seven at once, so the CPU time
+moves by about a sixth with the machine's load. That is over the budget of 200 CPU
+minutes, and the function runs took 31.7 to 45.0 CPU minutes each against the
+15-minute cap, so the budget stands as `ci-time` in the pending list. Memory is met
+(2.28 GB at most). The extracted array costs about a fifth more CPU in a whole-macro
+run: func_fast at ff took 1943 CPU seconds on the extracted array against 1592 on the
+schematic array with estimated wire, run side by side on commit 50db23a and on a
+working tree with the drawn array (before the mux nfets were widened). `array_rw` adds
+32.0 CPU minutes at five corners and `sa_offset` 0.3.
 
 The corner crossings (slow and fast process each with the other's supply,
 temperature and wires) and the write under mismatch are recorded outside CI in
